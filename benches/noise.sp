@@ -1,0 +1,35 @@
+hibquad dynamic range at code 15
+.include ip/hibquad.sp
+.include benches/fixture.sp
+
+* CODE 15, AWAKE
+vc0 code0_drive 0 {vdd}
+vc1 code1_drive 0 {vdd}
+vc2 code2_drive 0 {vdd}
+vc3 code3_drive 0 {vdd}
+vpd pd_drive 0 0
+
+* DIFFERENTIAL INPUT
+isp 0 inp dc 0 ac 0.5
+isn 0 inn dc 0 ac -0.5
+
+* DIFFERENTIAL OUTPUT CURRENT AS A VOLTAGE
+* 1 V per A into the macro, so .noise reports the output current noise
+hsn iout mid vmn 1
+hsp mid 0 vmp -1
+rsense iout 0 1g
+.control
+ac lin 1 100k 100k
+let g100k = mag(-(vmp#branch - vmn#branch))
+print g100k
+set sqrnoise
+noise v(iout) isp dec 20 10k 100meg 1
+setplot noise2
+let in_rms = sqrt(onoise_total)/ac1.g100k
+let dr_db = 20*log10(192e-6/sqrt(2)/in_rms)
+let dr_strict_db = dr_db - 20*log10(2)
+let onoise_rms = sqrt(onoise_total)
+print onoise_rms in_rms dr_db dr_strict_db
+print all > noise_devices.txt
+.endc
+.end

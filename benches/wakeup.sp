@@ -1,0 +1,22 @@
+hibquad wake-up at code 0 from power-down
+.include ip/hibquad.sp
+.include benches/fixture.sp
+
+* CODE 0, PD RELEASED AT 200 NS
+vc0 code0_drive 0 0
+vc1 code1_drive 0 0
+vc2 code2_drive 0 0
+vc3 code3_drive 0 0
+vpd pd_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+
+* FULL-SCALE DC INPUT
+isp 0 inp 6u
+isn 0 inn -6u
+
+.control
+save vmp#branch vmn#branch xdut.vbp xdut.vbi inp inn
+tran 1n 5.2u
+let iout = -(vmp#branch - vmn#branch)
+wrdata wakeup.dat iout
+.endc
+.end
