@@ -15,9 +15,10 @@ isn 0 inn dc 0 ac -0.5
 
 .control
 save vmp#branch vmn#branch
-let fc = vector(16)
-let gain = vector(16)
-let peak = vector(16)
+* unmeasured entries stay at -1 so that they can never pass
+let fc = vector(16)*0 - 1
+let gain = vector(16)*0 - 1
+let peak = vector(16)*0 - 1
 let code = 0
 while code < 16
   let bit0 = code - 2*floor(code/2)
@@ -32,6 +33,9 @@ while code < 16
   ac dec 40 10k 1g
   let h = -(vmp#branch - vmn#branch)
   let hdb = db(h)
+  set curve = "curve{$&code}.dat"
+  wrdata $curve hdb
+  unlet g100k f3
   meas ac g100k find hdb at=100k
   let target = g100k - 3
   meas ac f3 when hdb=target fall=1
@@ -74,7 +78,7 @@ let fc14_mhz = fc[14]/1e6
 print fc14_mhz
 let fc15_mhz = fc[15]/1e6
 print fc15_mhz
-let fc_ratio = fc[15]/fc[0]
+let fc_ratio = fc[15]/abs(fc[0])
 let gain_db = gain[15]
 let peak_db = vecmax(peak)
 print fc_ratio gain_db peak_db
