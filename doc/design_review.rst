@@ -35,8 +35,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R5
      - A macro that never wakes has a flat output that meets a 1% band at once.
      - moderate
-     - ``benches/post/wakeup.py`` prints no ``t_wake_ns`` unless the final output is within 1 dB of H(0) times the input.
-     - Existing: tests of the script with a dead and a doubled output. To come: a planted fault that holds vbi low.
+     - ``benches/post/wakeup.py`` accepts no settling unless the final output is within 1 dB of H(0) times the input. Such a macro has not woken within the run, and the script gives the whole run after release (5000 ns) as ``t_wake_ns``, so the row fails with a figure rather than voiding the run, which sign-off would not count as a caught fault.
+     - Existing: tests of the script with a dead, a doubled and an inverted output, and the planted fault ``tests/faults/dynbias_pd_from_pdb.patch`` (dynamic bias powered down by pdb, vbi held at vss), which fails wake0 at every corner.
    * - R6
      - Uncascoded PMOS current on node A with a short L drops the integrator DC gain to about 7 at ss_hot.
      - serious

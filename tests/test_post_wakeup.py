@@ -49,6 +49,14 @@ def figures_of(result):
     return {name: float(value) for name, value in (FIGURE.match(line).groups() for line in lines)}
 
 
+RUN_AFTER_RELEASE_NS = (5e-6 - RELEASE) * 1e9
+
+
+def assert_not_awake(result, message):
+    assert figures_of(result)["t_wake_ns"] == pytest.approx(RUN_AFTER_RELEASE_NS)
+    assert message in result.stderr
+
+
 def assert_failed(result, message):
     assert result.returncode != 0
     assert result.stdout == ""
@@ -89,24 +97,24 @@ def test_never_leaves_band(tmp_path):
 
 def test_dead_output(tmp_path):
     path = write_record(tmp_path / "dead.txt", lambda time: np.zeros(time.size))
-    assert_failed(run_wakeup(path, FINAL), "dead or wrong")
+    assert_not_awake(run_wakeup(path, FINAL), "dead or wrong")
 
 
 def test_double_output(tmp_path):
     path = write_record(tmp_path / "double.txt", exponential(0.0, 2 * FINAL))
-    assert_failed(run_wakeup(path, FINAL), "dead or wrong")
+    assert_not_awake(run_wakeup(path, FINAL), "dead or wrong")
 
 
 def test_wrong_sign(tmp_path):
     path = write_record(tmp_path / "inverted.txt", exponential(0.0, -FINAL))
-    assert_failed(run_wakeup(path, FINAL), "dead or wrong")
+    assert_not_awake(run_wakeup(path, FINAL), "dead or wrong")
 
 
 def test_still_moving_at_the_end(tmp_path):
     # a ramp of 6 % across the final window ends 3 % above its mean
     ramp = lambda time: FINAL * (1 + 0.06 * (time - 4.75e-6) / 0.5e-6)  # noqa: E731
     path = write_record(tmp_path / "ramp.txt", ramp)
-    assert_failed(run_wakeup(path, FINAL), "still outside")
+    assert_not_awake(run_wakeup(path, FINAL), "still outside")
 
 
 def test_release_after_final_window(tmp_path):

@@ -11,6 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wave  # noqa: E402
 
 
+class NotAwake(Exception):
+    """The output did not reach its right final value within the record."""
+
+
 def settle_time(record, release, final, half_band):
     """Last time after release that the record is outside final +/- half_band."""
     after = record.time > release
@@ -24,7 +28,7 @@ def settle_time(record, release, final, half_band):
         return release
     last = outside[-1]
     if last == value.size - 1:
-        raise wave.WaveError(f"{record.path}: output is still outside the band at the end of the record")
+        raise NotAwake("output is still outside the band at the end of the record")
 
     # interpolate the crossing back into the band
     bound = upper if value[last] > upper else lower
@@ -41,24 +45,33 @@ def measure(args):
         )
 
     final = wave.time_mean(record, record.stop - args.window, record.stop)
-    expected = f"expected {args.expect * 1e6:.4g} uA within {args.tol_db:g} dB"
-    if final == 0 or (final > 0) != (args.expect > 0):
-        raise wave.WaveError(f"{args.file}: output dead or wrong, final {final * 1e6:.4g} uA, {expected}")
-    error_db = 20 * math.log10(final / args.expect)
-    if abs(error_db) > args.tol_db:
-        raise wave.WaveError(
-            f"{args.file}: output dead or wrong, final {final * 1e6:.4g} uA is {error_db:+.2f} dB off, {expected}"
-        )
-
-    wake = settle_time(record, args.release, final, args.band * abs(final))
+    try:
+        check_final(final, args)
+        wake = settle_time(record, args.release, final, args.band * abs(final))
+    except NotAwake as reason:
+        # a macro that is not awake by the end of the run gets the whole run as its figure, which fails
+        print(f"{parser_name}: {args.file}: {reason}; t_wake_ns is the whole run after release", file=sys.stderr)
+        wake = record.stop
     return {
         "t_wake_ns": (wake - args.release) * 1e9,
         "final_ua": final * 1e6,
     }
 
 
+def check_final(final, args):
+    expected = f"expected {args.expect * 1e6:.4g} uA within {args.tol_db:g} dB"
+    if final == 0 or (final > 0) != (args.expect > 0):
+        raise NotAwake(f"output dead or wrong, final {final * 1e6:.4g} uA, {expected}")
+    error_db = 20 * math.log10(final / args.expect)
+    if abs(error_db) > args.tol_db:
+        raise NotAwake(f"output dead or wrong, final {final * 1e6:.4g} uA is {error_db:+.2f} dB off, {expected}")
+
+
+parser_name = "wakeup.py"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wakeup.py", description="time from release until settled")
+    parser = argparse.ArgumentParser(prog=parser_name, description="time from release until settled")
     parser.add_argument("file", help="wrdata record, time and value")
     parser.add_argument("--release", type=wave.nonnegative, required=True, help="power-down release time, s")
     parser.add_argument("--expect", type=wave.nonzero, required=True, help="signed final current, A")
