@@ -3,7 +3,8 @@
 * REFERENCE MIRROR
 * 4u/1u at 12 uA, 8 fingers out: 96 uA into the vbp diode
 xni iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-xno vbp iref vss vss sg13_lv_nmos w=32u l=1u ng=8
+xno mirror iref vss vss sg13_lv_nmos w=32u l=1u ng=8
+xns vbp pdb mirror vss sg13_lv_nmos w=8u l=0.13u ng=2   ; opens in power-down, so the wide mirror cannot leak vbp away
 
 * VBP DIODE
 * four array units at 24 uA each, so vbp slews its 20 pF load in about 100 ns
@@ -13,15 +14,27 @@ xpb vbp vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=32
 xpu vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xnd iref pd vss vss sg13_lv_nmos w=2u l=0.13u
 
-* INVERTERS
+* POWER-DOWN INVERTER
 xipn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u
 xipp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xi0n codeb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u
-xi0p codeb0 code0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xi1n codeb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u
-xi1p codeb1 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xi2n codeb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u
-xi2p codeb2 code2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xi3n codeb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u
-xi3p codeb3 code3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* SWITCH DRIVERS
+* codeb = not (code and pdb), so every array switch opens in power-down and
+* stacks on its off current source, which cuts the leakage into the clamped nodes
+xd0a codeb0 code0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd0b codeb0 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd0c codeb0 code0 n0 vss sg13_lv_nmos w=2u l=0.13u
+xd0d n0 pdb vss vss sg13_lv_nmos w=2u l=0.13u
+xd1a codeb1 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd1b codeb1 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd1c codeb1 code1 n1 vss sg13_lv_nmos w=2u l=0.13u
+xd1d n1 pdb vss vss sg13_lv_nmos w=2u l=0.13u
+xd2a codeb2 code2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd2b codeb2 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd2c codeb2 code2 n2 vss sg13_lv_nmos w=2u l=0.13u
+xd2d n2 pdb vss vss sg13_lv_nmos w=2u l=0.13u
+xd3a codeb3 code3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd3b codeb3 pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd3c codeb3 code3 n3 vss sg13_lv_nmos w=2u l=0.13u
+xd3d n3 pdb vss vss sg13_lv_nmos w=2u l=0.13u
 .ends hq_bias
