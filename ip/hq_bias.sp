@@ -3,8 +3,7 @@
 * REFERENCE MIRROR
 * 4u/1u at 12 uA, 8 fingers out: 96 uA into the vbp diode
 xni iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
-xno mirror iref vss vss sg13_lv_nmos w=32u l=1u ng=8
-xns vbp pdb mirror vss sg13_lv_nmos w=8u l=0.13u ng=2   ; opens in power-down, so the wide mirror cannot leak vbp away
+xno vbp iref vss vss sg13_lv_nmos w=32u l=1u ng=8
 
 * VBP DIODE
 * four array units at 24 uA each, so vbp slews its 20 pF load in about 100 ns
