@@ -31,7 +31,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - At code 0, vbi and vbp charged by 5 to 10 uA take up to 1.3 us, so wake-up misses 1 us at ss_cold.
      - serious
      - vbp diode at 8 x iref (96 uA), a replica floor of 24 uA at every code.
-     - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved (358 ns at tt).
+     - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved (397 ns at tt, 469 ns at ss_hot).
    * - R5
      - A macro that never wakes has a flat output that meets a 1% band at once.
      - moderate
@@ -71,7 +71,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - Dynamic range at fast, -40 C, 1.32 V and the low-capacitance corner is about 1 dB worse than at any locked corner.
      - moderate
      - Run once at that crossing before the corners close.
-     - To come.
+     - Run once outside CI: ``signoff sim signoff/hibquad.toml noise --corner ff_hot --at temp=-40`` gave 50.2 dB, above the 49.6 dB of ff_hot at 105 C, so the crossing is not the worst case for this design.
    * - R13
      - fc0 near 5.7 MHz, and the rejection row needs fc15 of 47 MHz or less at tt.
      - minor

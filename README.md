@@ -28,9 +28,24 @@ Tap a has weight 1 (5 fingers) and tap b weight 1.4 (7 fingers of the same devic
 
 ## Results
 
-From `signoff run signoff/hibquad.toml` on the schematic (every block simulated from its SPICE netlist with estimated wire loads, no layout extracted yet), worst corner of tt, ss_cold, ss_hot and ff_hot unless the row names one corner. No figure here comes from an extracted layout or from the model.
+From `signoff run signoff/hibquad.toml` on the schematic (every block simulated from its SPICE netlist with estimated wire loads, no layout extracted yet), at each of the four sign-off corners that the row covers. No figure here comes from an extracted layout or from the model. The dynamic range at ff_hot (49.57 dB) misses its row.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Cutoff at code 15 (after extraction when drawn) | at least 24 | 40.0 | 36.3 | 30.9 | 41.6 | MHz | schematic |
+| Cutoff at code 15 over code 0 | at least 3.0 | 7.04 | 6.51 | 7.07 | 7.01 |  | schematic |
+| THD at code 0, 1 MHz, full scale | at most -36 | -40.2 | -37.7 | -36.7 | -45.0 | dBc | schematic |
+| Dynamic range at code 15 | at least 50 | 50.36 | 51.56 | 50.66 | 49.57 | dB | schematic |
+| Supply power at code 15 | at most 7 | 5.47 |  |  |  | mW | schematic |
+| Wake-up at code 0 | at most 1000 | 397 | 455 | 469 | 306 | ns | schematic |
+| Power-down current | at most 3 |  |  |  | 1.96 | uA | schematic |
+| Rejection, 1 MHz over 200 MHz, code 15 | at least 25 | 28.7 |  |  |  | dB | schematic |
+| Passband gain at full scale, code 15 | 1.9 to 3.9 | 2.44 | 2.29 | 2.27 | 2.46 | dB | schematic |
+| Step overshoot, codes 0 and 15 | at most 10 | 4.3 | 4.5 | 4.1 | 4.2 | % | schematic |
+| THD at code 0 under mismatch, worst of 8 samples | at most -36 | -34.2 |  |  |  | dBc | schematic, unmet |
+| Model against transistors | at most 5 |  |  |  |  | % | not built |
+
+Run: `signoff run signoff/hibquad.toml` on commit d2094a8, verdict SIGNOFF OPEN (thd0_mismatch, dr15 at ff_hot and model_fc open).
 
 Unmet rows and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
