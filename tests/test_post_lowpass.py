@@ -1,26 +1,18 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from records import jittered_grid, figures_of
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "lowpass.py"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 IN1 = 100e-6
 IN2 = 25e-6
 GAIN1 = 1.3
 GAIN2 = 0.02
-
-
-def jittered_grid(stop, step, seed):
-    generator = np.random.default_rng(seed)
-    steps = step * generator.uniform(0.5, 1.5, int(1.2 * stop / step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
 
 
 def two_tone_record(path, f1=1e6, f2=200e6, stop=3e-6):
@@ -42,13 +34,6 @@ def run_lowpass(path, f1, f2, in1, in2):
         [sys.executable, str(SCRIPT), str(path), "--f1", f1, "--f2", f2, "--in1", str(in1), "--in2", str(in2)],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(FIGURE.match(line) for line in lines), result.stdout
-    return {name: float(value) for name, value in (FIGURE.match(line).groups() for line in lines)}
 
 
 GAIN1_DB = 20 * math.log10(GAIN1)

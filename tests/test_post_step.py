@@ -6,19 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from records import jittered_grid, FIGURE
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "step.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 STEP = 1e-6
 OMEGA = 2 * np.pi * 30e6
-
-
-def jittered_grid(stop, step, seed):
-    generator = np.random.default_rng(seed)
-    steps = step * generator.uniform(0.5, 1.5, int(1.2 * stop / step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
 
 
 def second_order(time, damping):

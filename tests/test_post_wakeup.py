@@ -1,25 +1,17 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from records import jittered_grid, figures_of
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "wakeup.py"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RELEASE = 100e-9
 TAU = 100e-9
 FINAL = 120e-6
-
-
-def jittered_grid(stop, step, seed):
-    generator = np.random.default_rng(seed)
-    steps = step * generator.uniform(0.5, 1.5, int(1.2 * stop / step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
 
 
 def write_record(path, function, stop=5e-6):
@@ -40,13 +32,6 @@ def run_wakeup(path, expect, *options):
         [sys.executable, str(SCRIPT), str(path), "--release", str(RELEASE), "--expect", str(expect), *options],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(FIGURE.match(line) for line in lines), result.stdout
-    return {name: float(value) for name, value in (FIGURE.match(line).groups() for line in lines)}
 
 
 RUN_AFTER_RELEASE_NS = (5e-6 - RELEASE) * 1e9
