@@ -1,16 +1,14 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
-from records import jittered_grid, FIGURE
+from records import FIGURE, jittered_grid
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "step.py"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 STEP = 1e-6
 OMEGA = 2 * np.pi * 30e6
 
