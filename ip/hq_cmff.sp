@@ -2,6 +2,7 @@
 
 * SENSE PAIR
 * 3 of the unit's 2u fingers each, so the pair carries 1.2 I_B
+* 6u cascode fingers balance the sense pair's margin against the cascode's under the PMOS diode
 xsp sp ap vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xscp cm vbi sp vss sg13_lv_nmos w=18u l=0.5u ng=3
 xsn sn an vss vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -9,7 +10,7 @@ xscn cm vbi sn vss sg13_lv_nmos w=18u l=0.5u ng=3
 
 * PMOS MIRROR
 * 6 fingers in the diode, 5 and 7 at the outputs: I_B into tap a, 1.4 I_B into tap b
-* 10u/0.5u fingers: V_SD,sat near 0.2 V at 38 uA a finger (code 15)
+* 20u/1u fingers: L = 1u for flicker noise and output resistance on node A
 xpd cm cm vdd vdd sg13_lv_pmos w=120u l=1u ng=6
 xpap oap cm vdd vdd sg13_lv_pmos w=100u l=1u ng=5
 xpan oan cm vdd vdd sg13_lv_pmos w=100u l=1u ng=5

@@ -3,7 +3,7 @@
 * MIRROR FAMILY, HALF P
 * 5 x 2u at 0.13u: gm 1.9 mS at 192 uA (tt), overdrive 2I/gm = 0.2 V
 xm1p bp ap vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-xm3p ap vbi bp vss sg13_lv_nmos w=40u l=0.5u ng=5       ; 4u fingers keep the cascode in moderate inversion
+xm3p ap vbi bp vss sg13_lv_nmos w=40u l=0.5u ng=5       ; 8u fingers keep the cascode near weak inversion, for the window
 xmxp xp an vss vss sg13_lv_nmos w=10u l=0.13u ng=5      ; cross device, cancels M1 in differential mode
 xmxcp ap vbi xp vss sg13_lv_nmos w=40u l=0.5u ng=5
 xtap tap ap vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; tap a, weight 1
