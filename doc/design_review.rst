@@ -30,7 +30,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R4
      - At code 0, vbi and vbp charged by 5 to 10 uA take up to 1.3 us, so wake-up misses 1 us at ss_cold.
      - serious
-     - vbp diode at 8 x iref (96 uA), a replica floor of 24 uA at every code.
+     - vbp diode at 8 x iref (96 uA), a replica floor of 24 uA at every code. vbp carries about 20 pF of array gates (0.25 pF a unit, from an AC run of one 32u/1u device), over the 5 pF budget, and the wake-up bench is what covers it.
      - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved (397 ns at tt, 469 ns at ss_hot).
    * - R5
      - A macro that never wakes has a flat output that meets a 1% band at once.
