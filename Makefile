@@ -7,7 +7,7 @@ BLOCKS := blk_int blk_dynbias blk_cmff
 CORNERS := tt ss_cold ss_hot ff_hot
 TABLE := build/typical.md
 
-.PHONY: all table tables sizing-report blocks test pytest signoff clean
+.PHONY: all table tables sizing-report blocks layout layout-plot test pytest signoff clean
 
 all: table
 
@@ -36,13 +36,21 @@ blocks:
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic | head -n 1; \
 	done; done
 
+# LAYOUT
+# the GDS is rebuilt every time, it takes about a second
+layout:
+	$(PYTHON) layout/hq_int.py --out build/gds/hq_int.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_hq_int.py build/gds/hq_int.gds --out doc/hq_int_layout.png
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \

@@ -100,7 +100,4 @@ xwn15 an codeb3 sn15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xclp ap pd vss vss sg13_lv_nmos w=1u l=0.13u
 xcln an pd vss vss sg13_lv_nmos w=1u l=0.13u
 
-* WIRE LOADS
-xwap ap vss cparasitic c=40f
-xwan an vss cparasitic c=40f
 .ends hq_int

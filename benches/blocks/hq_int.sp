@@ -1,5 +1,8 @@
 hq_int integrator alone, tap-a current gain and array headroom at every code
 
+.include ip/hq_bias.sp
+.include ip/hq_dynbias.sp
+
 .param b0=0 b1=0 b2=0 b3=0 code=0 half=0
 
 * SUPPLIES
@@ -60,9 +63,7 @@ fnb an 0 voap {-half*0.5}
 let ugf = vector(16)
 let gain = vector(16)
 let pole = vector(16)
-let head = vector(16)
 let va = vector(16)
-let headhalf = vector(16)
 let vahalf = vector(16)
 let code = 0
 while code < 16
@@ -82,18 +83,12 @@ while code < 16
   alterparam half = 1
   reset
   op
-  let sdp = abs(@n.xdut.xsfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfp.nsg13_lv_pmos[vdss])
-  let sdn = abs(@n.xdut.xsfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfn.nsg13_lv_pmos[vdss])
-  let headhalf[code] = min(sdp, sdn)
   let vahalf[code] = max(v(ap), v(an))
 
 * M = 0, ARRAY HEADROOM
   alterparam half = 0
   reset
   op
-  let sdp = abs(@n.xdut.xsfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfp.nsg13_lv_pmos[vdss])
-  let sdn = abs(@n.xdut.xsfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfn.nsg13_lv_pmos[vdss])
-  let head[code] = min(sdp, sdn)
   let va[code] = max(v(ap), v(an))
 
 * TAP-A CURRENT GAIN
@@ -120,11 +115,9 @@ while code < 16
   let ugf{$c}_mhz = ugf[code]/1e6
   let dc_gain{$c} = gain[code]
   let nodeb{$c}_mhz = pole[code]/1e6
-  let head{$c}_mv = head[code]*1e3
   let va{$c}_v = va[code]
-  let head{$c}_half_mv = headhalf[code]*1e3
   let va{$c}_half_v = vahalf[code]
-  print ugf{$c}_mhz dc_gain{$c} nodeb{$c}_mhz head{$c}_mv va{$c}_v head{$c}_half_mv va{$c}_half_v
+  print ugf{$c}_mhz dc_gain{$c} nodeb{$c}_mhz va{$c}_v va{$c}_half_v
   let code = code + 1
 end
 .endc

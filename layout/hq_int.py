@@ -1,0 +1,712 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import tempfile
+
+import gdstk
+
+# DEVICE SIZES
+# keyed by the instance names of ip/hq_int.sp, w and l in um
+SIZES = {
+    "xm1p": dict(w=10, l=0.13, ng=5), "xm3p": dict(w=40, l=0.5, ng=5),
+    "xmxp": dict(w=10, l=0.13, ng=5), "xmxcp": dict(w=40, l=0.5, ng=5),
+    "xtap": dict(w=10, l=0.13, ng=5), "xtacp": dict(w=40, l=0.5, ng=5),
+    "xtbp": dict(w=14, l=0.13, ng=7), "xtbcp": dict(w=56, l=0.5, ng=7),
+    "xm1n": dict(w=10, l=0.13, ng=5), "xm3n": dict(w=40, l=0.5, ng=5),
+    "xmxn": dict(w=10, l=0.13, ng=5), "xmxcn": dict(w=40, l=0.5, ng=5),
+    "xtan": dict(w=10, l=0.13, ng=5), "xtacn": dict(w=40, l=0.5, ng=5),
+    "xtbn": dict(w=14, l=0.13, ng=7), "xtbcn": dict(w=56, l=0.5, ng=7),
+    "xc1": dict(w=35, l=35), "xc2": dict(w=35, l=35),
+    "xclp": dict(w=1, l=0.13, ng=1), "xcln": dict(w=1, l=0.13, ng=1),
+}
+for half in "pn":
+    SIZES[f"xsf{half}"] = dict(w=32, l=1, ng=8)
+    SIZES[f"xwf{half}"] = dict(w=8, l=0.13, ng=2)
+    for bit in range(1, 16):
+        SIZES[f"xs{half}{bit}"] = dict(w=32, l=1, ng=8)
+        SIZES[f"xw{half}{bit}"] = dict(w=8, l=0.13, ng=2)
+
+# CONNECTIONS
+# mirror, its cascode, the mirror's gate and the cascode's drain
+FAMILY = {
+    "p": [("xm1p", "xm3p", "ap", "ap"), ("xmxp", "xmxcp", "an", "ap"),
+          ("xtap", "xtacp", "ap", "oap"), ("xtbp", "xtbcp", "ap", "obp")],
+    "n": [("xm1n", "xm3n", "an", "an"), ("xmxn", "xmxcn", "ap", "an"),
+          ("xtan", "xtacn", "an", "oan"), ("xtbn", "xtbcn", "an", "obn")],
+}
+CLAMPS = {"p": ("xclp", "ap"), "n": ("xcln", "an")}
+NODE = {"p": "ap", "n": "an"}
+
+# array switch gates
+SWITCH_GATE = {
+    "xwfp": "pd", "xwp1": "codeb0", "xwp2": "codeb1", "xwp3": "codeb1",
+    "xwp4": "codeb2", "xwp5": "codeb2", "xwp6": "codeb2", "xwp7": "codeb2",
+    "xwp8": "codeb3", "xwp9": "codeb3", "xwp10": "codeb3", "xwp11": "codeb3",
+    "xwp12": "codeb3", "xwp13": "codeb3", "xwp14": "codeb3", "xwp15": "codeb3",
+    "xwfn": "pd", "xwn1": "codeb0", "xwn2": "codeb1", "xwn3": "codeb1",
+    "xwn4": "codeb2", "xwn5": "codeb2", "xwn6": "codeb2", "xwn7": "codeb2",
+    "xwn8": "codeb3", "xwn9": "codeb3", "xwn10": "codeb3", "xwn11": "codeb3",
+    "xwn12": "codeb3", "xwn13": "codeb3", "xwn14": "codeb3", "xwn15": "codeb3",
+}
+
+
+def array_units(half):
+    """Current source, switch and switch gate of every array unit of one half, by weight."""
+    units = {"f": [(f"xsf{half}", f"xwf{half}", SWITCH_GATE[f"xwf{half}"])]}
+    for number in range(1, 16):
+        weight = str(number.bit_length() - 1)
+        switch = f"xw{half}{number}"
+        units.setdefault(weight, []).append((f"xs{half}{number}", switch, SWITCH_GATE[switch]))
+    return units
+
+
+# COMMON-CENTROID ARRAY
+# groups are (half, weight); the two lower rows repeat the upper two turned by
+# 180 degrees, so every binary group of one half sits about the array centre and
+# the fixed and LSB units of one half face those of the other
+ARRAY_TOP = [
+    "p3 n3 p2 p3 n3 n2 p3 n3",
+    "n2 p1 n3 pf p0 p3 n1 p2",
+]
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+GRID = 0.005
+WIRE = 0.30          # M2 to M4 signal width
+TRACK = 0.60         # channel pitch
+CENTRE = 80.0        # symmetry axis of the core
+SWITCH_GAP = 0.6     # current source to its switch
+UNIT_GAP = 1.0       # switch to the next unit, room for the switch's gate contact
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def hwire(self, level, x0, x1, y, width=WIRE):
+        self.box(METAL[level], x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, level, x, y0, y1, width=WIRE):
+        self.box(METAL[level], x - width / 2, y0, x + width / 2, y1)
+
+    def via(self, level, x, y):
+        """Via from metal level to level + 1, with square landing pads."""
+        if level == 5:
+            self.box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            self.box(METAL[5], x - 0.36, y - 0.36, x + 0.36, y + 0.36)
+            self.box(METAL[6], x - 0.85, y - 0.85, x + 0.85, y + 0.85)
+            return
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (level, level + 1):
+            pad = 0.16 if metal == 1 else 0.155
+            self.box(METAL[metal], x - pad, y - pad, x + pad, y + pad)
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def label(self, level, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[level][0], texttype=TEXT[level][1]))
+
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
+
+
+# KIT DEVICES
+class Device:
+    """One kit PCell with the features that the wiring lands on."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        shapes = {}
+        for polygon in cell.get_polygons():
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            shapes.setdefault((polygon.layer, polygon.datatype), set()).add(tuple(snap(v) for v in (x0, y0, x1, y1)))
+        self.active = bounding(shapes.get(ACTIV, []))
+        self.strips = sorted(shapes.get(METAL[1], []))
+        self.fingers = sorted(shapes.get(GATPOLY, []))
+        self.plate = bounding(shapes.get((36, 0), []))
+        self.bottom = bounding(shapes.get(METAL[5], []))
+        self.top = bounding(shapes.get(METAL[6], []))
+
+    @property
+    def width(self):
+        return self.active[2] - self.active[0]
+
+    @property
+    def height(self):
+        return self.active[3] - self.active[1]
+
+    def strip_x(self, index):
+        x0, _, x1, _ = self.strips[index]
+        return (x0 + x1) / 2
+
+    def finger_x(self, index):
+        x0, _, x1, _ = self.fingers[index]
+        return (x0 + x1) / 2
+
+
+def bounding(boxes):
+    if not boxes:
+        return None
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def make_devices(workdir):
+    """Generates every distinct PCell once, one at a time, and reads them back."""
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path[:0] = [pdk, os.path.join(pdk, "pycell4klayout-api", "source", "python")]
+    import klayout.db as kdb
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    wanted = {}
+    for name, size in SIZES.items():
+        if name.startswith("xc") and "ng" not in size:
+            wanted[name] = ("cmim", {"w": um(size["w"]), "l": um(size["l"])})
+            continue
+        kind = "pmos" if name.startswith(("xs", "xw")) else "nmos"
+        fingers = size["ng"]
+        if name.startswith(("xs", "xw")):
+            wanted[name] = (kind, {"w": um(size["w"]), "l": um(size["l"]), "ng": str(fingers)})
+        else:
+            # mirror family and clamps are split into single fingers for interdigitation
+            wanted[name] = (kind, {"w": um(round(size["w"] / fingers, 4)), "l": um(size["l"]), "ng": "1"})
+
+    # static copies under unique names, since KLayout writes every variant as its PCell's name
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    names = {}
+    options = kdb.SaveLayoutOptions()
+    options.clear_cells()
+    for key in sorted(set((kind, tuple(sorted(p.items()))) for kind, p in wanted.values())):
+        pcell = layout.create_cell(key[0], "SG13_dev", dict(key[1]))
+        name = "hq_" + key[0] + "_" + "_".join(value.replace(".", "p") for _, value in key[1])
+        copy = layout.create_cell(name)
+        copy.copy_tree(pcell)
+        names[key] = name
+        options.add_cell(copy.cell_index())
+    path = os.path.join(workdir, "pcells.gds")
+    layout.write(path, options)
+
+    library = gdstk.read_gds(path)
+    cells = {cell.name: cell for cell in library.cells}
+    devices = {}
+    for name, (kind, parameters) in wanted.items():
+        cell = cells[names[(kind, tuple(sorted(parameters.items())))]]
+        devices[name] = Device(cell)
+    return devices
+
+
+# NMOS MIRROR FAMILY
+def family_order():
+    """Columns of the mirror row, left to right, as (half, pair index, finger)."""
+    kinds = range(len(FAMILY["p"]))
+    count = [SIZES[FAMILY["p"][k][0]]["ng"] for k in kinds]
+    for k in kinds:
+        for half in "pn":
+            mirror, cascode = FAMILY[half][k][:2]
+            if SIZES[mirror]["ng"] != count[k] or SIZES[cascode]["ng"] != count[k]:
+                sys.exit(f"{mirror} and {cascode} need the finger count of their family ({count[k]})")
+
+    # left half from the centre out: odd leftovers nearest the centre, halves
+    # alternating, then the remaining fingers in P-N and N-P pairs
+    left = []
+    extra = "p"
+    for k in kinds:
+        if count[k] % 2:
+            left.append((extra, k))
+            extra = "n" if extra == "p" else "p"
+    pairs = {k: count[k] // 2 for k in kinds}
+    flip = False
+    while any(pairs.values()):
+        for k in kinds:
+            if pairs[k]:
+                left.extend([("n", k), ("p", k)] if flip else [("p", k), ("n", k)])
+                pairs[k] -= 1
+                flip = not flip
+    right = [("n" if half == "p" else "p", k) for half, k in left]
+    columns = list(reversed(left)) + right
+
+    used = {}
+    order = []
+    for half, k in columns:
+        finger = used.get((half, k), 0)
+        used[(half, k)] = finger + 1
+        order.append((half, k, finger))
+    return order
+
+
+def draw_family(top, devices, y0):
+    order = family_order()
+    mirror_cells = [devices[FAMILY[h][k][0]] for h, k, _ in order]
+    cascode_cells = [devices[FAMILY[h][k][1]] for h, k, _ in order]
+    dummy_m = mirror_cells[0]
+    dummy_c = cascode_cells[0]
+
+    # column pitch from the widest mirror and cascode, cascode source over mirror drain
+    offsets = {m.strip_x(1) - c.strip_x(0) for m, c in zip(mirror_cells, cascode_cells)}
+    if len(offsets) > 1:
+        sys.exit("every mirror finger must have the same drain-to-source offset to its cascode")
+    offset = offsets.pop()
+    pitch = snap(max(m.width for m in mirror_cells + cascode_cells + [devices["xclp"]]) + 0.42)
+    columns = ["clamp p", "dummy"] + order + ["dummy", "clamp n"]
+    x_first = CENTRE - pitch * (len(columns) - 1) / 2 - pitch / 2
+
+    mirror_top = y0 + max(m.height for m in mirror_cells)
+    rail = (mirror_top + 0.68, mirror_top + 1.08)             # vss rail over the substrate tap
+    cascode_y = rail[1] + 0.62
+    cascode_top = cascode_y + max(c.height for c in cascode_cells)
+    gate_rail = (cascode_top + 0.20, cascode_top + 0.52)      # vbi
+    # ap and an side by side, each with a like neighbour, so both see the same wiring load
+    lower = {"ap": y0 - 1.2, "an": y0 - 1.8, "pd": y0 - 3.0}
+    upper = {net: gate_rail[1] + 0.7 + TRACK * i for i, net in enumerate(["oap", "ap", "an", "oan", "obp", "obn"])}
+
+    # node B of each mirror and cascode pair, one line over the cascode row
+    pairs = [("p", k) for k in reversed(range(len(FAMILY["p"])))] + [("n", k) for k in range(len(FAMILY["n"]))]
+    node_y = {pair: cascode_y + 0.8 + TRACK * i for i, pair in enumerate(pairs)}
+    if max(node_y.values()) > cascode_top - 0.5:
+        sys.exit("the cascode row is too short for the node-B lines")
+    node_x = {}
+
+    fingers = {}
+    gate_span = []
+    for index, column in enumerate(columns):
+        x = x_first + pitch * index
+        if column == "clamp p" or column == "clamp n":
+            half = column[-1]
+            name, node = CLAMPS[half]
+            device = devices[name]
+            top.place(device, x, y0)
+            mirror_gate(top, device, x, y0, down_to=lower["pd"])
+            top.vwire(1, x + device.strip_x(0), y0 + device.height, rail[0], width=0.16)
+            drain_x = x + device.strip_x(1)
+            strip_via(top, drain_x, y0 + device.height - 0.2)
+            top.vwire(2, drain_x, y0 + device.height - 0.2, upper[node])
+            top.via(2, drain_x, upper[node])
+            continue
+        if column == "dummy":
+            cx = x + offset
+            top.place(dummy_m, x, y0)
+            top.place(dummy_c, cx, cascode_y)
+            gx = mirror_gate(top, dummy_m, x, y0, down_to=None)
+            top.vwire(2, gx, y0 - 0.36, (rail[0] + rail[1]) / 2)
+            top.via(1, gx, (rail[0] + rail[1]) / 2)
+            for strip in range(len(dummy_m.strips)):
+                top.vwire(1, x + dummy_m.strip_x(strip), y0 + dummy_m.height, rail[0], width=0.16)
+            for strip in range(len(dummy_c.strips)):
+                top.vwire(1, cx + dummy_c.strip_x(strip), rail[1], cascode_y, width=0.16)
+            gx = cascode_gate(top, dummy_c, cx, cascode_y, gate_rail)
+            top.box(METAL[1], gx - 0.16, gate_rail[0], gx + 0.16, gate_rail[1])
+            top.via(1, gx, (gate_rail[0] + gate_rail[1]) / 2)
+            top.vwire(2, gx, (rail[0] + rail[1]) / 2, (gate_rail[0] + gate_rail[1]) / 2)
+            top.via(1, gx, (rail[0] + rail[1]) / 2)
+            continue
+
+        half, k, _ = column
+        mirror_name, cascode_name, gate_net, drain_net = FAMILY[half][k]
+        mirror, cascode = devices[mirror_name], devices[cascode_name]
+        cx = x + offset
+        top.place(mirror, x, y0)
+        top.place(cascode, cx, cascode_y)
+        gx = mirror_gate(top, mirror, x, y0, down_to=lower[gate_net])
+        fingers.setdefault(mirror_name, []).append(gx)
+        top.vwire(1, x + mirror.strip_x(0), y0 + mirror.height, rail[0], width=0.16)
+        jumper_x = x + mirror.strip_x(1)
+        line_y = node_y[(half, k)]
+        node_x.setdefault((half, k), []).append(jumper_x)
+        strip_via(top, jumper_x, y0 + mirror.height - 0.2)
+        strip_via(top, jumper_x, cascode_y + 0.2)
+        top.vwire(2, jumper_x, y0 + mirror.height - 0.2, line_y)
+        top.via(2, jumper_x, line_y)
+        gx = cascode_gate(top, cascode, cx, cascode_y, gate_rail)
+        gate_span.append(gx)
+        drain_x = cx + cascode.strip_x(1)
+        strip_via(top, drain_x, cascode_y + cascode.height - 0.2)
+        top.vwire(2, drain_x, cascode_y + cascode.height - 0.2, upper[drain_net])
+        top.via(2, drain_x, upper[drain_net])
+
+    # substrate tap under the vss rail
+    left = x_first - 0.5
+    right = x_first + pitch * len(columns) + 0.5
+    top.box(ACTIV, left, rail[0], right, rail[1])
+    top.box(PSD, left - 0.18, rail[0] - 0.18, right + 0.18, rail[1] + 0.18)
+    contacts_along(top, left + 0.2, right - 0.2, (rail[0] + rail[1]) / 2)
+    top.box(METAL[1], left, rail[0], right, rail[1])
+    top.label(1, "vss", left + 0.3, (rail[0] + rail[1]) / 2)
+
+    for pair, xs in node_x.items():
+        top.hwire(3, min(xs) - 0.15, max(xs) + 0.15, node_y[pair])
+
+    top.box(METAL[1], min(gate_span) - 0.16, gate_rail[0], max(gate_span) + 0.16, gate_rail[1])
+    top.label(1, "vbi", gate_span[0], (gate_rail[0] + gate_rail[1]) / 2)
+
+    family_left = x_first + pitch * 2
+    family_right = x_first + pitch * (len(columns) - 2)
+    for net in ("ap", "an"):
+        top.hwire(3, family_left - 1, family_right + 1, lower[net])
+    for net, y in upper.items():
+        top.hwire(3, x_first - 1, x_first + pitch * len(columns) + 1, y)
+    for net in ("oap", "obp"):
+        top.label(3, net, x_first - 0.8, upper[net])
+    for net in ("oan", "obn"):
+        top.label(3, net, x_first + pitch * len(columns) + 0.8, upper[net])
+    return {"lower": lower, "upper": upper, "top": upper["obn"] + 0.15,
+            "left": x_first, "right": x_first + pitch * len(columns), "fingers": fingers}
+
+
+def mirror_gate(top, device, x, y0, down_to):
+    """Poly pad and contact under a single finger, and the M2 drop to its bus."""
+    gx = x + device.finger_x(0)
+    finger_bottom = y0 + device.fingers[0][1]
+    top.box(GATPOLY, gx - 0.15, y0 - 0.51, gx + 0.15, finger_bottom + 0.01)
+    top.contact(gx, y0 - 0.36)
+    top.box(METAL[1], gx - 0.16, y0 - 0.52, gx + 0.16, y0 - 0.20)
+    top.via(1, gx, y0 - 0.36)
+    if down_to is not None:
+        top.vwire(2, gx, down_to, y0 - 0.36)
+        top.via(2, gx, down_to)
+    return gx
+
+
+def cascode_gate(top, device, x, y0, gate_rail):
+    """Poly pad and contact over a single finger, under the vbi rail."""
+    gx = x + device.finger_x(0)
+    finger_top = y0 + device.fingers[0][3]
+    active_top = y0 + device.height
+    half_width = max(0.15, (device.fingers[0][2] - device.fingers[0][0]) / 2)
+    top.box(GATPOLY, gx - half_width, finger_top - 0.01, gx + half_width, active_top + 0.51)
+    top.contact(gx, (gate_rail[0] + gate_rail[1]) / 2)
+    return gx
+
+
+def strip_via(top, x, y):
+    """Via1 on a PCell source or drain strip, widened to the via's enclosure."""
+    top.box(METAL[1], x - 0.105, y - 0.155, x + 0.105, y + 0.155)
+    top.box(VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    top.box(METAL[2], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def contacts_along(top, x0, x1, y, pitch=0.4):
+    count = int((x1 - x0 - 0.16) / pitch) + 1
+    start = (x0 + x1) / 2 - pitch * (count - 1) / 2
+    for i in range(count):
+        top.contact(start + pitch * i, y)
+
+
+def contacts_up(top, x, y0, y1, pitch=0.4):
+    count = int((y1 - y0 - 0.16) / pitch) + 1
+    start = (y0 + y1) / 2 - pitch * (count - 1) / 2
+    for i in range(count):
+        top.contact(x, start + pitch * i)
+
+
+# PMOS ARRAY
+def array_slots():
+    """Instance pairs per slot of the active rows, bottom row first."""
+    groups = {half: array_units(half) for half in "pn"}
+    top_rows = [row.split() for row in ARRAY_TOP]
+    width = len(top_rows[0])
+    turned = []
+    for row in reversed(top_rows):
+        mirrored = []
+        for tag in reversed(row):
+            half, weight = tag[0], tag[1]
+            if weight in "f0":
+                half = "n" if half == "p" else "p"
+            mirrored.append(half + weight)
+        turned.append(mirrored)
+    grid = [turned[1], turned[0], top_rows[1], top_rows[0]]
+    slots = []
+    for row in grid:
+        if len(row) != width:
+            sys.exit("every array row needs the same number of units")
+        line = []
+        for tag in row:
+            line.append(groups[tag[0]][tag[1]].pop(0) + (NODE[tag[0]], tag))
+        slots.append(line)
+    left = [unit for half in groups.values() for group in half.values() for unit in group]
+    if left:
+        sys.exit(f"array units without a slot: {left}")
+    return slots
+
+
+def draw_array(top, devices, y0, trunks):
+    slots = array_slots()
+    source = devices[slots[0][0][0]]
+    switch = devices[slots[0][0][1]]
+    for row in slots:
+        for unit in row:
+            if devices[unit[0]].cell is not source.cell or devices[unit[1]].cell is not switch.cell:
+                sys.exit("every array unit must have the same size")
+
+    unit_pitch = array_pitch(source, switch)
+    columns = len(slots[0]) + 2
+    rows = len(slots) + 2
+    lines = ["codeb0", "ap", "an", "codeb1", "codeb2", "codeb3", "pd", "vbp"]
+    channel0 = max(source.height, switch.height) + 1.3
+    row_pitch = snap(channel0 + TRACK * (len(lines) - 1) + 0.15 + 0.9)
+    x_first = CENTRE - unit_pitch * columns / 2
+
+    def line_y(row, net):
+        return y0 + row * row_pitch + channel0 + TRACK * lines.index(net)
+
+    active_left = x_first
+    active_right = x_first + unit_pitch * columns
+    ntap = (active_left - 1.6, active_left - 1.0), (active_right - UNIT_GAP + 1.0, active_right - UNIT_GAP + 1.6)
+    centres = {}
+    for row in range(rows):
+        y = y0 + row * row_pitch
+        vdd_y = y + 0.75 * source.height
+        sp_y = y + 0.25 * source.height
+        for column in range(columns):
+            x = x_first + column * unit_pitch
+            sx = x + source.width + SWITCH_GAP
+            dummy = row in (0, rows - 1) or column in (0, columns - 1)
+            top.place(source, x, y)
+            top.place(switch, sx, y)
+            gate_x = source_gate(top, source, x, y)
+            switch_gx = switch_gate(top, switch, sx, y)
+            if dummy:
+                for strip in range(len(source.strips)):
+                    strip_via(top, x + source.strip_x(strip), vdd_y)
+                for strip in range(len(switch.strips)):
+                    strip_via(top, sx + switch.strip_x(strip), vdd_y)
+                top.vwire(2, gate_x, y - 0.36, vdd_y)
+                top.vwire(2, switch_gx, vdd_y, y + switch.height + 0.36)
+                continue
+
+            _, _, code, node, tag = slots[row - 1][column - 1]
+            centres.setdefault(tag, []).append((x + source.width / 2, y + source.height / 2))
+            for strip in range(0, len(source.strips), 2):
+                strip_via(top, x + source.strip_x(strip), vdd_y)
+            sp_x = []
+            for strip in range(1, len(source.strips), 2):
+                sp_x.append(x + source.strip_x(strip))
+            for strip in range(0, len(switch.strips), 2):
+                sp_x.append(sx + switch.strip_x(strip))
+            for strip_x in sp_x:
+                strip_via(top, strip_x, sp_y)
+            top.hwire(2, min(sp_x) - 0.15, max(sp_x) + 0.15, sp_y, width=0.36)
+
+            top.vwire(2, gate_x, line_y(row - 1, "vbp"), y - 0.36)
+            top.via(2, gate_x, line_y(row - 1, "vbp"))
+            top.vwire(2, switch_gx, y + switch.height + 0.36, line_y(row, code))
+            top.via(2, switch_gx, line_y(row, code))
+            for strip in range(1, len(switch.strips), 2):
+                drain_x = sx + switch.strip_x(strip)
+                top.vwire(1, drain_x, y + switch.height, y + switch.height + 0.9, width=0.16)
+                strip_via(top, drain_x, y + switch.height + 0.75)
+                top.vwire(2, drain_x, y + switch.height + 0.75, line_y(row, node))
+                top.via(2, drain_x, line_y(row, node))
+
+        # vdd strap, row pSD
+        top.hwire(2, ntap[0][0], ntap[1][1], vdd_y, width=0.36)
+        for tap in ntap:
+            top.via(1, (tap[0] + tap[1]) / 2, vdd_y)
+        top.box(PSD, x_first - 0.18, y - 0.3, active_right - UNIT_GAP + 0.18, y + source.height + 0.3)
+
+    # channel lines: row r's switches below, row r + 1's gates above
+    for row in range(0, rows - 1):
+        for net in lines:
+            if net == "vbp" and row + 1 > rows - 2:
+                continue
+            if net != "vbp" and row == 0:
+                continue
+            if net in ("ap", "an"):
+                top.hwire(3, x_first + unit_pitch - 0.5, active_right - unit_pitch + 0.5, line_y(row, net))
+            else:
+                trunk = trunks[net]
+                top.hwire(3, trunk - 0.15, active_right - unit_pitch + 0.5, line_y(row, net))
+                top.via(3, trunk, line_y(row, net))
+
+    # well ties
+    bottom = y0 - 1.2
+    ceiling = y0 + (rows - 1) * row_pitch + source.height + 1.0
+    for x0, x1 in ntap:
+        top.box(ACTIV, x0, bottom, x1, ceiling)
+        contacts_up(top, (x0 + x1) / 2, bottom + 0.1, ceiling - 0.1)
+        top.box(METAL[1], x0, bottom, x1, ceiling)
+    # a tie between every two rows keeps each device within the latch-up distance
+    for row in range(1, rows):
+        y = y0 + row * row_pitch
+        top.box(ACTIV, ntap[0][0], y - 1.3, ntap[1][1], y - 0.9)
+        contacts_along(top, ntap[0][1] + 0.4, ntap[1][0] - 0.4, y - 1.1)
+        top.box(METAL[1], ntap[0][0], y - 1.3, ntap[1][1], y - 0.9)
+    top.box(NWELL, ntap[0][0] - 0.5, bottom - 0.5, ntap[1][1] + 0.5, ceiling + 0.5)
+    top.label(1, "vdd", (ntap[1][0] + ntap[1][1]) / 2, bottom + 1)
+
+    return {
+        "bottom": bottom - 0.5, "top": ceiling + 0.5,
+        "lines": {row: {net: line_y(row, net) for net in lines} for row in range(rows - 1)},
+        "left": ntap[0][0] - 0.5, "right": ntap[1][1] + 0.5, "centres": centres,
+    }
+
+
+def source_gate(top, device, x, y):
+    """Poly strap under the current source's fingers, contacted under each finger."""
+    xs = [x + device.finger_x(i) for i in range(len(device.fingers))]
+    first, last = device.fingers[0], device.fingers[-1]
+    top.box(GATPOLY, x + first[0], y - 0.52, x + last[2], y + first[1] + 0.01)
+    for gx in xs:
+        top.contact(gx, y - 0.36)
+    top.box(METAL[1], xs[0] - 0.13, y - 0.49, xs[-1] + 0.13, y - 0.23)
+    middle = len(xs) // 2
+    via_x = (xs[middle - 1] + xs[middle]) / 2 if len(xs) > 1 else xs[0]
+    top.box(VIA[1], via_x - 0.095, y - 0.455, via_x + 0.095, y - 0.265)
+    top.box(METAL[2], via_x - 0.15, y - 0.51, via_x + 0.15, y - 0.21)
+    return via_x
+
+
+def switch_gate(top, device, x, y):
+    """Poly strap over the switch's fingers, contacted right of its active."""
+    first = device.fingers[0]
+    finger_top = y + first[3]
+    gx = x + device.width + 0.30
+    y_top = y + device.height
+    top.box(GATPOLY, x + first[0], finger_top - 0.01, gx + 0.15, y_top + 0.51)
+    top.contact(gx, y_top + 0.36)
+    top.box(METAL[1], gx - 0.16, y_top + 0.20, gx + 0.16, y_top + 0.52)
+    top.via(1, gx, y_top + 0.36)
+    return gx
+
+
+# INTEGRATION CAPACITOR
+def draw_capacitors(top, devices, y0, trunk):
+    """C1 left (top plate on ap), C2 right (top plate on an), mirrored about the centre."""
+    c1, c2 = devices["xc1"], devices["xc2"]
+    gap = 10.0
+    placed = {}
+    for name, device, side in (("xc1", c1, -1), ("xc2", c2, 1)):
+        _, _, bx1, _ = device.bottom
+        bx0 = device.bottom[0]
+        if side < 0:
+            x = CENTRE - gap / 2 - bx1
+        else:
+            x = CENTRE + gap / 2 - bx0
+        top.place(device, x, y0)
+        placed[name] = (x, device)
+
+    height = c1.bottom[3] - c1.bottom[1]
+    lead_top = y0 + c1.top[3] - 3.0          # top-plate leads
+    for name, side, top_net in (("xc1", -1, "ap"), ("xc2", 1, "an")):
+        x, device = placed[name]
+        plate_edge = x + (device.top[2] if side < 0 else device.top[0])
+        land = CENTRE + side * 3.4
+        top.box(METAL[6], plate_edge, lead_top, land - side * 0.85, lead_top + 2.6)
+        top.via(5, land, lead_top + 1.3)
+        top.via(4, land, lead_top + 1.3)
+        top.hwire(4, land, trunk[top_net], lead_top + 1.3, width=0.4)
+
+    for name, side, bottom_net, row in (("xc1", -1, "an", 0), ("xc2", 1, "ap", 1)):
+        x, device = placed[name]
+        edge = x + (device.bottom[2] if side < 0 else device.bottom[0])
+        y = y0 + device.bottom[1] + 3.0 + 2.0 * row
+        target = trunk[bottom_net]
+        top.hwire(5, edge + side * 0.5, target - side * 0.3, y, width=0.6)
+        top.via(4, target, y)
+    return {"bottom": y0 + c1.bottom[1], "top": y0 + c1.bottom[1] + height}
+
+
+# TOP LEVEL
+def build(out):
+    with tempfile.TemporaryDirectory() as workdir:
+        devices = make_devices(workdir)
+    top = Drawing("hq_int")
+
+    family_y = 4.0
+    trunk = {"ap": CENTRE - 1.0, "an": CENTRE + 1.0}
+    family = draw_family(top, devices, family_y)
+
+    cap_y = family["top"] + 3.0 - devices["xc1"].bottom[1]
+    caps = draw_capacitors(top, devices, cap_y, trunk)
+
+    side = ["codeb0", "codeb1", "codeb2", "codeb3", "pd", "vbp"]
+    array_y = caps["top"] + 3.5
+    # trunks left of the array's well, one track apart
+    span = array_pitch(devices["xsfp"], devices["xwfp"]) * (len(ARRAY_TOP[0].split()) + 2)
+    well_left = CENTRE - span / 2 - 2.1
+    trunks = {net: well_left - 1.0 - TRACK * (len(side) - 1 - i) for i, net in enumerate(side)}
+    array = draw_array(top, devices, array_y, trunks)
+
+    # central node-A trunks, NMOS buses to the last array channel
+    last = max(array["lines"])
+    for net, x in trunk.items():
+        y_end = array["lines"][last][net]
+        top.vwire(4, x, family["lower"][net] - 0.2, y_end + 0.2, width=0.4)
+        for y in (family["lower"][net], family["upper"][net]):
+            top.via(3, x, y)
+        for row in array["lines"]:
+            if row > 0:
+                top.via(3, x, array["lines"][row][net])
+        top.label(4, net, x, caps["bottom"] + 1.0)
+
+    # side trunks, pd down to the clamps
+    for net, x in trunks.items():
+        rows = [array["lines"][row][net] for row in array["lines"] if net in array["lines"][row]]
+        y_low = min(rows)
+        if net == "pd":
+            y_low = family["lower"]["pd"]
+            top.hwire(3, x - 0.15, family["right"], y_low)
+            top.via(3, x, y_low)
+        top.vwire(4, x, y_low - 0.2, max(rows) + 0.2)
+        top.label(4, net, x, max(rows))
+
+    (x0, y0), (x1, y1) = top.cell.bounding_box()
+    if x1 - x0 > 160 or y1 - y0 > 160:
+        sys.exit(f"hq_int is {x1 - x0:.2f} x {y1 - y0:.2f} um, larger than 160 x 160 um")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top.cell, *top.cell.dependencies(True))
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    library.write_gds(out)
+    print(f"hq_int: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")
+    report_centroids(family["fingers"], array["centres"])
+
+
+def report_centroids(fingers, centres):
+    """Prints how far each device's centroid sits from the centre of its group."""
+    every = [x for xs in fingers.values() for x in xs]
+    axis = sum(every) / len(every)
+    print("mirror fingers, centroid from the row's axis (um):")
+    print("  " + "  ".join(f"{name} {sum(xs) / len(xs) - axis:+.2f}" for name, xs in fingers.items()))
+    every = [point for points in centres.values() for point in points]
+    middle = [sum(p[i] for p in every) / len(every) for i in (0, 1)]
+    print("array groups, centroid from the array centre, x and y (um):")
+    line = []
+    for tag in sorted(centres):
+        points = centres[tag]
+        dx = sum(p[0] for p in points) / len(points) - middle[0]
+        dy = sum(p[1] for p in points) / len(points) - middle[1]
+        line.append(f"{tag} {dx:+.2f} {dy:+.2f}")
+    print("  " + "  ".join(line))
+
+
+def array_pitch(source, switch):
+    return snap(source.width + SWITCH_GAP + switch.width + UNIT_GAP)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws the hq_int core from the kit's PCells.")
+    parser.add_argument("--out", default="build/gds/hq_int.gds")
+    build(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+# hq_int layout
+
+The drawn core is one integrator with its current array, about 150 x 120 um. The PMOS array sits on top, the two MIMs in the middle and the NMOS mirror family at the bottom, all symmetric about one vertical axis. The node-A trunks (ap left, an right, Metal4) run up that axis from the mirror row, between the two MIMs, into every array channel.
+
+![hq_int layout](hq_int_layout.png)
+
+The picture is generated. `make layout` runs `layout/hq_int.py`, which builds every device from the kit's PCells and writes `build/gds/hq_int.gds`, and `make layout-plot` draws this PNG from that GDS with `layout/plot_hq_int.py`.
+
+## Floorplan
+
+- Array: 32 units of current source (vbp) and switch in 4 rows of 8, ringed by dummy units with every terminal on vdd. Each row has its own channel of Metal3 lines above it (codeb0, ap, an, codeb1 to codeb3, pd, and vbp for the row above). The code lines, pd and vbp leave on Metal4 trunks at the left edge.
+- MIMs: xc1 (top plate on ap) on the left and xc2 (top plate on an) on the right, mirror images of each other. Each top plate leaves on TopMetal1 towards the axis and each bottom plate on Metal5, so both nodes see one top and one bottom plate.
+- Mirror family: one row of single-finger mirror devices with the cascode of the same pair directly above each finger, a dummy column at each end and the power-down clamps outside the dummies. A substrate-tap rail (vss) runs between the two rows, vbi runs over the cascodes, the gate lines (ap, an, pd) run under the mirrors and the outputs (oap, oan, obp, obn) over the cascodes.
+
+## Matching
+
+The array follows one common-centroid pattern. The upper two rows are written in the script, and the lower two repeat them turned by 180 degrees, so every binary group of each half (weights 2, 4 and 8) has its centroid on the array centre. The fixed unit and the codeb0 unit are single, so those of half P sit above the centre and those of half N mirror them below.
+
+The mirror family is interdigitated about the row's axis. Fingers of P and N alternate, the right half repeats the left with P and N exchanged, and the odd finger of each device sits next to the axis. The script prints the centroid offsets when it runs. For the sizes drawn now every mirror device is within 0.6 um of the axis.
+
+Wiring is kept symmetric between the halves. In every channel ap and an run side by side, each with a static line on its other side, and the node-B lines over the cascodes are ordered so that each half's line has the same neighbours as its twin.
+
+## Sizes
+
+Every device size is in the table `SIZES` at the top of `layout/hq_int.py`, keyed by the instance names of `ip/hq_int.sp`. Placement is derived from the PCells' active areas, strips and fingers, so a new size is drawn by editing that table. The mirror family needs the same finger count for a mirror and its cascode, since each cascode finger sits over its mirror finger, and every array unit must have the same size.
+
+## Results
+
+| Check | Result |
+|---|---|
+| DRC (kit deck, no density) | RESULT_DRC |
+| LVS | RESULT_LVS |
+| Wiring capacitance, ap and an | RESULT_CAP |
+| ugf15 at tt, ss_cold, ss_hot, ff_hot | RESULT_UGF |
+
+RESULT_RUN
