@@ -53,6 +53,7 @@ Unmet rows and the parts not built yet are listed, with their reasons, in `signo
 
 - `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner (one `signoff sim` per bench).
 - `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`.
+- `make layout` draws the integrator core into `build/gds/hq_int.gds` from `layout/hq_int.py`, and `make layout-plot` redraws `doc/hq_int_layout.png` from it (see `doc/hq_int_layout.md`). `make test` draws it first.
 
 `make blocks` runs the block benches (integrator, dynamic bias, CMFF) at the four corners, and `make sizing-report` prints the device sizes read off the gm/ID tables.
 

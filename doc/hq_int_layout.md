@@ -26,11 +26,12 @@ Every device size is in the table `SIZES` at the top of `layout/hq_int.py`, keye
 
 ## Results
 
-| Check | Result |
-|---|---|
-| DRC (kit deck, no density) | RESULT_DRC |
-| LVS | RESULT_LVS |
-| Wiring capacitance, ap and an | RESULT_CAP |
-| ugf15 at tt, ss_cold, ss_hot, ff_hot | RESULT_UGF |
+From `signoff run signoff/hq_int.toml -j 2` on commit 51cb934, which signs off the extracted core alone (kind analog, capacitance extracted by Magic). The integrator figures come from the blk_int bench on that extracted netlist.
 
-RESULT_RUN
+| Check | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| ugf15 (limit at least 24) | 39.20 | 36.16 | 30.63 | 40.35 | MHz |
+| Node-B pole at code 15 | 2311 | 2458 | 1874 | 2043 | MHz |
+| DC gain at code 15 | 48.6 | 36.5 | 36.8 | 45.4 | |
+
+DRC reports no error in the kit's deck (density rules are not run on this block), LVS matches `ip/hq_int.sp`, and the planted fault `tests/faults/hq_int_unit_on_codeb1.patch` fails LVS. The extracted wiring capacitance is 254 fF on ap and 258 fF on an (102 fF of it between them), and 23.5 to 27.3 fF on each node-B net.
