@@ -1,26 +1,36 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/hibquad.toml
+CROSSINGS := benches/crossings.toml
+LIMITS := signoff/hibquad.limits.toml signoff/hq_int.limits.toml
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 BENCHES := ac thd noise power wakeup pdown lowpass step
-BLOCKS := blk_int blk_dynbias blk_cmff
-CORNERS := tt ss_cold ss_hot ff_hot
+BLOCKS := blk_int blk_cmff
+PROBES := blk_int_headroom blk_dynbias
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+CROSSING_CORNERS := x_ss_cold,x_ff_low,x_sf,x_fs,x_ff_cold,x_ff_wcs,x_ss_bcs
+CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 
-.PHONY: all table tables sizing-report blocks test pytest signoff clean
+.PHONY: all table tables sizing-report blocks crossings test pytest signoff clean FORCE
 
-all: table
+all: tables table
 
 # TYPICAL TABLE
-# one signoff sim per bench at one corner, nominal devices only
-table: tables
-	@mkdir -p build
+# every bench in its own signoff sim and folder, side by side
+table:
+	@rm -f $(TABLE)
+	@$(MAKE) --no-print-directory -j $(JOBS) $(BENCHES:%=build/typical/%.md)
 	@printf '| Row | Limit | Value | Unit | Corner | Status |\n|---|---|---|---|---|---|\n' > $(TABLE)
-	@set -e; for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 > build/sim.$$bench.log 2>&1 || { cat build/sim.$$bench.log; exit 1; }; \
-	  tail -n +3 build/signoff/hibquad.sim.$$bench/spec/table.md | awk -F'|' '{ print "|" $$2 "|" $$3 "|" $$4 "|" $$5 "|" $$6 "|" $$9 "|" }' >> $(TABLE); \
-	done
+	@cat $(BENCHES:%=build/typical/%.md) >> $(TABLE)
 	@cat $(TABLE)
+
+build/typical/%.md: FORCE
+	@mkdir -p build/typical
+	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0 -j 1 --out build/typical/$* > build/typical/$*.log 2>&1 \
+	  || { cat build/typical/$*.log; exit 1; }
+	@tail -n +3 build/typical/$*/spec/table.md | awk -F'|' '{ print "|" $$2 "|" $$3 "|" $$4 "|" $$5 "|" $$6 "|" $$9 "|" }' > $@
 
 # GM/ID TABLES
 tables:
@@ -30,11 +40,23 @@ sizing-report: tables
 	$(PYTHON) sizing/report.py --tables build/sizing
 
 # BLOCK BENCHES
+# blk_int_headroom and blk_dynbias probe devices by name, so they need the schematics
 blocks:
-	@set -e; for bench in $(BLOCKS); do for corner in $(CORNERS); do \
-	  echo "== $$bench $$corner"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic | head -n 1; \
-	done; done
+	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/blocks/netlist
+	$(SIGNOFF) sim $(CONFIG) $(PROBES) --corner $(CORNERS) --samples 0 -j $(JOBS) --schematic --out build/blocks/schematic
+
+# CROSSINGS
+# The table is written even when a simulation fails, and then shows which figures are missing.
+crossings:
+	@mkdir -p build
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/crossings/netlist > build/crossings.netlist.log 2>&1 || { status=1; tail -n 30 build/crossings.netlist.log; }; \
+	$(SIGNOFF) sim $(CROSSINGS) blk_dynbias --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --schematic \
+	  --out build/crossings/schematic > build/crossings.schematic.log 2>&1 || { status=1; tail -n 30 build/crossings.schematic.log; }; \
+	$(PYTHON) benches/crossings.py $(CROSSINGS) build/crossings/netlist/spec build/crossings/schematic/spec \
+	  --limits $(LIMITS) --commit $$(git describe --always --dirty) --out build/crossings.md --doc doc/crossings.md || status=1; \
+	cat build/crossings.md; exit $$status
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
@@ -45,7 +67,10 @@ pytest:
 signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  start=$$(date +%s); status=0; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=$$?; \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s wall time"; \
+	  [ $$status -eq 0 ]; \
 	done
 
 clean:

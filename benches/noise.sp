@@ -31,5 +31,9 @@ let dr_strict_db = dr_db - 20*log10(2)
 let onoise_rms = sqrt(onoise_total)
 print onoise_rms in_rms dr_db dr_strict_db
 print all > noise_devices.txt
+
+* EXPANDED NETLIST
+* the post step groups the noise sources by the nets that they reach
+listing expand > noise_listing.txt
 .endc
 .end

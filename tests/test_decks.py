@@ -83,11 +83,19 @@ def test_thd_sees_the_full_scale_input(tmp_path):
 
 def test_noise_reads_the_known_output_noise(tmp_path):
     figures = run_bench("noise", tmp_path)
-    density = 2 * 0.25**2 * 4 * BOLTZMANN * 300.15 * 1e3
+    density = 0.25**2 * 4 * BOLTZMANN * 300.15 * (3e3 + 1e3)
     input_rms = math.sqrt(density * (100e6 - 10e3)) / H0
     expected = 20 * math.log10(192e-6 / math.sqrt(2) / input_rms)
     assert figures["dr_db"] == pytest.approx(expected, abs=0.1)
     assert figures["dr_strict_db"] == pytest.approx(expected - 20 * math.log10(2), abs=0.1)
+
+
+def test_noise_groups_follow_the_nets_of_the_stand_in(tmp_path):
+    figures = run_bench("noise", tmp_path)
+    assert figures["noise_a2_pct"] == pytest.approx(75, abs=0.5)
+    assert figures["noise_bias_pct"] == pytest.approx(25, abs=0.5)
+    assert figures["noise_a1_pct"] < 0.1 and figures["noise_out_pct"] < 0.1
+    assert figures["noise_bench_pct"] < 0.5
 
 
 def test_power_and_power_down_current(tmp_path):

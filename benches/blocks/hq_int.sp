@@ -1,4 +1,6 @@
-hq_int integrator alone, tap-a current gain and array headroom at every code
+hq_int integrator alone, tap-a current gain at every code
+.include ip/hq_bias.sp
+.include ip/hq_dynbias.sp
 
 .param b0=0 b1=0 b2=0 b3=0 code=0 half=0
 
@@ -47,23 +49,24 @@ vobp load obp 0
 vobn load obn 0
 
 * M = 1/2 HOLD
-* An integrator alone has no dc operating point under a dc input. These return the
-* differential tap-a current to node A with weight 1, as integrator 2 sees it in
-* the filter, so the input I_B/2 holds the mirror at I_B(1 +- 1/2). They are off
-* (half = 0) for the ac sweep.
-fpa ap 0 voap {half*0.5}
-fpb ap 0 voan {-half*0.5}
-fna an 0 voan {half*0.5}
-fnb an 0 voap {-half*0.5}
+* An integrator alone has no dc operating point under a dc input. The hold returns
+* the differential tap-a current to node A with weight 1, as integrator 2 sees it
+* in the filter, so the input I_B/2 holds the mirror at I_B(1 +- 1/2). Its return
+* is low-passed at 16 uHz, so at 100 Hz the loop is open and the ac gain is the
+* integrator's own. It is off (half = 0) for the m = 0 sweep.
+fhp 0 hold voap 1
+fhn 0 hold voan -1
+rhold hold 0 1
+chold hold 0 10k
+gpa ap 0 hold 0 {half*0.5}
+gna an 0 hold 0 {-half*0.5}
 
 .control
+save voap#branch voan#branch
 let ugf = vector(16)
 let gain = vector(16)
 let pole = vector(16)
-let head = vector(16)
-let va = vector(16)
-let headhalf = vector(16)
-let vahalf = vector(16)
+let gainhalf = vector(16)
 let code = 0
 while code < 16
   let bit0 = code - 2*floor(code/2)
@@ -76,34 +79,23 @@ while code < 16
   alterparam b3 = $&bit3
   alterparam code = $&code
 
-* M = 1/2, ARRAY HEADROOM
-* The fixed unit is always on and sized as every switched unit. Its V_SD is what
-* the switch leaves, so this is the margin to the knee of unit and switch together.
+* M = 1/2, GAIN AT 100 HZ
   alterparam half = 1
   reset
-  op
-  let sdp = abs(@n.xdut.xsfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfp.nsg13_lv_pmos[vdss])
-  let sdn = abs(@n.xdut.xsfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfn.nsg13_lv_pmos[vdss])
-  let headhalf[code] = min(sdp, sdn)
-  let vahalf[code] = max(v(ap), v(an))
+  ac lin 1 100 100
+  let gainhalf[code] = mag(i(voap) - i(voan))
 
-* M = 0, ARRAY HEADROOM
-  alterparam half = 0
-  reset
-  op
-  let sdp = abs(@n.xdut.xsfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfp.nsg13_lv_pmos[vdss])
-  let sdn = abs(@n.xdut.xsfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsfn.nsg13_lv_pmos[vdss])
-  let head[code] = min(sdp, sdn)
-  let va[code] = max(v(ap), v(an))
-
-* TAP-A CURRENT GAIN
+* M = 0, TAP-A CURRENT GAIN
 * M1 and the cross device see the same node-B pole, which cancels at node A. The
 * tap-a cascode node repeats node B (same devices, same current), so its pole is
 * read where the excess phase over the integrator's -90 reaches 45 degrees.
+  alterparam half = 0
+  reset
   ac dec 40 100 100g
   let h = i(voap) - i(voan)
   let hmag = mag(h)
   let hph = cph(h)*180/pi
+  unlet gain_low f_unity f_excess45
   meas ac gain_low find hmag at=100
   meas ac f_unity when hmag=1 fall=1
   meas ac f_excess45 when hph=-135 fall=1
@@ -119,12 +111,9 @@ while code < 16
   set c = "$&code"
   let ugf{$c}_mhz = ugf[code]/1e6
   let dc_gain{$c} = gain[code]
+  let dc_gain{$c}_half = gainhalf[code]
   let nodeb{$c}_mhz = pole[code]/1e6
-  let head{$c}_mv = head[code]*1e3
-  let va{$c}_v = va[code]
-  let head{$c}_half_mv = headhalf[code]*1e3
-  let va{$c}_half_v = vahalf[code]
-  print ugf{$c}_mhz dc_gain{$c} nodeb{$c}_mhz head{$c}_mv va{$c}_v head{$c}_half_mv va{$c}_half_v
+  print ugf{$c}_mhz dc_gain{$c} dc_gain{$c}_half nodeb{$c}_mhz
   let code = code + 1
 end
 .endc

@@ -9,32 +9,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wave  # noqa: E402
 
 LINE = re.compile(r"^(\S+) = (\S+)$")
+ENTRY = re.compile(r"^\s*\d+\s*:\s*(\S.*)$")
 TOTAL = "onoise_total"
 SUM_TOLERANCE = 0.01
 
 # NODE GROUPS
-# integrator devices that load their own node A, and the taps and CMFF outputs that feed each node
-OWN = r"(xm1|xm3|xmx|xmxc|xsf|xwf|xcl)[pn]|x[sw][pn]\d+|xc[12]"
-TAP_A = r"xta[pn]|xtac[pn]"
-TAP_B = r"xtb[pn]|xtbc[pn]"
-GROUPS = (
-    ("a1", rf"xint1\.({OWN}|{TAP_B})|xint2\.({TAP_A})|xcm1\.xpb[pn]|xcm2\.xpa[pn]"),
-    ("a2", rf"xint2\.({OWN})|xint1\.({TAP_A})|xcm1\.xpa[pn]"),
-    ("out", rf"xint2\.({TAP_B})|xcm2\.xpb[pn]"),
-    ("bias", r"xbias\.\w+|xdyn\.\w+|xcm[12]\.(xs[pn]|xsc[pn]|xpd|xpu)"),
-)
+# Nets of the macro's top level, as the bench sees them. A source whose channel reaches
+# none of them feeds the bias (vbp, vbi, the CMFF diode, the reference).
+NODES = {"inp": "a1", "inn": "a1", "ap2": "a2", "an2": "a2", "outp": "out", "outn": "out"}
+GROUPS = ("a1", "a2", "out", "bias", "bench")
+
+# ELEMENT KINDS
+# nodes of each kind in the expanded listing; None means up to the model name
+TWO_NODES = set("rclvibhfd")
+FOUR_NODES = set("eg")
+CHANNEL = set("mn")     # drain, gate, source, bulk, then the model
+SERIES = set("rl")
 
 
-def read_entries(path):
+def read_text(path):
     try:
-        lines = Path(path).read_text(encoding="ascii").splitlines()
+        return Path(path).read_text(encoding="ascii").splitlines()
     except FileNotFoundError:
         raise wave.WaveError(f"{path}: no such file") from None
     except (OSError, ValueError) as error:
         raise wave.WaveError(f"{path}: cannot read: {error}") from None
 
+
+def read_entries(path):
     entries = {}
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(read_text(path), 1):
         if not line.startswith(TOTAL):
             continue
         match = LINE.match(line.strip())
@@ -46,39 +50,124 @@ def read_entries(path):
     return entries
 
 
-def device_path(name):
-    """Instance path of a noise source below the bench, or None for a bench element."""
-    element = name[len(TOTAL) + 1:]
-    match = re.match(r"^[a-z]\.xdut\.(.+)\.\w+$", element)
-    return match.group(1) if match else None
+# EXPANDED LISTING
+
+def read_listing(path):
+    """Nodes of every element of ngspice's 'listing expand', by element name."""
+    lines = []
+    models = set()
+    for number, line in enumerate(read_text(path), 1):
+        match = ENTRY.match(line)
+        if not match:
+            continue
+        fields = match.group(1).lower().split()
+        if fields[0] == ".model" and len(fields) > 1:
+            models.add(fields[1])
+        elif fields[0][0].isalpha():
+            lines.append((number, fields))
+
+    elements = {}
+    for number, fields in lines:
+        name, kind = fields[0], fields[0][0]
+        if kind in TWO_NODES:
+            nodes = fields[1:3]
+            count = 2
+        elif kind in FOUR_NODES:
+            nodes = fields[1:5]
+            count = 4
+        elif kind in CHANNEL:
+            nodes = []
+            for field in fields[1:]:
+                if field in models:
+                    break
+                nodes.append(field)
+            else:
+                raise wave.WaveError(f"{path}:{number}: {name} names no model of the listing")
+            count = 4
+        else:
+            continue
+        if len(nodes) < count:
+            raise wave.WaveError(f"{path}:{number}: {name} has {len(nodes)} nodes, not {count}")
+        elements[name] = nodes
+    if not elements:
+        raise wave.WaveError(f"{path}: no element in the listing")
+    return elements
 
 
-def group_of(path):
-    if path is None:
-        return "bench"
-    for group, pattern in GROUPS:
-        if re.fullmatch(pattern, path):
-            return group
-    raise wave.WaveError(f"device {path} belongs to no node group")
+def terminals(name, nodes):
+    """Nodes through which an element's current flows."""
+    if name[0] in CHANNEL:
+        return nodes[0], nodes[2]
+    return nodes[0], nodes[1]
+
+
+def top_net(net):
+    """Net name at the macro's top level, or None for a net inside one of its blocks."""
+    depth = net.count(".")
+    if depth == 0:
+        return net
+    if depth == 1:
+        return net.split(".", 1)[1]
+    return None
+
+
+class Netlist:
+    def __init__(self, elements):
+        self.elements = elements
+        self.paths = {}
+        for name, nodes in elements.items():
+            if name[0] in CHANNEL or name[0] in SERIES:
+                first, second = terminals(name, nodes)
+                self.paths.setdefault(first, []).append(second)
+                self.paths.setdefault(second, []).append(first)
+
+    def reached(self, name):
+        """Top-level nets that an element's current reaches through nets inside the blocks."""
+        if name not in self.elements:
+            raise wave.WaveError(f"{name} is not in the listing")
+        stack = list(terminals(name, self.elements[name]))
+        seen = set()
+        nets = set()
+        while stack:
+            net = stack.pop()
+            if net in seen:
+                continue
+            seen.add(net)
+            top = top_net(net)
+            if top is not None:
+                nets.add(top)
+            else:
+                stack.extend(self.paths.get(net, ()))
+        return nets
+
+    def group(self, name):
+        if "." not in name:
+            return "bench"
+        nets = self.reached(name)
+        signal = {NODES[net] for net in nets if net in NODES}
+        if len(signal) > 1:
+            raise wave.WaveError(f"{name} reaches {', '.join(sorted(nets))}, more than one node")
+        return signal.pop() if signal else "bias"
 
 
 def measure(args):
     entries = read_entries(args.file)
+    netlist = Netlist(read_listing(args.listing))
     total = entries.pop(TOTAL)
     if not total > 0:
         raise wave.WaveError(f"{args.file}: {TOTAL} is {total:g}")
 
     # ngspice lists each device's sum and then its parts, and only the parts add up
+    prefix = TOTAL + "_"
     devices = {name for name in entries if any(other.startswith(name + "_") for other in entries)}
-    power = {group: 0.0 for group, _ in GROUPS}
-    power["bench"] = 0.0
+    power = dict.fromkeys(GROUPS, 0.0)
     for name, value in entries.items():
         if name in devices:
             continue
         owner = name.rsplit("_", 1)[0]
         if owner not in devices:
             raise wave.WaveError(f"{args.file}: {name} is no part of a device")
-        power[group_of(device_path(owner))] += value
+        power[netlist.group(owner[len(prefix):].lower())] += value
 
     counted = sum(power.values())
     if abs(counted - total) > SUM_TOLERANCE * total:
@@ -89,6 +178,7 @@ def measure(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="noise_groups.py", description="output noise power by node")
     parser.add_argument("file", help="'print all' of the integrated noise plot, with sqrnoise set")
+    parser.add_argument("--listing", required=True, help="ngspice 'listing expand' of the same deck")
     return wave.run(parser, measure, argv)
 
 

@@ -21,14 +21,19 @@ gop outp 0 y 0 0.7
 gon outn 0 y 0 -0.7
 
 * OUTPUT NOISE
-* two 1 kOhm resistors, each through 0.25 S into one pin
-rzp zp 0 1k
-rzn zn 0 1k
-gnp outp 0 zp 0 0.25
-gnn outn 0 zn 0 0.25
+* 3 kOhm on ap2, one level down, and 1 kOhm on vbi, each through 0.25 S into one pin:
+* three quarters of the output noise power on node A2 and one quarter in the bias
+xnoise ap2 standin_resistor
+rzn vbi 0 1k
+gnp outp 0 ap2 0 0.25
+gnn outn 0 vbi 0 0.25
 
 * SUPPLY CURRENT
 * 1 mA per volt on code3 while awake, 2 uA per volt on pd
 bsupply vdd 0 i = 1m*v(code3)*(1 - v(pd)/v(vdd)) + 2u*v(pd)
 rref iref 0 10k
 .ends hibquad
+
+.subckt standin_resistor a
+ra a 0 3k
+.ends standin_resistor
