@@ -5,6 +5,7 @@ CROSSINGS := benches/crossings.toml
 LIMITS := signoff/hibquad.limits.toml signoff/hq_int.limits.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+RUN_FLAGS ?=
 BENCHES := ac thd noise power wakeup pdown lowpass step
 BLOCKS := blk_int blk_cmff
 PROBES := blk_int_headroom blk_dynbias
@@ -68,7 +69,7 @@ signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  start=$$(date +%s); status=0; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || status=$$?; \
+	  $(SIGNOFF) run $$config -j $(JOBS) $(RUN_FLAGS) || status=$$?; \
 	  echo "== $$config: $$(( $$(date +%s) - start )) s wall time"; \
 	  [ $$status -eq 0 ]; \
 	done
