@@ -47,17 +47,17 @@ blocks:
 	$(SIGNOFF) sim $(CONFIG) $(PROBES) --corner $(CORNERS) --samples 0 -j $(JOBS) --schematic --out build/blocks/schematic
 
 # CROSSINGS
-# The table is written even when a simulation fails, and then shows which figures are missing.
+# signoff sim fails when a crossing misses a row. That is a result here, so its status is
+# left to crossings.py, which fails only on a missing or void run or an unprinted figure.
 crossings:
 	@mkdir -p build
-	@status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
-	  --out build/crossings/netlist > build/crossings.netlist.log 2>&1 || { status=1; tail -n 30 build/crossings.netlist.log; }; \
-	$(SIGNOFF) sim $(CROSSINGS) blk_dynbias --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --schematic \
-	  --out build/crossings/schematic > build/crossings.schematic.log 2>&1 || { status=1; tail -n 30 build/crossings.schematic.log; }; \
+	-$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/crossings/netlist > build/crossings.netlist.log 2>&1
+	-$(SIGNOFF) sim $(CROSSINGS) blk_dynbias --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --schematic \
+	  --out build/crossings/schematic > build/crossings.schematic.log 2>&1
 	$(PYTHON) benches/crossings.py $(CROSSINGS) build/crossings/netlist/spec build/crossings/schematic/spec \
-	  --limits $(LIMITS) --commit $$(git describe --always --dirty) --out build/crossings.md --doc doc/crossings.md || status=1; \
-	cat build/crossings.md; exit $$status
+	  --limits $(LIMITS) --commit $$(git describe --always --dirty) --out build/crossings.md --doc doc/crossings.md
+	@cat build/crossings.md
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -204,17 +204,19 @@ def write_tables(corners, rows, skipped, runs, commit):
 
 
 def replace_results(doc, tables):
-    """The page up to and including its results heading and generator line, then the tables."""
+    """The page with the text between its generator line and the next heading replaced by the tables."""
     text = Path(doc).read_text(encoding="utf-8")
     start = text.find(RESULTS + "\n")
     if start < 0:
         raise CrossingError(f"{doc}: no '{RESULTS}' heading")
     head = text[:start + len(RESULTS) + 1]
     rest = text[len(head):].lstrip("\n")
-    generator = rest.split("\n", 1)[0]
+    generator, _, rest = rest.partition("\n")
     if "make crossings" not in generator:
         raise CrossingError(f"{doc}: the line after '{RESULTS}' does not name make crossings")
-    Path(doc).write_text(f"{head}\n{generator}\n\n{tables}", encoding="utf-8")
+    end = rest.find("\n## ")
+    tail = "" if end < 0 else rest[end:]
+    Path(doc).write_text(f"{head}\n{generator}\n\n{tables}{tail}", encoding="utf-8")
 
 
 def main(argv=None):

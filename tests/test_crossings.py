@@ -67,6 +67,10 @@ Design text.
 The tables below are written by `make crossings`.
 
 old table
+
+## Findings
+
+Hand-written notes.
 """
 
 
@@ -178,7 +182,8 @@ def test_the_results_section_of_the_page_is_replaced(tmp_path):
     assert run(project, "--doc", str(project / "doc.md")).returncode == 0
     page = (project / "doc.md").read_text()
     assert page.startswith("# Crossings\n\nDesign text.\n\n## Results\n\nThe tables below are written by `make crossings`.\n")
-    assert "old table" not in page and page.endswith((project / "table.md").read_text())
+    assert "old table" not in page and (project / "table.md").read_text() in page
+    assert page.endswith("\n\n## Findings\n\nHand-written notes.\n")
 
 
 def test_a_page_without_the_generator_line_fails(tmp_path):
