@@ -18,7 +18,8 @@ isn2 0 inn sin(0 -24u 200meg)
 
 .control
 save vmp#branch vmn#branch
-tran 25p 2u 0 25p
+* 100 steps a period of the 200 MHz tone: reject_db within 0.02 dB of 25 ps steps at tt, in half the time
+tran 50p 2u 0 50p
 let iout = -(vmp#branch - vmn#branch)
 wrdata lowpass.dat iout
 .endc
