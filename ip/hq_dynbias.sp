@@ -1,50 +1,51 @@
 .subckt hq_dynbias vbp codeb0 codeb1 codeb2 codeb3 pd vbi vdd vss
 
 * CODE-WEIGHTED REPLICA CURRENT
-* half-width copies of the integrator's array units: 12 uA each, I_B(code) in all
+* copies of the integrator's array units, 2 I_B(code) in all, so the stack
+* carries 24 uA at code 0 and vbi charges fast with no floor current
+* the fixed 2 I_u is split in two half units, xsf and xsfl
 xsf sf vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xwf vbi pd sf vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs1 s1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xwf vbi pd sf vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsfl sfl vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xwfl vbi pd sfl vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xs1 s1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw1 vbi codeb0 s1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs2 s2 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs2 s2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw2 vbi codeb1 s2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs3 s3 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs3 s3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw3 vbi codeb1 s3 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs4 s4 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs4 s4 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw4 vbi codeb2 s4 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs5 s5 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs5 s5 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw5 vbi codeb2 s5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs6 s6 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs6 s6 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw6 vbi codeb2 s6 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs7 s7 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs7 s7 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw7 vbi codeb2 s7 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs8 s8 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs8 s8 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw8 vbi codeb3 s8 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs9 s9 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs9 s9 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw9 vbi codeb3 s9 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs10 s10 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs10 s10 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw10 vbi codeb3 s10 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs11 s11 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs11 s11 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw11 vbi codeb3 s11 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs12 s12 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs12 s12 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw12 vbi codeb3 s12 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs13 s13 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs13 s13 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw13 vbi codeb3 s13 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs14 s14 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs14 s14 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw14 vbi codeb3 s14 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs15 s15 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs15 s15 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw15 vbi codeb3 s15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-
-* FLOOR CURRENT
-* one full array unit, 24 uA at every code, so vbi charges fast at code 0
-xsfl sfl vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwfl vbi pd sfl vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * REPLICA STACK
 * M4 replica diode over an M2 replica whose gate sits at vbi, so M2 runs at the
-* triode edge and V_BI = V_GS4 + V_DS2 follows V_DSAT of the mirror with the code
-xm4r vbi vbi xr vss sg13_lv_nmos w=40u l=0.5u ng=10
-xm2r xr vbi vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+* triode edge and V_BI = V_GS4 + V_DS2 follows V_DSAT of the mirror with the code.
+* Both are 5-finger copies of M3 and M1 at twice their current (K = 2), which
+* sets V_BI at every code at ff_hot, where the window is narrowest
+xm4r vbi vbi xr vss sg13_lv_nmos w=40u l=0.5u ng=5
+xm2r xr vbi vss vss sg13_lv_nmos w=10u l=0.3u ng=5
 
 * POWER-DOWN PULL-DOWN
 xpd vbi pd vss vss sg13_lv_nmos w=2u l=0.13u

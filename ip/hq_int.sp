@@ -1,30 +1,33 @@
 .subckt hq_int ap an oap oan obp obn vbp vbi codeb0 codeb1 codeb2 codeb3 pd vdd vss
 
 * MIRROR FAMILY, HALF P
-* 5 x 2u at 0.13u: gm 1.9 mS at 192 uA (tt), overdrive 2I/gm = 0.2 V
-xm1p bp ap vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+* 5 x 2u at 0.3u: gm 1.7 mS at 192 uA (tt), overdrive 2I/gm = 0.22 V
+* L = 0.3u for matching at code 0. At 0.13u the 2 nm length spread alone moved
+* the threshold by 2.3 mV, so 3 um2 of gate now gives about 5% current error a sigma
+xm1p bp ap vss vss sg13_lv_nmos w=10u l=0.3u ng=5
 xm3p ap vbi bp vss sg13_lv_nmos w=40u l=0.5u ng=5       ; 8u fingers keep the cascode near weak inversion, for the window
-xmxp xp an vss vss sg13_lv_nmos w=10u l=0.13u ng=5      ; cross device, cancels M1 in differential mode
+xmxp xp an vss vss sg13_lv_nmos w=10u l=0.3u ng=5      ; cross device, cancels M1 in differential mode
 xmxcp ap vbi xp vss sg13_lv_nmos w=40u l=0.5u ng=5
-xtap tap ap vss vss sg13_lv_nmos w=10u l=0.13u ng=5     ; tap a, weight 1
+xtap tap ap vss vss sg13_lv_nmos w=10u l=0.3u ng=5     ; tap a, weight 1
 xtacp oap vbi tap vss sg13_lv_nmos w=40u l=0.5u ng=5
-xtbp tbp ap vss vss sg13_lv_nmos w=14u l=0.13u ng=7     ; tap b, weight 7/5
+xtbp tbp ap vss vss sg13_lv_nmos w=14u l=0.3u ng=7     ; tap b, weight 7/5
 xtbcp obp vbi tbp vss sg13_lv_nmos w=56u l=0.5u ng=7
 
 * MIRROR FAMILY, HALF N
-xm1n bn an vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xm1n bn an vss vss sg13_lv_nmos w=10u l=0.3u ng=5
 xm3n an vbi bn vss sg13_lv_nmos w=40u l=0.5u ng=5
-xmxn xn ap vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmxn xn ap vss vss sg13_lv_nmos w=10u l=0.3u ng=5
 xmxcn an vbi xn vss sg13_lv_nmos w=40u l=0.5u ng=5
-xtan tan an vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xtan tan an vss vss sg13_lv_nmos w=10u l=0.3u ng=5
 xtacn oan vbi tan vss sg13_lv_nmos w=40u l=0.5u ng=5
-xtbn tbn an vss vss sg13_lv_nmos w=14u l=0.13u ng=7
+xtbn tbn an vss vss sg13_lv_nmos w=14u l=0.3u ng=7
 xtbcn obn vbi tbn vss sg13_lv_nmos w=56u l=0.5u ng=7
 
 * INTEGRATION CAPACITOR
-* two 1.84 pF MIMs in opposite directions, so both nodes see one bottom plate
-xc1 ap an cap_cmim w=35u l=35u
-xc2 an ap cap_cmim w=35u l=35u
+* two 1.31 pF MIMs in opposite directions, so both nodes see one bottom plate
+* sized for 30 MHz at code 15, ss_hot, with the lower gm of the 0.3u mirror
+xc1 ap an cap_cmim w=29.5u l=29.5u
+xc2 an ap cap_cmim w=29.5u l=29.5u
 
 * ARRAY, HALF P
 * unit 24 uA, 32u/1u: V_SD,sat 0.13 to 0.19 V, gds about 2 uS, vbp load 0.25 pF
