@@ -10,13 +10,14 @@ xscn cm vbi sn vss sg13_lv_nmos w=18u l=0.5u ng=3
 
 * PMOS MIRROR
 * 6 fingers in the diode, 5 and 7 at the outputs: I_B into tap a, 1.4 I_B into tap b
-* 10u/2u fingers: a quarter of the old W/L halves their thermal noise into
-* node A, with the same gate area for flicker noise
-xpd cm cm vdd vdd sg13_lv_pmos w=60u l=2u ng=6
-xpap oap cm vdd vdd sg13_lv_pmos w=50u l=2u ng=5
-xpan oan cm vdd vdd sg13_lv_pmos w=50u l=2u ng=5
-xpbp obp cm vdd vdd sg13_lv_pmos w=70u l=2u ng=7
-xpbn obn cm vdd vdd sg13_lv_pmos w=70u l=2u ng=7
+* 14u/1.4u fingers: half the W/L of 20u/1u cuts their thermal noise into node A.
+* Longer fingers (10u/2u) raised the diode's V_SG until the sense cascodes left
+* their window at ss_hot and the tap pairs kept 13% of their bias at code 15
+xpd cm cm vdd vdd sg13_lv_pmos w=84u l=1.4u ng=6
+xpap oap cm vdd vdd sg13_lv_pmos w=70u l=1.4u ng=5
+xpan oan cm vdd vdd sg13_lv_pmos w=70u l=1.4u ng=5
+xpbp obp cm vdd vdd sg13_lv_pmos w=98u l=1.4u ng=7
+xpbn obn cm vdd vdd sg13_lv_pmos w=98u l=1.4u ng=7
 
 * POWER-DOWN PULL-UP
 xpu cm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
