@@ -43,7 +43,7 @@ xw15 vbi codeb3 s15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * M4 replica diode over an M2 replica whose gate sits at vbi, so M2 runs at the
 * triode edge and V_BI = V_GS4 + V_DS2 follows V_DSAT of the mirror with the code.
 * Both are 5-finger copies of M3 and M1 at twice their current (K = 2), which
-* sets V_BI at every code at ff_hot, where the window is narrowest
+* centres V_BI at code 15, ff_hot, where the window is narrowest
 xm4r vbi vbi xr vss sg13_lv_nmos w=40u l=0.5u ng=5
 xm2r xr vbi vss vss sg13_lv_nmos w=10u l=0.3u ng=5
 
