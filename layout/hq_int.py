@@ -9,15 +9,15 @@ import gdstk
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
 SIZES = {
-    "xm1p": dict(w=10, l=0.13, ng=5), "xm3p": dict(w=40, l=0.5, ng=5),
-    "xmxp": dict(w=10, l=0.13, ng=5), "xmxcp": dict(w=40, l=0.5, ng=5),
-    "xtap": dict(w=10, l=0.13, ng=5), "xtacp": dict(w=40, l=0.5, ng=5),
-    "xtbp": dict(w=14, l=0.13, ng=7), "xtbcp": dict(w=56, l=0.5, ng=7),
-    "xm1n": dict(w=10, l=0.13, ng=5), "xm3n": dict(w=40, l=0.5, ng=5),
-    "xmxn": dict(w=10, l=0.13, ng=5), "xmxcn": dict(w=40, l=0.5, ng=5),
-    "xtan": dict(w=10, l=0.13, ng=5), "xtacn": dict(w=40, l=0.5, ng=5),
-    "xtbn": dict(w=14, l=0.13, ng=7), "xtbcn": dict(w=56, l=0.5, ng=7),
-    "xc1": dict(w=35, l=35), "xc2": dict(w=35, l=35),
+    "xm1p": dict(w=10, l=0.3, ng=5), "xm3p": dict(w=40, l=0.5, ng=5),
+    "xmxp": dict(w=10, l=0.3, ng=5), "xmxcp": dict(w=40, l=0.5, ng=5),
+    "xtap": dict(w=10, l=0.3, ng=5), "xtacp": dict(w=40, l=0.5, ng=5),
+    "xtbp": dict(w=14, l=0.3, ng=7), "xtbcp": dict(w=56, l=0.5, ng=7),
+    "xm1n": dict(w=10, l=0.3, ng=5), "xm3n": dict(w=40, l=0.5, ng=5),
+    "xmxn": dict(w=10, l=0.3, ng=5), "xmxcn": dict(w=40, l=0.5, ng=5),
+    "xtan": dict(w=10, l=0.3, ng=5), "xtacn": dict(w=40, l=0.5, ng=5),
+    "xtbn": dict(w=14, l=0.3, ng=7), "xtbcn": dict(w=56, l=0.5, ng=7),
+    "xc1": dict(w=29.5, l=29.5), "xc2": dict(w=29.5, l=29.5),
     "xclp": dict(w=1, l=0.13, ng=1), "xcln": dict(w=1, l=0.13, ng=1),
 }
 for half in "pn":
@@ -111,8 +111,9 @@ class Drawing:
             self.box(METAL[6], x - 0.85, y - 0.85, x + 0.85, y + 0.85)
             return
         self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        # upper pads flush with the signal wires: a wider pad leaves a notch between two vias on one line (M3.b)
         for metal in (level, level + 1):
-            pad = 0.16 if metal == 1 else 0.155
+            pad = 0.16 if metal == 1 else WIRE / 2
             self.box(METAL[metal], x - pad, y - pad, x + pad, y + pad)
 
     def contact(self, x, y):
