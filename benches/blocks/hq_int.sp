@@ -116,5 +116,8 @@ while code < 16
   print ugf{$c}_mhz dc_gain{$c} dc_gain{$c}_half nodeb{$c}_mhz
   let code = code + 1
 end
+let dc_gain_min = vecmin(gain)
+let dc_gain_half_min = vecmin(gainhalf)
+print dc_gain_min dc_gain_half_min
 .endc
 .end
