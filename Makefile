@@ -13,6 +13,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSING_CORNERS := x_ss_cold,x_ff_low,x_sf,x_fs,x_ff_cold,x_ff_wcs,x_ss_bcs
 CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all table tables sizing-report blocks crossings layout layout-plot test pytest signoff clean FORCE
 
@@ -73,14 +74,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, each printed whole when it ends
 signoff: layout
-	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  start=$$(date +%s); status=0; \
-	  $(SIGNOFF) run $$config -j $(JOBS) $(RUN_FLAGS) || status=$$?; \
-	  echo "== $$config: $$(( $$(date +%s) - start )) s wall time"; \
-	  [ $$status -eq 0 ]; \
-	done
+	@$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=run-%)
+
+run-%: FORCE
+	@mkdir -p build
+	@echo "== $(SIGNOFF) run signoff/$*.toml"; \
+	start=$$(date +%s); status=0; \
+	$(SIGNOFF) run signoff/$*.toml -j $(JOBS) $(RUN_FLAGS) > build/signoff-$*.log 2>&1 || status=$$?; \
+	cat build/signoff-$*.log; \
+	echo "== signoff/$*.toml: $$(( $$(date +%s) - start )) s wall time"; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -18,8 +18,10 @@ isn2 0 inn sin(0 -24u 200meg)
 
 .control
 save vmp#branch vmn#branch
-* 100 steps a period of the 200 MHz tone: reject_db within 0.02 dB of 25 ps steps at tt, in half the time
-tran 50p 2u 0 50p
+* 100 steps a period of the 200 MHz tone: reject_db within 0.02 dB of 25 ps steps at tt.
+* The loop settles in well under 0.5 us, so one 1 MHz period from there gives the figures of
+* the 1 us settle to 0.001 dB at tt and ss_hot, in three quarters of the time.
+tran 50p 1.5u 0 50p
 let iout = -(vmp#branch - vmn#branch)
 wrdata lowpass.dat iout
 .endc

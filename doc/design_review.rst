@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current schematic; "to come" means it is not built yet and stands in ``signoff/pending``. The last row comes from a second reading of the plan.
+The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, and D1 to D4 from a review of the replica change, which had simulations of its own. Figures per corner are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R3
      - With 0.13 um cascodes V_BI at the slow corners leaves the replica source and switch too little headroom, and the mirrors leave saturation at code 15.
      - serious
-     - Cascodes at L = 0.5 um, V_BI placed low in its window. The replica's code-weighted current comes from half-size copies of the array units through their own switches, which the replica headroom figure shows to be enough (175 mV or more above V_DSAT at every corner), so the extra PMOS mirror of the plan was not needed.
-     - Existing: ``blk_dynbias`` at every corner and code (``replica*_mv``, ``lower*_mv``, ``upper*_mv``), ac and lowpass at ss_cold.
+     - Cascodes at L = 0.5 um, V_BI placed low in its window. The replica's code-weighted current comes from copies of the integrator's own array units through their own switches (2 x I_B(code) since F2), and its headroom figure shows that to be enough (178 mV above V_DSAT at ss_hot, code 15, schematic), so the extra PMOS mirror of the plan was not needed.
+     - Existing: ``blk_dynbias`` (schematic only, ``make blocks``) at every corner and code (``replica*_mv``, ``lower*_mv``, ``upper*_mv``), ac and lowpass at ss_cold.
    * - R4
      - At code 0, vbi and vbp charged by 5 to 10 uA take up to 1.3 us, so wake-up misses 1 us at ss_cold.
      - serious
-     - vbp diode at 8 x iref (96 uA), a replica floor of 24 uA at every code. vbp carries about 20 pF of array gates (0.25 pF a unit, from an AC run of one 32u/1u device), over the 5 pF budget, and the wake-up bench is what covers it.
-     - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved (397 ns at tt, 469 ns at ss_hot).
+     - vbp diode at 8 x iref (96 uA). The replica carries 2 x I_B(code), 24 uA at code 0, in place of the first cut's separate 24 uA floor (F2). vbp carries about 23 pF of array gates (0.25 pF a unit, from an AC run of one 32u/1u device), over the 5 pF budget, and the wake-up bench is what covers it.
+     - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved.
    * - R5
      - A macro that never wakes has a flat output that meets a 1% band at once.
      - moderate

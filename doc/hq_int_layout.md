@@ -1,6 +1,6 @@
 # hq_int layout
 
-The drawn core is one integrator with its current array, about 150 x 120 um. The PMOS array sits on top, the two MIMs in the middle and the NMOS mirror family at the bottom, all symmetric about one vertical axis. The node-A trunks (ap left, an right, Metal4) run up that axis from the mirror row, between the two MIMs, into every array channel.
+The drawn core is one integrator with its current array, about 150 x 115 um. The PMOS array sits on top, the two MIMs in the middle and the NMOS mirror family at the bottom, all symmetric about one vertical axis. The node-A trunks (ap left, an right, Metal4) run up that axis from the mirror row, between the two MIMs, into every array channel.
 
 ![hq_int layout](hq_int_layout.png)
 
@@ -26,12 +26,13 @@ Every device size is in the table `SIZES` at the top of `layout/hq_int.py`, keye
 
 ## Results
 
-From `signoff run signoff/hq_int.toml -j 2` on commit 51cb934, which signs off the extracted core alone (kind analog, capacitance extracted by Magic). The integrator figures come from the blk_int bench on that extracted netlist.
+From `signoff run signoff/hq_int.toml -j 2` on commit 9d63a36, which signs off the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF PASS. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| ugf15 (limit at least 24) | 39.20 | 36.16 | 30.63 | 40.35 | MHz |
-| Node-B pole at code 15 | 2311 | 2458 | 1874 | 2043 | MHz |
-| DC gain at code 15 | 48.6 | 36.5 | 36.8 | 45.4 | |
+| ugf15 (limit at least 24) | 44.04 | 43.83 | 31.40 | 41.39 | MHz |
+| Node-B pole at code 15 | 2094 | 2252 | 1679 | 1828 | MHz |
+| DC gain at code 15, m = 0 | 56.7 | 62.8 | 37.0 | 34.0 | |
+| DC gain, worst code, m = 1/2 | 36.8 | 42.8 | 23.2 | 15.0 | |
 
-DRC reports no error in the kit's deck (density rules are not run on this block), LVS matches `ip/hq_int.sp`, and the planted fault `tests/faults/hq_int_unit_on_codeb1.patch` fails LVS. The extracted wiring capacitance is 254 fF on ap and 258 fF on an (102 fF of it between them), and 23.5 to 27.3 fF on each node-B net.
+DRC reports no error in the kit's deck (density rules are not run on this block), LVS matches `ip/hq_int.sp`, and the planted fault `tests/faults/hq_int_unit_on_codeb1.patch` fails LVS. The core is 17,202 um2 and carries 1,358 fF of extracted wiring capacitance in all, 250 fF of it on ap and 255 fF on an, and 23 fF on each of bp and bn.
