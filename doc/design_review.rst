@@ -60,13 +60,13 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R10
      - At code 0 the mirror devices are in weak inversion, where a few mV of threshold mismatch gives a signed loss and a DC offset.
      - serious
-     - Not fixed yet. With 10u/0.13u devices the current error is about 10% per sigma, and THD under mismatch reaches -22.7 dBc in the worst of 8 samples at tt.
-     - Existing: ``thd0_mismatch`` (8 samples at tt), listed as unmet. To come: ac at code 0 with 16 samples at tt and ss_cold, and the model's spread record.
+     - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic.
+     - Existing: ``thd0_mismatch`` (8 samples at tt) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), on the extracted core. Not run: the same at ss_cold. To come: the model's spread record.
    * - R11
      - The ff_hot window at code 15 is narrow once V_DSAT comes from the real gm.
      - moderate
-     - Mirror family at L = 0.13 um, cascodes with 8u fingers.
-     - Existing: ``blk_dynbias`` at ff_hot. At code 15 the lower margin is 33 mV (budget 40) on the CMFF sense pair and the upper margin 59 mV. At codes 0 to 2 the upper margin is negative by the model's V_DSAT, and ``dc_gain0`` falls to 21.
+     - Cascodes with 8u fingers, V_BI from a replica at K = 2. Since F1 the mirror family is at L = 0.3 um, whose lower threshold (0.19 V at ff_hot) moves node A down, so the V_DSAT window at ff_hot is closed at code 0 (-20 and -35 mV) and even at code 15 (+4 and -4 mV at m = 0), on the schematic. Saturation is judged by the integrator's DC gain (P2).
+     - Existing: ``blk_dynbias`` (schematic only) at ff_hot for the margins, and the rows ``int_dc_gain`` and ``int_dc_gain_half`` on the extracted core (see P2).
    * - R12
      - Dynamic range at fast, -40 C, 1.32 V and the low-capacitance corner is about 1 dB worse than at any locked corner.
      - moderate
@@ -81,4 +81,64 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - Only a configuration of kind models judges the filter, so a drawn hq_int with an LVS error, or wiring that pulls fc15 under 24 MHz at ss_hot, would pass, and fc15 is met on the schematic although its row reads "after extraction".
      - serious
      - hq_int gets a configuration of kind analog (DRC, LVS, extraction) when it is drawn, and both integrators of the filter benches then simulate its extracted netlist. Until then no fc15 figure counts for release.
-     - To come: listed as ``hq_int_layout`` and ``hq_int_analog`` in ``signoff/pending``.
+     - Existing: ``signoff/hq_int.toml`` (kind analog) holds the drawn core to DRC, LVS and ugf15 on its extracted netlist (SIGNOFF PASS), and ``signoff/hibquad.toml`` simulates that extracted netlist in both integrators for every row.
+   * - F1
+     - At code 0 each mirror device of the first cut carried 12 uA in 10u/0.13u, deep in weak inversion, where the kit's 2 nm length spread alone moved the threshold by 2.3 mV. Measured: thd0_mismatch -34.2 dBc (3 of 8 samples over -36), fc0 sigma/mean 12% over 16 samples at tt, passband gain 1.8 to 4.1 dB, and dr15 49.57 dB at ff_hot from the short devices' flicker noise.
+     - serious
+     - Mirror family, taps and CMFF sense devices on 2u/0.3u fingers (the length term falls to 0.5 mV), C cut to 2 x 29.5u x 29.5u to hold fc15, CMFF PMOS mirror on 14u/1.4u fingers for its thermal noise. On the schematic: thd0_mismatch -40.0 dBc, fc0 sigma/mean 4.8%, dr15 50.9 dB at ff_hot. The note ``doc/notes/resized-mirror-family.md`` gives the reasoning and what was tried.
+     - Existing: ``thd0_mismatch``, ``fc0_mismatch`` and ``fc15_mismatch`` (stretch, 16 samples at tt) and ``dr15`` at every corner, on the extracted core.
+   * - F2
+     - The replica's 24 uA floor added to its code-weighted current, so its M2 ran at five times the mirror's current density at code 0 and 1.9 times at code 15. Upper margin -74 mV and DC gain 21 at ff_hot, code 0. Lower margin at m = 1/2 of -9.6 mV at ss_hot and -21 mV at ff_hot, code 15.
+     - serious
+     - The replica now carries 2 x I_B(code) from full-size array units with no separate floor, and its M2 and M4 are 5-finger copies of M1 and M3 (K = 2), so its density follows the mirror's at every code. The plan change went through its own review (D1 to D4). On the schematic the DC gain at m = 0 is 34 or more at every code and corner, and V_BI at ff_hot, code 15 sits between edges 4 mV apart.
+     - Existing: ``int_dc_gain`` (met) and ``int_dc_gain_half`` (unmet at ff_hot, see P2), ``blk_dynbias`` margins (schematic only) at the four corners, ``make crossings``.
+   * - F3
+     - Margins thinner than a tape-out review accepts: dr15 0.36 dB at tt, THD at code 0 0.7 dB at ss_hot, fc15 30.9 MHz at ss_hot against the 30 MHz stretch row that must hold after extraction.
+     - moderate
+     - Margin targets on the schematic: dr15 at least 50.5 dB, THD at code 0 at most -37.5 dBc, fc15 at least 30 MHz, fc_ratio at least 3.5, power15 at most 6 mW, wake0 at most 700 ns. Every one is met on the schematic and on the extracted core (results table of the README, with each row's worst corner and margin).
+     - Existing: the locked rows at every corner on the extracted core.
+   * - F4
+     - The vbp net carries about 20 pF (budget 5 pF) and power-down draws 1.96 uA at ff_hot (budget 1.5 uA), while both rows hold.
+     - minor
+     - Re-checked after the resize. The replica's full-size units add about 3 pF on vbp (about 23 pF in all), and power-down draws 2.10 uA at ff_hot on the schematic. Both budgets are still missed and both rows still hold, so nothing was changed.
+     - Existing: ``wake0`` at every corner and ``pdown`` at ff_hot.
+   * - F5
+     - The design review (R10) and the note on THD under mismatch gave -22.7 dBc, while the run and the pending list gave -34.2 dBc.
+     - minor
+     - Both now give the first cut's run figure (-34.2 dBc, on d2094a8) and the resized one.
+     - Reading of R10 and ``doc/notes/thd-under-mismatch.md``.
+   * - P1
+     - Benches probed devices inside hq_int by name, and the noise post step grouped sources by device name. signoff renumbers the devices of an extracted netlist, so blk_int and the noise grouping would fail on the drawn core.
+     - serious
+     - Benches read by rows print only net, terminal-current and ac figures. The array-headroom probes moved to ``blk_int_headroom``, which with ``blk_dynbias`` runs on the schematic only (``make blocks``), and which no row reads. The noise sources are grouped by following each one's channel through its block's inner nets to a net of the top level (inp and inn for A1, ap2 and an2 for A2, outp and outn for the output).
+     - Existing: both configurations on the extracted core, and tests of the noise grouping on a schematic-style and an extracted-style netlist.
+   * - P2
+     - At ff_hot, code 0, the mirror's and cascode's V_DSAT margins add to about 0 at m = 0 and about -29 mV at m = 1/2 whatever V_BI is, so both margins cannot be held at 0 or more.
+     - serious
+     - Saturation is judged by the integrator's DC gain, worst code, at m = 0 and m = 1/2 (at least 20, rows of our own). At m = 0 it holds at every corner. At m = 1/2 it is 15.0 at ff_hot, code 15, under 20 from code 9 up, after seven recorded attempts (``signoff/pending``). The filter rows at ff_hot, which see this loss, all hold.
+     - Existing: ``int_dc_gain`` and ``int_dc_gain_half`` from blk_int at every corner, extracted.
+   * - P5
+     - An array switch on the wrong code line changes only codes 1 to 14, and every row reads code 0 or code 15, while hibquad.toml runs no LVS.
+     - minor
+     - The layout fault sits in hq_int.toml: a patch to ``layout/hq_int.py`` that gates one codeb2 unit from codeb1, with ``fails = "lvs"`` and ``make layout`` as its build.
+     - Existing: the fault entry of ``signoff/hq_int.toml``, caught by LVS.
+   * - D1
+     - Replica change: with m = 1/2 no V_BI keeps every device saturated by V_DSAT. With V_BI forced from 0.34 to 0.94 V in 10 mV steps on the first cut's devices, the best worst-device margin at ff_hot is -29, -8 and -17 mV at codes 0, 7 and 15, and -15 mV at ss_hot, code 15, where the CMFF sense device and its cascode set both edges.
+     - serious
+     - K is set against the DC-gain rows of P2, not a V_DSAT band, and the margins are printed per code for information.
+     - Existing: ``int_dc_gain``, ``int_dc_gain_half``, and ``blk_dynbias`` and ``blk_cmff`` at the four corners.
+   * - D2
+     - Replica change: a fixed density ratio does not hold a fixed margin. At the plan's K of 3 to 5, V_BI at ss_hot, code 15 is 0.81 to 0.89 V and the upper margin at m = 0 is -75 to -135 mV, and the least DC gain at ff_hot falls to 23.3 at K = 4 against 45.4 at K = 2.
+     - serious
+     - K = 2, set by runs at ff_hot after the resize (5-finger copies of M1 and M3 at twice their current). With 3-finger copies V_BI sat 111 mV high at ff_hot, code 15.
+     - Existing: ``blk_dynbias`` and ``int_dc_gain`` at the four corners and ``make crossings``.
+   * - D3
+     - Replica change: headroom of the replica's unit and switch fails at K of 4 or more, 37 mV above its knee at ss_hot, code 15 at K = 4 and -11 mV at K = 5, against a 40 mV budget.
+     - moderate
+     - K = 2, which leaves 178 mV at ss_hot, code 15 on the schematic.
+     - Existing: ``blk_dynbias`` replica headroom at ss_cold and ss_hot.
+   * - D4
+     - Replica change: a longer mirror L lowers the ff_hot threshold from 0.33 V (0.13 um) to 0.19 V (0.3 um), which moves node A and the upper window edge down by about 0.14 V.
+     - moderate
+     - The resize took L = 0.3 um for matching, and K was set after it. The cost is the DC gain at ff_hot, m = 1/2 of P2.
+     - Existing: ``int_dc_gain_half`` at ff_hot, listed as unmet.
