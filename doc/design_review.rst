@@ -60,8 +60,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R10
      - At code 0 the mirror devices are in weak inversion, where a few mV of threshold mismatch gives a signed loss and a DC offset.
      - serious
-     - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic.
-     - Existing: ``thd0_mismatch`` (8 samples at tt) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), on the extracted core. Not run: the same at ss_cold. To come: the model's spread record.
+     - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic. On the extracted core fc0 spreads by 4.3%, and THD under mismatch is -35.1 dBc in 1 of 8 samples, unmet after three recorded attempts (``doc/notes/thd-under-mismatch.md``).
+     - Existing: ``thd0_mismatch`` (8 samples at tt, unmet on the extracted core and listed) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), on the extracted core. Not run: the same at ss_cold. To come: the model's spread record.
    * - R11
      - The ff_hot window at code 15 is narrow once V_DSAT comes from the real gm.
      - moderate
@@ -85,8 +85,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - F1
      - At code 0 each mirror device of the first cut carried 12 uA in 10u/0.13u, deep in weak inversion, where the kit's 2 nm length spread alone moved the threshold by 2.3 mV. Measured: thd0_mismatch -34.2 dBc (3 of 8 samples over -36), fc0 sigma/mean 12% over 16 samples at tt, passband gain 1.8 to 4.1 dB, and dr15 49.57 dB at ff_hot from the short devices' flicker noise.
      - serious
-     - Mirror family, taps and CMFF sense devices on 2u/0.3u fingers (the length term falls to 0.5 mV), C cut to 2 x 29.5u x 29.5u to hold fc15, CMFF PMOS mirror on 14u/1.4u fingers for its thermal noise. On the schematic: thd0_mismatch -40.0 dBc, fc0 sigma/mean 4.8%, dr15 50.9 dB at ff_hot. The note ``doc/notes/resized-mirror-family.md`` gives the reasoning and what was tried.
-     - Existing: ``thd0_mismatch``, ``fc0_mismatch`` and ``fc15_mismatch`` (stretch, 16 samples at tt) and ``dr15`` at every corner, on the extracted core.
+     - Mirror family, taps and CMFF sense devices on 2u/0.3u fingers (the length term falls to 0.5 mV), C cut to 2 x 29.5u x 29.5u to hold fc15, CMFF PMOS mirror on 14u/1.4u fingers for its thermal noise. On the schematic: thd0_mismatch -40.0 dBc, fc0 sigma/mean 4.8%, dr15 50.9 dB at ff_hot. On the extracted core fc0 spreads by 4.3% and dr15 holds at every corner, but thd0_mismatch reads -35.1 dBc in 1 of 8 samples, which stays open (R10). The note ``doc/notes/resized-mirror-family.md`` gives the reasoning and what was tried.
+     - Existing: ``thd0_mismatch`` (unmet, listed), ``fc0_mismatch`` and ``fc15_mismatch`` (stretch, 16 samples at tt) and ``dr15`` at every corner, on the extracted core.
    * - F2
      - The replica's 24 uA floor added to its code-weighted current, so its M2 ran at five times the mirror's current density at code 0 and 1.9 times at code 15. Upper margin -74 mV and DC gain 21 at ff_hot, code 0. Lower margin at m = 1/2 of -9.6 mV at ss_hot and -21 mV at ff_hot, code 15.
      - serious
