@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings layout layout-plot test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings schematic results layout layout-plot test pytest signoff clean FORCE
 
 all: tables table
 
@@ -59,6 +59,19 @@ crossings:
 	$(PYTHON) benches/crossings.py $(CROSSINGS) build/crossings/netlist/spec build/crossings/schematic/spec \
 	  --limits $(LIMITS) --commit $$(git describe --always --dirty) --out build/crossings.md --doc doc/crossings.md
 	@cat build/crossings.md
+
+# SCHEMATIC RUN AND RESULTS TABLE
+# signoff sim exits 1 when a row is missed, which is a result here; anything else fails
+RESULT_BENCHES := ac thd noise power wakeup pdown lowpass step blk_int
+
+schematic:
+	@mkdir -p build; status=0; $(SIGNOFF) sim $(CONFIG) $(RESULT_BENCHES) --schematic -j $(JOBS) --out build/schematic \
+	  > build/schematic.log 2>&1 || status=$$?; tail -n 3 build/schematic.log; [ $$status -le 1 ]
+
+results:
+	$(PYTHON) doc/results.py --config signoff/hibquad.limits.toml --config $(CONFIG) \
+	  --source extracted build/signoff/hibquad/spec/values.csv --source schematic build/schematic/spec/values.csv \
+	  --into README.md --into doc/datasheet.md
 
 # LAYOUT
 # the GDS is rebuilt every time, it takes about a second

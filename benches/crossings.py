@@ -6,6 +6,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+from limits import limit_text, margin  # noqa: E402
+
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 VOID = re.compile(r"^\s*error\b|\bfailed\b", re.I)
@@ -117,24 +120,6 @@ class Runs:
 
 
 # JUDGEMENT
-
-def margin(row, value):
-    """Distance inside the row's bounds, negative outside."""
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins)
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    return f"at most {row['max']:g}"
-
 
 def cell(value, holds):
     return f"{value:.4g}" if holds else f"**{value:.4g} misses**"

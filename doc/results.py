@@ -8,6 +8,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post"))
+from limits import limit_text, margin  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
@@ -59,29 +62,9 @@ def read_values(path):
     return values
 
 
-def margin(row, value):
-    """Distance inside the nearer limit, negative where the value misses."""
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    if not sides:
-        raise ResultsError(f"row {row['name']} has no limit")
-    return min(sides)
-
-
 def worst(row, pairs):
     """The (corner, value) with the least margin, first listed on a tie."""
     return min(pairs, key=lambda pair: margin(row, pair[1]))
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    return f"at most {row['max']:g}"
 
 
 def table(rows, sources):
@@ -89,6 +72,11 @@ def table(rows, sources):
     head = ["Row", "Limit", *CORNERS, "Worst", "Margin", "Unit", "Source"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for name, row in rows.items():
+        about = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
+        if not any(values.get(name) for _, values in sources):
+            lines.append("| " + " | ".join([about, limit_text(row), *[""] * (len(CORNERS) + 2), row.get("unit", ""),
+                                             "not measured"]) + " |")
+            continue
         for source, values in sources:
             pairs = values.get(name)
             if not pairs:
@@ -98,7 +86,6 @@ def table(rows, sources):
                 here = [pair for pair in pairs if pair[0] == corner]
                 cells.append(f"{worst(row, here)[1]:.4g}" if here else "")
             corner, value = worst(row, pairs)
-            about = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
             lines.append("| " + " | ".join([about, limit_text(row), *cells, corner, f"{margin(row, value):+.3g}",
                                              row.get("unit", ""), source]) + " |")
     return "\n".join(lines) + "\n"
@@ -126,7 +113,7 @@ def main(argv=None):
         text = table(rows, sources)
         for path in args.into:
             splice(path, text)
-    except ResultsError as error:
+    except (ResultsError, ValueError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(text)

@@ -117,3 +117,10 @@ def test_a_missing_file_fails(tmp_path):
 def test_a_document_without_markers_fails(tmp_path):
     values = HEADER + "fc15,tt,40,MHz,layout\n"
     assert run(tmp_path, values, "--into", write(tmp_path, "doc.md", "no markers\n")) == 1
+
+
+def test_a_row_that_no_run_measured_is_shown_as_such(tmp_path, capsys):
+    values = HEADER + "fc15,tt,40,MHz,layout\n"
+    assert run(tmp_path, values) == 0
+    cells = [cell.strip() for cell in row_line(capsys.readouterr().out, "THD at code 0").split("|")]
+    assert cells[3:9] == [""] * 6 and cells[-2] == "not measured"

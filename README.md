@@ -1,6 +1,6 @@
 # hibquad
 
-hibquad is a hard macro for the analog video path of an image-sensor chip on IHP SG13G2. It is a fully differential, second-order, current-mode low-pass filter whose cutoff is set by a static 4-bit code, from about 6 MHz at code 0 to about 40 MHz at code 15 at the typical corner. It runs from 1.08 to 1.32 V over -40 to 105 C, has a power-down pin, and uses sg13_lv devices and cap_cmim only.
+hibquad is a hard macro for the analog video path of an image-sensor chip on IHP SG13G2. It is a fully differential, second-order, current-mode low-pass filter whose cutoff is set by a static 4-bit code, from about 7 MHz at code 0 to about 43 MHz at code 15 at the typical corner. It runs from 1.08 to 1.32 V over -40 to 105 C, has a power-down pin, and uses sg13_lv devices and cap_cmim only.
 
 Each pole is a cascode current-mirror integrator whose current, and so whose gm, comes from a binary-weighted PMOS array switched by the code (current bootstrapping). A dynamic bias replica, scaled from the integrator's own devices and fed by the same code, moves the cascode gate V_BI with the code so that every mirror stays saturated at every code. A common-mode feedforward stage removes the bias current from each tap, so no DC flows between the integrators or out of the macro.
 
@@ -28,38 +28,28 @@ Tap a has weight 1 (5 fingers) and tap b weight 1.4 (7 fingers of the same devic
 
 ## Results
 
-From `signoff run signoff/hibquad.toml` on the schematic (every block simulated from its SPICE netlist with estimated wire loads, no layout extracted yet), at each of the four sign-off corners that the row covers. No figure here comes from an extracted layout or from the model. The dynamic range at ff_hot (49.57 dB) misses its row.
+The filter is signed off by `signoff run signoff/hibquad.toml`, which simulates every row at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) and runs the mismatch rows with 8 or 16 fixed-seed samples at tt. In that run both integrators are the extracted netlist of the drawn core hq_int (capacitance extracted by signoff from `build/gds/hq_int.gds`), and the other blocks are simulated from their schematics with estimated wire loads. The lines marked "schematic" come from `signoff sim` of the same benches with `--schematic`, where hq_int is its SPICE netlist with no wire load of its own. No figure here comes from the model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
-|---|---|---|---|---|---|---|---|
-| Cutoff at code 15 (after extraction when drawn) | at least 24 | 40.0 | 36.3 | 30.9 | 41.6 | MHz | schematic |
-| Cutoff at code 15 over code 0 | at least 3.0 | 7.04 | 6.51 | 7.07 | 7.01 |  | schematic |
-| THD at code 0, 1 MHz, full scale | at most -36 | -40.2 | -37.7 | -36.7 | -45.0 | dBc | schematic |
-| Dynamic range at code 15 | at least 50 | 50.36 | 51.56 | 50.66 | 49.57 | dB | schematic |
-| Supply power at code 15 | at most 7 | 5.47 |  |  |  | mW | schematic |
-| Wake-up at code 0 | at most 1000 | 397 | 455 | 469 | 306 | ns | schematic |
-| Power-down current | at most 3 |  |  |  | 1.96 | uA | schematic |
-| Rejection, 1 MHz over 200 MHz, code 15 | at least 25 | 28.7 |  |  |  | dB | schematic |
-| Passband gain at full scale, code 15 | 1.9 to 3.9 | 2.44 | 2.29 | 2.27 | 2.46 | dB | schematic |
-| Step overshoot, codes 0 and 15 | at most 10 | 4.3 | 4.5 | 4.1 | 4.2 | % | schematic |
-| THD at code 0 under mismatch, worst of 8 samples | at most -36 | -34.2 |  |  |  | dBc | schematic, unmet |
-| Model against transistors | at most 5 |  |  |  |  | % | not built |
+"Worst" is the corner or sample with the least margin, and the margin is the distance inside the nearer limit, negative where the row is missed. The table is written by `make results` (`doc/results.py`) from the two runs' `spec/values.csv`.
 
-Run: `signoff run signoff/hibquad.toml` on commit d2094a8, verdict SIGNOFF OPEN (thd0_mismatch, dr15 at ff_hot and model_fc open).
+<!-- results: begin -->
+<!-- results: end -->
 
-Unmet rows and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+RUNS_LINE
+
+The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
 ## Commands
 
-- `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner (one `signoff sim` per bench).
-- `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`.
+- `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side.
+- `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`, side by side, with the wall time of each.
 - `make layout` draws the integrator core into `build/gds/hq_int.gds` from `layout/hq_int.py`, and `make layout-plot` redraws `doc/hq_int_layout.png` from it (see `doc/hq_int_layout.md`). `make test` draws it first.
-
-`make blocks` runs the block benches (integrator, dynamic bias, CMFF) at the four corners, and `make sizing-report` prints the device sizes read off the gm/ID tables.
+- `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
+- `make blocks` runs the block benches (integrator, dynamic bias, CMFF) at the four corners, `make crossings` runs the benches at the crossings into `doc/crossings.md`, and `make sizing-report` prints the device sizes read off the gm/ID tables.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy (pytest for the tests), and `signoff`, the sign-off command that judges the benches against the locked limits. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-off.
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, gdstk and the klayout module (which runs the kit's PCells for the layout), matplotlib for the response plot, pytest for the tests, and `signoff`, the sign-off command that judges the benches against the locked limits. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-off.
 
 ## Layout of the repository
 
@@ -68,6 +58,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 | ip/ | the subcircuits, one block a file |
 | benches/ | ngspice decks of the locked rows, `blocks/` for block benches, `post/` for waveform measurements |
 | sizing/ | gm/ID sweeps and tables |
-| signoff/ | sign-off configuration, the copied limits, the pending list |
-| tests/ | tests of the measurement and sizing code |
-| doc/ | datasheet, design review, design notes |
+| layout/ | the gdstk script of the drawn core and the script of its picture |
+| signoff/ | sign-off configurations of the filter and the core, the copied limits, the pending list |
+| tests/ | tests of the measurement, sizing and table code, planted faults |
+| doc/ | datasheet, design review, design notes, crossings, layout page |
