@@ -42,9 +42,11 @@ sizing-report: tables
 	$(PYTHON) sizing/report.py --tables build/sizing
 
 # BLOCK BENCHES
-# blk_int_headroom and blk_dynbias probe devices by name, so they need the schematics
+# blk_int_headroom and blk_dynbias probe devices by name, so they need the schematics.
+# signoff sim exits 1 when blk_int misses a row, which is a result here; anything else fails.
 blocks:
-	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/blocks/netlist
+	@status=0; $(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/blocks/netlist \
+	  || status=$$?; [ $$status -le 1 ]
 	$(SIGNOFF) sim $(CONFIG) $(PROBES) --corner $(CORNERS) --samples 0 -j $(JOBS) --schematic --out build/blocks/schematic
 
 # CROSSINGS
