@@ -64,15 +64,19 @@ crossings:
 
 # SCHEMATIC RUN AND RESULTS TABLE
 # signoff sim exits 1 when a row is missed, which is a result here; anything else fails
-RESULT_BENCHES := ac thd noise power wakeup pdown lowpass step blk_int
+RESULT_BENCHES := ac thd noise power wakeup pdown lowpass step
 
 schematic:
 	@mkdir -p build; status=0; $(SIGNOFF) sim $(CONFIG) $(RESULT_BENCHES) --schematic -j $(JOBS) --out build/schematic \
 	  > build/schematic.log 2>&1 || status=$$?; tail -n 3 build/schematic.log; [ $$status -le 1 ]
+	@status=0; $(SIGNOFF) sim signoff/hq_int.toml blk_int --schematic -j $(JOBS) --out build/schematic-core \
+	  > build/schematic-core.log 2>&1 || status=$$?; tail -n 3 build/schematic-core.log; [ $$status -le 1 ]
 
 results:
 	$(PYTHON) doc/results.py --config signoff/hibquad.limits.toml --config $(CONFIG) \
-	  --source extracted build/signoff/hibquad/spec/values.csv --source schematic build/schematic/spec/values.csv \
+	  --config signoff/hq_int.limits.toml --config signoff/hq_int.toml \
+	  --source extracted build/signoff/hibquad/spec/values.csv --source extracted build/signoff/hq_int/spec/values.csv \
+	  --source schematic build/schematic/spec/values.csv --source schematic build/schematic-core/spec/values.csv \
 	  --into README.md --into doc/datasheet.md
 
 # LAYOUT

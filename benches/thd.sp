@@ -16,7 +16,8 @@ isn 0 inn sin(0 -6u 1meg)
 
 .control
 save vmp#branch vmn#branch
-tran 0.5n 5u 0 0.5n
+* 2 ns steps to 4 us (three whole cycles after 1 us): within 0.003 dB of 0.5 ns steps to 5 us at tt and ss_hot
+tran 2n 4u 0 2n
 let iout = -(vmp#branch - vmn#branch)
 wrdata thd.dat iout
 .endc

@@ -104,12 +104,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="results.py", description=__doc__)
     parser.add_argument("--config", action="append", required=True, help="a configuration or limits file with rows")
     parser.add_argument("--source", action="append", nargs=2, metavar=("NAME", "CSV"), required=True,
-                        help="a label such as 'extracted' and signoff's spec/values.csv of that run")
+                        help="a label such as 'extracted' and signoff's spec/values.csv of a run with that netlist; a label may be given twice")
     parser.add_argument("--into", action="append", default=[], help="documents whose results block is replaced")
     args = parser.parse_args(argv)
     try:
         rows = read_rows(args.config)
-        sources = [(name, read_values(path)) for name, path in args.source]
+        sources = {}
+        for name, path in args.source:
+            for row, pairs in read_values(path).items():
+                sources.setdefault(name, {}).setdefault(row, []).extend(pairs)
+        sources = list(sources.items())
         text = table(rows, sources)
         for path in args.into:
             splice(path, text)

@@ -124,3 +124,13 @@ def test_a_row_that_no_run_measured_is_shown_as_such(tmp_path, capsys):
     assert run(tmp_path, values) == 0
     cells = [cell.strip() for cell in row_line(capsys.readouterr().out, "THD at code 0").split("|")]
     assert cells[3:9] == [""] * 6 and cells[-2] == "not measured"
+
+
+def test_two_runs_under_one_label_are_merged(tmp_path, capsys):
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    first = write(tmp_path, "a.csv", HEADER + "fc15,tt,38,MHz,layout\n")
+    second = write(tmp_path, "b.csv", HEADER + "thd0,tt,-40,dBc,layout\n")
+    assert results.main(["--config", limits, "--source", "extracted", first, "--source", "extracted", second]) == 0
+    text = capsys.readouterr().out
+    assert row_line(text, "Cutoff at code 15").split("|")[3].strip() == "38"
+    assert row_line(text, "THD at code 0").split("|")[3].strip() == "-40"
