@@ -20,7 +20,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: tables table
 
 # TYPICAL TABLE
-# every bench in its own signoff sim and folder, side by side
+# every bench in its own signoff sim and folder, side by side, on the schematics by default:
+# the extracted core takes about ten times as long (TABLE_NETLIST= to run it)
+TABLE_NETLIST ?= --schematic
 table:
 	@rm -f $(TABLE)
 	@$(MAKE) --no-print-directory -j $(JOBS) $(BENCHES:%=build/typical/%.md)
@@ -30,7 +32,7 @@ table:
 
 build/typical/%.md: FORCE
 	@mkdir -p build/typical
-	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0 -j 1 --out build/typical/$* > build/typical/$*.log 2>&1 \
+	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0 $(TABLE_NETLIST) -j 1 --out build/typical/$* > build/typical/$*.log 2>&1 \
 	  || { cat build/typical/$*.log; exit 1; }
 	@tail -n +3 build/typical/$*/spec/table.md | awk -F'|' '{ print "|" $$2 "|" $$3 "|" $$4 "|" $$5 "|" $$6 "|" $$9 "|" }' > $@
 

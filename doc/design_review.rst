@@ -115,8 +115,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - P2
      - At ff_hot, code 0, the mirror's and cascode's V_DSAT margins add to about 0 at m = 0 and about -29 mV at m = 1/2 whatever V_BI is, so both margins cannot be held at 0 or more.
      - serious
-     - Saturation is judged by the integrator's DC gain, worst code, at m = 0 and m = 1/2 (at least 20, rows of our own). At m = 0 it holds at every corner. At m = 1/2 it is 15.0 at ff_hot, code 15, under 20 from code 9 up, after seven recorded attempts (``signoff/pending``). The filter rows at ff_hot, which see this loss, all hold.
-     - Existing: ``int_dc_gain`` and ``int_dc_gain_half`` from blk_int at every corner, extracted.
+     - Saturation is judged by the integrator's DC gain, worst code, at m = 0 and m = 1/2 (at least 20, rows of our own in ``signoff/hq_int.toml``). At m = 0 it holds at every corner. At m = 1/2 it is 15.0 at ff_hot, code 15, under 20 from code 9 up, after seven recorded attempts (``signoff/pending``). The filter rows at ff_hot, which see this loss, all hold.
+     - Existing: ``int_dc_gain`` and ``int_dc_gain_half`` in ``signoff/hq_int.toml``, from blk_int at every corner on the extracted core, and the same figures at the crossings (``doc/crossings.md``).
    * - P5
      - An array switch on the wrong code line changes only codes 1 to 14, and every row reads code 0 or code 15, while hibquad.toml runs no LVS.
      - minor
