@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder of the ac bench, e.g. build/signoff/hibquad.sim.ac/spec/ac/tt")
     parser.add_argument("--out", type=Path, default=Path("doc/response.png"))
-    parser.add_argument("--title", default="hibquad response at every code, tt, schematic")
+    parser.add_argument("--title", required=True, help="with the corner and the netlist, e.g. 'tt, extracted core'")
     args = parser.parse_args()
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)

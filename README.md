@@ -33,9 +33,48 @@ The filter is signed off by `signoff run signoff/hibquad.toml`, which simulates 
 "Worst" is the corner or sample with the least margin, and the margin is the distance inside the nearer limit, negative where the row is missed. The table is written by `make results` (`doc/results.py`) from the two runs' `spec/values.csv`.
 
 <!-- results: begin -->
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| Cutoff at code 15, after extraction | at least 24 | 43.22 | 42.78 | 30.54 | 40.51 | ss_hot | +6.54 | MHz | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 45.88 | 45.22 | 32.27 | 43.23 | ss_hot | +8.27 | MHz | schematic |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 43.22 | 42.78 | 30.54 | 40.51 | ss_hot | +0.541 | MHz | extracted |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.88 | 45.22 | 32.27 | 43.23 | ss_hot | +2.27 | MHz | schematic |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 5.972 | 5.843 | 5.974 | 5.763 | ff_hot | +2.76 |  | extracted |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 5.94 | 5.82 | 5.944 | 5.72 | ff_hot | +2.72 |  | schematic |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -42.72 | -40.15 | -38.43 | -45.66 | ss_hot | +2.43 | dBc | extracted |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -43.32 | -40.71 | -38.94 | -46.26 | ss_hot | +2.94 | dBc | schematic |
+| THD at code 0 under mismatch | at most -36 | -35.09 |  |  |  | tt | -0.908 | dBc | extracted |
+| THD at code 0 under mismatch | at most -36 | -39.96 |  |  |  | tt | +3.96 | dBc | schematic |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.5 | 52.31 | 52.41 | 51.07 | ff_hot | +1.07 | dB | extracted |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.35 | 52.18 | 52.27 | 50.91 | ff_hot | +0.907 | dB | schematic |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.5 | 52.31 | 52.41 | 51.07 | ff_hot | -4.93 | dB | extracted |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.35 | 52.18 | 52.27 | 50.91 | ff_hot | -5.09 | dB | schematic |
+| Supply power at code 15 | at most 7 | 5.713 |  |  |  | tt | +1.29 | mW | extracted |
+| Supply power at code 15 | at most 7 | 5.713 |  |  |  | tt | +1.29 | mW | schematic |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 350.2 | 400 | 435.9 | 289.6 | ss_hot | +564 | ns | extracted |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 333.8 | 382.8 | 415 | 269.4 | ss_hot | +585 | ns | schematic |
+| Supply current in power-down | at most 3 |  |  |  | 2.1 | ff_hot | +0.9 | uA | extracted |
+| Supply current in power-down | at most 3 |  |  |  | 2.102 | ff_hot | +0.898 | uA | schematic |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.68 |  |  |  | tt | +2.68 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.4 |  |  |  | tt | +1.4 | dB | schematic |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.514 | 2.481 | 2.264 | 2.305 | ss_hot | +0.364 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.514 | 2.481 | 2.264 | 2.305 | ss_hot | +0.364 | dB | schematic |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.655 | 4.808 | 4.371 | 4.273 | ss_cold | +5.19 | % | extracted |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.534 | 4.665 | 4.233 | 4.162 | ss_cold | +5.33 | % | schematic |
+| Model against transistors, cutoff at every code | at most 5 |  |  |  |  |  |  | % | not measured |
+| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04341 |  |  |  | tt | +0.00659 |  | extracted |
+| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04824 |  |  |  | tt | +0.00176 |  | schematic |
+| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01296 |  |  |  | tt | +0.037 |  | extracted |
+| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01011 |  |  |  | tt | +0.0399 |  | schematic |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 44.04 | 43.83 | 31.4 | 41.39 | ss_hot | +7.4 | MHz | extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.61 | 46.2 | 33.09 | 44.01 | ss_hot | +9.09 | MHz | schematic |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 56.66 | 62.84 | 37 | 33.96 | ff_hot | +14 |  | extracted |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 56.66 | 62.84 | 37 | 33.95 | ff_hot | +14 |  | schematic |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | extracted |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | schematic |
 <!-- results: end -->
 
-RUNS_LINE
+Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other row holds at every corner on the extracted core.
 
 The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
