@@ -28,37 +28,39 @@ The command writes `build/crossings.md` and replaces the results below. It fails
 
 The tables below are written by `make crossings` (benches/crossings.py).
 
-Run: `make crossings` on commit 0a42027, netlist: schematic.
+Run: `make crossings` on commit a2754e5, netlist: schematic.
 
 | Row | Figure | Limit | x_ss_cold | x_ff_low | x_sf | x_fs | x_ff_cold | x_ff_wcs | x_ss_bcs |
 |---|---|---|---|---|---|---|---|---|---|
-| fc15 | ac.fc15_mhz | at least 24 MHz | 39.73 | 35.53 | 34.35 | 34.84 | 50.96 | 32.51 | 37.21 |
-| fc15_stretch (stretch) | ac.fc15_mhz | at least 30 MHz | 39.73 | 35.53 | 34.35 | 34.84 | 50.96 | 32.51 | 37.21 |
-| fc_ratio | ac.fc_ratio | at least 3 | 6.49 | 7.145 | 6.996 | 7.394 | 6.654 | 7.165 | 7.014 |
-| thd0 | thd.thd_dbc | at most -36 dBc | -38.41 | -42.31 | -38.96 | -39.56 | -45.11 | -41.8 | -38.01 |
-| dr15 | noise.dr_db | at least 50 dB | 51.37 | 50.24 | 50.3 | 50.47 | 50.21 | 50.43 | 50.27 |
-| dr15_stretch (stretch) | noise.dr_db | at least 56 dB | **51.37 misses** | **50.24 misses** | **50.3 misses** | **50.47 misses** | **50.21 misses** | **50.43 misses** | **50.27 misses** |
-| wake0 | wakeup.t_wake_ns | at most 1000 ns | 435.3 | 291.6 | 405.5 | 391.1 | 317.2 | 307.3 | 423.8 |
-| pdown | pdown.i_pd_ua | at most 3 uA | 0.000246 | 1.86 | 0.6678 | 0.7249 | 0.006627 | 1.86 | 0.1948 |
-| function_typical | lowpass.reject_db | at least 25 dB | 28.79 | 30.52 | 31.16 | 31.03 | **24.41 misses** | 32.03 | 29.93 |
-| function | lowpass.gain_db | 1.9 to 3.9 dB | 2.289 | 2.294 | 2.248 | 2.344 | 2.53 | 2.294 | 2.273 |
-| ugf15 | blk_int.ugf15_mhz | at least 24 MHz | 40.82 | 36.17 | 35.09 | 35.57 | 51.4 | 33.1 | 38.13 |
+| fc15 | ac.fc15_mhz | at least 24 MHz | 46.49 | 35.07 | 33.64 | 34.81 | 59.73 | 32.33 | 36.24 |
+| fc15_stretch (stretch) | ac.fc15_mhz | at least 30 MHz | 46.49 | 35.07 | 33.64 | 34.81 | 59.73 | 32.33 | 36.24 |
+| fc_ratio | ac.fc_ratio | at least 3 | 5.83 | 5.856 | 5.806 | 6.12 | 5.79 | 5.88 | 5.931 |
+| thd0 | thd.thd_dbc | at most -36 dBc | -40.88 | -42.85 | -40.75 | -40.7 | -48.11 | -42.28 | -39.78 |
+| dr15 | noise.dr_db | at least 50 dB | 52.11 | 51.71 | 51.94 | 51.97 | 50.82 | 51.92 | 51.96 |
+| dr15_stretch (stretch) | noise.dr_db | at least 56 dB | **52.11 misses** | **51.71 misses** | **51.94 misses** | **51.97 misses** | **50.82 misses** | **51.92 misses** | **51.96 misses** |
+| wake0 | wakeup.t_wake_ns | at most 1000 ns | 385 | 324.8 | 376.7 | 370.9 | 270.8 | 342.4 | 396.2 |
+| pdown | pdown.i_pd_ua | at most 3 uA | 0.0002586 | 1.997 | 0.6836 | 0.7855 | 0.005725 | 1.997 | 0.1952 |
+| function_typical | lowpass.reject_db | at least 25 dB | 26.6 | 30.85 | 31.8 | 31.3 | **22.07 misses** | 32.23 | 30.74 |
+| function | lowpass.gain_db | 1.9 to 3.9 dB | 2.481 | 2.127 | 2.197 | 2.272 | 2.645 | 2.127 | 2.264 |
+| ugf15 | blk_int.ugf15_mhz | at least 24 MHz | 47.62 | 36.02 | 34.52 | 35.77 | 60.5 | 33.19 | 37.28 |
 
 | Block figure, worst code | Budget | x_ss_cold | x_ff_low | x_sf | x_fs | x_ff_cold | x_ff_wcs | x_ss_bcs |
 |---|---|---|---|---|---|---|---|---|
-| Integrator DC gain, m = 0 | at least 20 | 36.49 | 20.28 | 34.55 | 31.32 | 58.49 | 20.28 | 36.83 |
-| Integrator DC gain, m = 1/2 | at least 20 | 35.22 | **14.53 misses** | 28.49 | **19.89 misses** | 53.39 | **14.53 misses** | 31.45 |
-| Cascode lower margin, m = 0 (mV) |  | 82.31 | 26.12 | 43.92 | 29.23 | 72.12 | 26.12 | 48.01 |
-| Cascode lower margin, m = 1/2 (mV) |  | 33.54 | -28.87 | -12.55 | -27.12 | 27.88 | -28.87 | -9.629 |
-| Cascode upper margin, m = 0 (mV) |  | 50.96 | -75.79 | -9.252 | -57.66 | 94.65 | -75.79 | 5.251 |
-| Cascode upper margin, m = 1/2 (mV) |  | 36.01 | -106.8 | -54.48 | -96.3 | 63.46 | -106.8 | -33.93 |
-| Replica headroom, m = 1/2 (mV) |  | 188.8 | 277.5 | 198.1 | 253.6 | 504.2 | 277.5 | 174.6 |
-| CMFF residual at the output pins (uA) |  | -7.608 | -8.316 | -8.135 | -10.33 | -3.007 | -8.316 | -9.9 |
+| Integrator DC gain, m = 0 | at least 20 | 62.84 | 29.44 | 31.15 | 39.73 | 78.27 | 29.44 | 37 |
+| Integrator DC gain, m = 1/2 | at least 20 | 42.83 | **13.16 misses** | **19.9 misses** | **16.56 misses** | 51.25 | **13.16 misses** | 23.21 |
+| Cascode lower margin, m = 0 (mV) |  | 18.81 | -19.79 | -3.916 | -14.36 | 10.98 | -19.79 | -6.905 |
+| Cascode lower margin, m = 1/2 (mV) |  | -34.49 | -74.12 | -70.8 | -79.73 | -30.88 | -74.12 | -76.02 |
+| Cascode upper margin, m = 0 (mV) |  | 47.35 | -38.14 | -10.96 | -55.71 | 134.5 | -38.14 | -71.04 |
+| Cascode upper margin, m = 1/2 (mV) |  | 33.46 | -84.54 | -28.78 | -72.39 | 93.86 | -84.54 | -87.7 |
+| Replica headroom, m = 1/2 (mV) |  | 248.3 | 269.4 | 197.8 | 250.5 | 559.7 | 269.4 | 177.6 |
+| CMFF residual at the output pins (uA) |  | -9.015 | -10.19 | -10.07 | -12.56 | -5.934 | -10.19 | -12.59 |
 
 Rows not run at the crossings: thd0_mismatch, power15, stability, model_fc.
 
-## Findings on commit 0a42027
+## Findings on commit a2754e5
 
-- Every locked row that binds at all four sign-off corners holds at every crossing on the schematic. The thinnest are dr15 at x_ff_cold (50.21 dB, higher than the 49.57 dB at ff_hot) and thd0 at x_ss_bcs (-38.0 dBc).
-- The rejection row, locked at tt only, reads 24.4 dB at x_ff_cold, where the cutoff at code 15 rises to 51 MHz.
-- The integrator's DC gain at m = 1/2 falls under its budget of 20 at code 0 wherever the NMOS devices are fast at 105 C and 1.08 V (14.5 at x_ff_low and x_ff_wcs, 19.9 at x_fs). The cascode margins there are negative at both edges, as found at ff_hot before.
+- The run line's netlist is signoff's own mark in `values.csv`, which says schematic whenever any block is simulated from its schematic. In this run both integrators were the extracted netlist of hq_int, because `signoff/hibquad.toml` lists its layout, and hq_bias, hq_dynbias and hq_cmff were their schematics. blk_dynbias ran on the schematics throughout.
+- Every locked row that binds at all four sign-off corners holds at every crossing. The thinnest are dr15 at x_ff_cold (50.82 dB), fc15 at x_ff_wcs (32.33 MHz) and thd0 at x_ss_bcs (-39.78 dBc).
+- The rejection row, locked at tt only, reads 22.07 dB at x_ff_cold, where the cutoff at code 15 rises to 59.7 MHz. The row is the specification's main function at typical, so this is recorded and not a missed row.
+- The integrator's DC gain at m = 1/2 falls under 20 wherever the NMOS devices are fast at 105 C: 13.2 at x_ff_low and x_ff_wcs, 16.6 at x_fs and 19.9 at x_sf. It is the same case as int_dc_gain_half at ff_hot, which `signoff/pending` lists with its attempts, and these crossings are named in that row. The filter rows at those crossings hold.
+- The V_DSAT margins of the cascodes are negative at most of the hot crossings. They are printed for information, since saturation is judged by the DC gain.
