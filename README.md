@@ -80,7 +80,7 @@ The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DR
 
 ## Commands
 
-- `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side on the schematics (about a minute on 8 cores). `make TABLE_NETLIST=` runs it on the extracted core, which takes about ten minutes.
+- `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side on the schematics (78 s on 8 cores). `make TABLE_NETLIST=` runs it on the extracted core, which takes about ten minutes.
 - `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`, side by side, with the wall time of each.
 - `make layout` draws the integrator core into `build/gds/hq_int.gds` from `layout/hq_int.py`, and `make layout-plot` redraws `doc/hq_int_layout.png` from it (see `doc/hq_int_layout.md`). `make test` draws it first.
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
