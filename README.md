@@ -74,7 +74,7 @@ The filter is signed off by `signoff run signoff/hibquad.toml`, which simulates 
 | Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | schematic |
 <!-- results: end -->
 
-Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other row holds at every corner on the extracted core.
+Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other binding row holds at every corner on the extracted core, and of the stretch rows only the 56 dB dynamic range is missed.
 
 The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 

@@ -76,7 +76,7 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 | Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | schematic |
 <!-- results: end -->
 
-Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other row holds at every corner on the extracted core.
+Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other binding row holds at every corner on the extracted core, and of the stretch rows only the 56 dB dynamic range is missed.
 
 ## Power-down and wake-up
 

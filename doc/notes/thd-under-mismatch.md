@@ -4,7 +4,7 @@ Nominal THD at code 0 was -40.2 dBc at tt in the first cut, but `thd0_mismatch` 
 
 At code 0 every mirror device carried 12 uA or less in 2u/0.13u fingers and sat in weak inversion, where the kit's threshold mismatch becomes about 10% current error a sigma. Each tap and the CMFF output that cancels its bias come from different devices, so every tap pair injects its own offset, and the loop carries the node-A1 offsets to the output with a gain near 2. With a full-scale signal on top, the branch currents of integrator 2 reach the compressive part of the weak-inversion characteristic.
 
-The mirror family and the CMFF sense devices moved to 2u/0.3u fingers (resized-mirror-family.md), which cut the threshold spread from the length term. On the schematic the worst of the 8 samples is now -40.0 dBc (`signoff sim signoff/hibquad.toml thd --schematic` on 9d63a36). On the extracted core the same row reads -35.1 dBc in sample 3, with sample 6 at -36.1 and the other six at -38.3 to -42.3 (`signoff run signoff/hibquad.toml` on 9d63a36). The extracted netlist has one device a finger, so its mismatch draws differ from the schematic's, and the two sets of 8 are two draws of the same spread. Taken together, about one sample in eight misses -36 dBc, so the row stays open.
+The mirror family and the CMFF sense devices moved to 2u/0.3u fingers (resized-mirror-family.md), which cut the threshold spread from the length term. On the schematic the worst of the 8 samples is now -40.0 dBc (`signoff sim signoff/hibquad.toml thd --schematic` on 9d63a36). On the extracted core the same row reads -35.1 dBc in sample 3, with sample 6 at -36.1 and the other six at -38.3 to -42.3 (`signoff run signoff/hibquad.toml` on 9d63a36). The extracted netlist has one device a finger, so its mismatch draws differ from the schematic's, and the two sets of 8 are two draws of the same spread. Taken together, 1 of the 16 samples misses -36 dBc and another is within 0.1 dB of it, so the row stays open.
 
 ## Attempts
 
