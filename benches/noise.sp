@@ -24,6 +24,9 @@ let g100k = mag(-(vmp#branch - vmn#branch))
 print g100k
 set sqrnoise
 noise v(iout) isp dec 20 10k 100meg 1
+setplot noise1
+set wr_singlescale
+wrdata noise_spectrum.dat onoise_spectrum
 setplot noise2
 let in_rms = sqrt(onoise_total)/ac1.g100k
 let dr_db = 20*log10(192e-6/sqrt(2)/in_rms)
