@@ -86,8 +86,9 @@ def table(rows, sources):
                 here = [pair for pair in pairs if pair[0] == corner]
                 cells.append(f"{worst(row, here)[1]:.4g}" if here else "")
             corner, value = worst(row, pairs)
+            label = f"model, {source} blocks" if row.get("figure", "").startswith("model.") else source
             lines.append("| " + " | ".join([about, limit_text(row), *cells, corner, f"{margin(row, value):+.3g}",
-                                             row.get("unit", ""), source]) + " |")
+                                             row.get("unit", ""), label]) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -41,8 +41,9 @@ For equal integrators with gm_b = d*gm and g = e*gm (e = 1/A0, A0 the DC gain),
 
     Q = sqrt(1 + d*e + e^2) / (d + 2*e)   and   H(0) = d / (1 + d*e + e^2)
 
-so a loss of e lowers Q by about (2/d - d/2)*e, 0.73*e at d = 1.4, to first order,
-and H(0) by d*e. A negative g raises both.
+so a loss of e lowers Q by (2/d^2 - 1/2)*e to first order, 0.52*e at d = 1.4, and
+H(0) by the factor 1 - d*e. A negative g raises both. Excess phase from the tap poles
+raises Q and the cutoff, which the quadratic leaves out and H(s) keeps.
 
 Noise. A source that injects a current density S_1 into node A1 reaches the output as
 |H|^2 S_1, one at node A2 as |H_2|^2 S_2, and one at the output pins directly. The
@@ -290,7 +291,7 @@ def integrators(run):
 
 # NOISE SOURCES
 
-GROUPS = ("mirror", "array", "cmff", "bias", "source", "bench")
+GROUPS = ("mirror", "array", "passive", "cmff", "bias", "source", "bench")
 
 
 def device_group(name):
@@ -304,7 +305,7 @@ def device_group(name):
             return "mirror"
         if path[-1].endswith("pmos"):
             return "array"
-        return "mirror"
+        return "passive"
     if block.startswith("xcm"):
         return "cmff"
     if block in ("xbias", "xdyn"):

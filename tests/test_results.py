@@ -134,3 +134,13 @@ def test_two_runs_under_one_label_are_merged(tmp_path, capsys):
     text = capsys.readouterr().out
     assert row_line(text, "Cutoff at code 15").split("|")[3].strip() == "38"
     assert row_line(text, "THD at code 0").split("|")[3].strip() == "-40"
+
+
+def test_a_model_row_names_the_model_and_its_blocks(tmp_path, capsys):
+    limits = write(tmp_path, "limits.toml", LIMITS + '\n[[spec]]\nname = "model_fc15"\nfigure = "model.fc15_mhz"\n'
+                   'min = 24\nunit = "MHz"\nabout = "Model cutoff"\n')
+    values = write(tmp_path, "a.csv", HEADER + "fc15,tt,38,MHz,layout\nmodel_fc15,tt,39,MHz,layout\n")
+    assert results.main(["--config", limits, "--source", "extracted", values]) == 0
+    text = capsys.readouterr().out
+    assert row_line(text, "Model cutoff").split("|")[-2].strip() == "model, extracted blocks"
+    assert row_line(text, "Cutoff at code 15").split("|")[-2].strip() == "extracted"
