@@ -16,7 +16,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - The noise budget counted node A1 only. Noise at A2 reaches the input with weight (s + d)/f and the output tap's noise with 1/H(0), which in a 1 : 2 loop gave about 50 dB at tt.
      - serious
      - Taps of 5 and 7 fingers of one device (1 : 1.4), Q = 0.714, H(0) = 1.4.
-     - Existing: the noise bench prints the output noise power grouped into A1, A2, output, bias and bench (``noise_*_pct``) at every corner. At tt A2 carries 58%, A1 33%, the output 9%.
+     - Existing: the noise bench prints the output noise power grouped into A1, A2, output, bias and bench (``noise_*_pct``) at every corner. At tt A2 carries 58%, A1 33%, the output 9%. The model's dynamic range, from the .noise of the node runs through its own transfer weights, is within 0.03 dB of the noise bench at the four corners on the extracted core.
    * - R2
      - Full scale read as a differential peak of I_B/2 gives about 3 dB less dynamic range.
      - serious
@@ -117,6 +117,16 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - serious
      - Saturation is judged by the integrator's DC gain, worst code, at m = 0 and m = 1/2 (at least 20, rows of our own in ``signoff/hq_int.toml``). At m = 0 it holds at every corner. At m = 1/2 it is 15.0 at ff_hot, code 15, under 20 from code 9 up, after seven recorded attempts (``signoff/pending``). The filter rows at ff_hot, which see this loss, all hold.
      - Existing: ``int_dc_gain`` and ``int_dc_gain_half`` in ``signoff/hq_int.toml``, from blk_int at every corner on the extracted core, and the same figures at the crossings (``doc/crossings.md``).
+   * - P3
+     - The model's block deck saw no hq_cmff, no landing outputs, no wire loads and not the bench's 0.2 pF at A1. At tt on the schematic the ideal loop from blk_int's unity-gain frequency came out 1.3% (code 0) to 2.6% (code 15) above the ac bench, half of model_fc's 5%.
+     - moderate
+     - The model's node runs (``benches/model/nodes.sp``) are the whole filter wired as ``ip/hibquad.sp`` wires it, with ammeters at every tap landing. One node A is driven and the other held at zero differential ac voltage by 1 F, which is open at DC, so each node sees its own hq_cmff, every output that lands on it, the top-level wire loads and (at A1) the bench's source, at the filter's own operating point. C_eff is read at A1 and A2 apart: 6.42 and 6.22 pF at tt, code 15, on the extracted core, the difference being the bench's 0.2 pF.
+     - Existing: ``model_fc`` at every corner on the extracted core (0.60 to 0.68%, worst at code 15 or near it), a test that the node deck wires the blocks as ``ip/hibquad.sp`` does, and a test of the whole chain on ideal stand-in blocks whose gm, C_eff, loss and pole are known.
+   * - P4
+     - A circuit fault outside every block that the model simulates leaves every model figure unchanged, so it tests the transistors, not the model.
+     - moderate
+     - The model fault is in hq_int, which the node runs simulate: tap a drawn with 4 fingers instead of 5 in the schematic and the layout alike, so LVS still matches (``tests/faults/hq_int_tap_a_four_fingers.patch``, rebuilt by ``make layout``). The loop's forward and feedback weights fall to 0.8, and the model's H(0) at code 15 rises to 4.25 dB at tt (2.55 dB on the clean core) with Q at 0.57. Rows of our own hold the model's H(0) to the passband-gain limits (``model_h0``), and its fc15 and DR to the limits of the transistor rows (``model_fc15``, ``model_dr15``).
+     - Existing: the fault entry of ``signoff/hibquad.toml``, which fails ``model_h0``.
    * - P5
      - An array switch on the wrong code line changes only codes 1 to 14, and every row reads code 0 or code 15, while hibquad.toml runs no LVS.
      - minor
