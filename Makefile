@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings schematic results layout layout-plot test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings schematic results plots layout layout-plot test pytest signoff clean FORCE
 
 all: tables table
 
@@ -80,6 +80,17 @@ results:
 	  --source extracted build/signoff/hibquad/spec/values.csv --source extracted build/signoff/hq_int/spec/values.csv \
 	  --source schematic build/schematic/spec/values.csv --source schematic build/schematic-core/spec/values.csv \
 	  --into README.md --into doc/datasheet.md
+
+# PLOTS
+# every plot whose inputs are all there is drawn, and a missing input fails the target, naming
+# the file. RECORDS_NETLIST names the netlist of the records' transistor rows (e.g. extracted core).
+RUN ?= build/signoff/hibquad/spec
+RECORDS ?= doc/records
+RECORDS_NETLIST ?=
+PLOT_FLAGS ?=
+plots:
+	$(PYTHON) doc/plots.py --run $(RUN) --records $(RECORDS) --records-netlist "$(RECORDS_NETLIST)" \
+	  --out doc $(PLOT_FLAGS)
 
 # LAYOUT
 # the GDS is rebuilt every time, it takes about a second

@@ -26,9 +26,11 @@ hibquad is a fully differential, second-order, current-mode low-pass filter for 
 
 ## Transfer function
 
-H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff is w0/2pi. Figure `response.png` shows the response at all 16 codes at tt, with the extracted core in both integrators. It is drawn by `doc/plot_response.py` from the curves that the ac bench of `make test` wrote on commit cb934cb (`python3 doc/plot_response.py build/signoff/hibquad/spec/ac/tt --title "hibquad response at every code, tt, extracted core"`).
+H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff is w0/2pi. Figure `response.png` shows the response at all 16 codes at tt. Figure `fc_code.png` shows the cutoff against code at the four sign-off corners, from the transistor run of the whole filter in the model bench (markers) and from the filter model (lines), with the 24 MHz limit at code 15.
 
 ![response](response.png)
+
+![cutoff against code](fc_code.png)
 
 ## Performance
 
@@ -78,6 +80,32 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 
 Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other binding row holds at every corner on the extracted core, and of the stretch rows only the 56 dB dynamic range is missed.
 
+## Noise
+
+Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. The total of the transistor noise bench is drawn over the model's total.
+
+![output noise at code 15](noise15.png)
+
 ## Power-down and wake-up
 
 With pd high the array currents, vbp and vbi are switched off, both integrators' nodes A are clamped to vss, iref is held near vss, and the array switches open. The reference current keeps flowing into iref and is not counted in the supply current. After pd falls, vbp and vbi settle and the filter output reaches 1% of its final value within the wake-up time above.
+
+Figure `wakeup0.png` shows the differential output current at code 0 with the full-scale DC input (6 uA a pin), pd released at 200 ns. The band is 1% of the final value, as the wakeup bench measures it.
+
+![wake-up at code 0](wakeup0.png)
+
+## Plots
+
+`make plots` draws the plots with `doc/plots.py` from the spec folder of a signoff run (`RUN`, by default `build/signoff/hibquad/spec`) and from the records in `doc/records`. Every title names the corner and the netlist, which is read from the run's `cells.spice`, and a caption line names the files read. A missing or garbled input fails the target with the file's name, and no plot is drawn from it.
+
+| Plot | Shows | Reads |
+|---|---|---|
+| response.png | gain at the 16 codes, tt | RUN/ac/tt/curve0.dat to curve15.dat |
+| fc_code.png | cutoff against code at the sign-off corners, model and transistors | RUN/model/CORNER/model.csv |
+| fc_temperature.png | cutoff against temperature at codes 0, 3, 7, 11 and 15, one panel a process | doc/records/temperature.csv |
+| fc_mismatch.png | sigma/mean of the cutoff at each code under mismatch, model and transistors | doc/records/mismatch.csv |
+| noise15.png | output noise at code 15, tt, model groups and transistor total | RUN/model/tt/noise15.csv, RUN/noise/tt/noise_spectrum.dat |
+| wakeup0.png | wake-up at code 0, tt | RUN/wakeup/tt/wakeup.dat and post.log |
+| hq_int_layout.png | the drawn core (`make layout-plot`) | build/gds/hq_int.gds |
+
+The records name no netlist, so `make plots RECORDS_NETLIST="extracted core"` (or the netlist that made them) is needed for fc_temperature.png and fc_mismatch.png. The response, cutoff, noise and wake-up plots now in `doc/` are drawn from `signoff sim` runs on commit 5b3efc7 with the extracted core, at tt for ac, noise and wakeup (`--samples 0`) and at the four corners for model. fc_temperature.png and fc_mismatch.png are not drawn yet, as `doc/records` holds no records.
