@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 CODES = range(16)
 NOISE_NODES = ("a1", "a2", "out")
-NOISE_GROUPS = ("mirror", "array", "cmff", "bias", "source", "bench")
+NOISE_GROUPS = ("mirror", "array", "passive", "cmff", "bias", "source", "bench")
 TEMPERATURE_COLUMNS = ["source", "process", "vdd", "temp_c", "code", "fc_mhz", "h0_db", "q", "dr_db"]
 MISMATCH_COLUMNS = ["source", "sample", "code", "fc_mhz"]
 SOURCES = ("model", "transistors")

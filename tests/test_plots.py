@@ -142,9 +142,9 @@ def test_noise_groups_add_up_to_the_total():
     frequency, groups, total = data.noise_groups(CASES / "noise15.csv")
     assert frequency.tolist() == [1e4, 1e6, 1e8]
     scale = 1e-24 * np.array([1, 2, 4])
-    assert groups["A1"] == pytest.approx((2 + 4 + 16 + 32 + 64) * scale)
-    assert groups["A2"] == pytest.approx((128 + 256 + 1024 + 2048 + 4096) * scale)
-    assert groups["output"] == pytest.approx((8192 + 16384 + 65536 + 131072 + 262144) * scale)
+    assert groups["A1"] == pytest.approx((2 + 4 + 16 + 32 + 64 + 2**19) * scale)
+    assert groups["A2"] == pytest.approx((128 + 256 + 1024 + 2048 + 4096 + 2**20) * scale)
+    assert groups["output"] == pytest.approx((8192 + 16384 + 65536 + 131072 + 262144 + 2**21) * scale)
     assert groups["bias"] == pytest.approx((8 + 512 + 32768) * scale)
     assert sum(groups.values()) == pytest.approx(total, rel=1e-6)
 
@@ -152,7 +152,7 @@ def test_noise_groups_add_up_to_the_total():
 @pytest.mark.parametrize("old, new, message", [
     (",total", ",all", "no column total"),
     ("a2_bias,", "a2_bias,a2_extra,", "fields"),
-    (",5.24286e-19", ",1.04857e-18", "add up to the total only"),
+    (",4.194302e-18", ",8.388604e-18", "add up to the total only"),
     (",2e-24,", ",-2e-24,", "negative density in a1_array"),
     ("1e+06,", "1e+09,", "frequency does not rise"),
 ])
@@ -332,3 +332,9 @@ def test_missing_inputs_fail_naming_each_file(tmp_path):
         assert f"{name}.png not drawn: " in result.stderr
         assert missing in result.stderr
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_noise_groups_are_the_models():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model import hibquad
+    assert data.NOISE_GROUPS == hibquad.GROUPS

@@ -61,11 +61,18 @@ The filter is judged by `signoff run signoff/hibquad.toml`, which simulates ever
 | Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.514 | 2.481 | 2.264 | 2.305 | ss_hot | +0.364 | dB | schematic |
 | Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.655 | 4.808 | 4.371 | 4.273 | ss_cold | +5.19 | % | extracted |
 | Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.534 | 4.665 | 4.233 | 4.162 | ss_cold | +5.33 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 |  |  |  |  |  |  | % | not measured |
+| Model against transistors, cutoff at every code | at most 5 | 0.6649 | 0.6311 | 0.6078 | 0.6753 | ff_hot | +4.32 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2642 | 0.2566 | 0.2672 | 0.3448 | ff_hot | +4.66 | % | model, schematic blocks |
 | Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04341 |  |  |  | tt | +0.00659 |  | extracted |
 | Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04824 |  |  |  | tt | +0.00176 |  | schematic |
 | Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01296 |  |  |  | tt | +0.037 |  | extracted |
 | Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01011 |  |  |  | tt | +0.0399 |  | schematic |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.5 | 43.04 | 30.73 | 40.79 | ss_hot | +6.73 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 46 | 45.32 | 32.36 | 43.37 | ss_hot | +8.36 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.546 | 2.51 | 2.319 | 2.419 | ss_hot | +0.419 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.546 | 2.51 | 2.319 | 2.419 | ss_hot | +0.419 | dB | model, schematic blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.52 | 52.33 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.35 | 52.18 | 52.27 | 50.93 | ff_hot | +0.926 | dB | model, schematic blocks |
 | Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 44.04 | 43.83 | 31.4 | 41.39 | ss_hot | +7.4 | MHz | extracted |
 | Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.61 | 46.2 | 33.09 | 44.01 | ss_hot | +9.09 | MHz | schematic |
 | Integrator DC gain, worst code, m = 0 | at least 20 | 56.66 | 62.84 | 37 | 33.96 | ff_hot | +14 |  | extracted |
@@ -78,12 +85,21 @@ Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/h
 
 The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
+## Filter model
+
+`model/hibquad.py` describes each integrator by its node-A admittance (a signed loss conductance and C_eff), its two taps (gm, node-B pole and zero, and so the weight of tap b) and the noise current that each group of devices puts into its node, and closes the loop of the two into H(s), the cutoff, Q, H(0), the output noise spectrum and the dynamic range. No parameter is typed in. Each is read at the same corner from the node runs of `benches/model/nodes.sp`, which are the whole filter with one node A driven and the other held at zero differential AC voltage by 1 F. That capacitor is open at DC, so the operating point, mismatch included, is the filter's own, and each node sees its own CMFF stage, every tap and CMFF output that lands on it, the top-level wire loads and, at A1, the bench's source.
+
+The model bench (`model`, `model/bench.py`) runs the node runs and the ac bench at each corner and prints `fc_error_pct`, the largest of |fc_model/fc_transistor - 1| over the 16 codes, beside the model's cutoff per code, Q and H(0) at code 15 and its dynamic range. Three rows of our own hold the model's fc15, H(0) and dynamic range to the limits of the transistor rows. The planted fault `tests/faults/hq_int_tap_a_four_fingers.patch` draws tap a with 4 fingers in the schematic and the layout alike, which LVS cannot see, and moves the model's H(0) out of its row.
+
+The long records use the model, each from its own block runs: `make record-temperature` and `make record-mismatch` write `doc/records/`.
+
 ## Commands
 
 - `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side on the schematics (78 s on 8 cores). `make TABLE_NETLIST=` runs it on the extracted core, which takes about ten minutes.
 - `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`, side by side, with the wall time of each.
 - `make layout` draws the integrator core into `build/gds/hq_int.gds` from `layout/hq_int.py`, and `make layout-plot` redraws `doc/hq_int_layout.png` from it (see `doc/hq_int_layout.md`). `make test` draws it first.
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
+- `make record-temperature` runs the model over temperature, supply and process at every code, and `make record-mismatch` the cutoff spread under mismatch from the model and from the whole filter. Both are too long for CI and write `doc/records/`.
 - `make plots` draws the datasheet's plots into `doc/` with `doc/plots.py`, from the last `signoff run` (`RUN=` takes another spec folder) and the records in `doc/records`. It fails, naming the file, for every plot whose input is missing.
 - `make blocks` runs the block benches (integrator, dynamic bias, CMFF) at the four corners, `make crossings` runs the benches at the crossings into `doc/crossings.md`, and `make sizing-report` prints the device sizes read off the gm/ID tables.
 
@@ -96,9 +112,10 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 | Folder | Contents |
 |---|---|
 | ip/ | the subcircuits, one block a file |
-| benches/ | ngspice decks of the locked rows, `blocks/` for block benches, `post/` for waveform measurements |
+| benches/ | ngspice decks of the locked rows, `blocks/` for block benches, `model/` for the model's node runs, `post/` for waveform measurements |
 | sizing/ | gm/ID sweeps and tables |
+| model/ | the filter model, its bench and its long records |
 | layout/ | the gdstk script of the drawn core and the script of its picture |
 | signoff/ | sign-off configurations of the filter and the core, the copied limits, the pending list |
 | tests/ | tests of the measurement, sizing and table code, planted faults |
-| doc/ | datasheet, design review, design notes, crossings, layout page |
+| doc/ | datasheet and its plots, design review, design notes, crossings, layout page, `records/` of the model |

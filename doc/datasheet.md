@@ -65,11 +65,18 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 | Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.514 | 2.481 | 2.264 | 2.305 | ss_hot | +0.364 | dB | schematic |
 | Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.655 | 4.808 | 4.371 | 4.273 | ss_cold | +5.19 | % | extracted |
 | Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.534 | 4.665 | 4.233 | 4.162 | ss_cold | +5.33 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 |  |  |  |  |  |  | % | not measured |
+| Model against transistors, cutoff at every code | at most 5 | 0.6649 | 0.6311 | 0.6078 | 0.6753 | ff_hot | +4.32 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2642 | 0.2566 | 0.2672 | 0.3448 | ff_hot | +4.66 | % | model, schematic blocks |
 | Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04341 |  |  |  | tt | +0.00659 |  | extracted |
 | Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04824 |  |  |  | tt | +0.00176 |  | schematic |
 | Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01296 |  |  |  | tt | +0.037 |  | extracted |
 | Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01011 |  |  |  | tt | +0.0399 |  | schematic |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.5 | 43.04 | 30.73 | 40.79 | ss_hot | +6.73 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 46 | 45.32 | 32.36 | 43.37 | ss_hot | +8.36 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.546 | 2.51 | 2.319 | 2.419 | ss_hot | +0.419 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.546 | 2.51 | 2.319 | 2.419 | ss_hot | +0.419 | dB | model, schematic blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.52 | 52.33 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.35 | 52.18 | 52.27 | 50.93 | ff_hot | +0.926 | dB | model, schematic blocks |
 | Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 44.04 | 43.83 | 31.4 | 41.39 | ss_hot | +7.4 | MHz | extracted |
 | Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.61 | 46.2 | 33.09 | 44.01 | ss_hot | +9.09 | MHz | schematic |
 | Integrator DC gain, worst code, m = 0 | at least 20 | 56.66 | 62.84 | 37 | 33.96 | ff_hot | +14 |  | extracted |
