@@ -28,7 +28,7 @@ Tap a has weight 1 (5 fingers) and tap b weight 1.4 (7 fingers of the same devic
 
 ## Results
 
-The filter is judged by `signoff run signoff/hibquad.toml`, which simulates every row at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) and runs the mismatch rows with 8 or 16 fixed-seed samples at tt. In that run both integrators are the extracted netlist of the drawn core hq_int (capacitance extracted by signoff from `build/gds/hq_int.gds`), and the other blocks are simulated from their schematics with estimated wire loads. The lines marked "schematic" come from `signoff sim` of the same benches with `--schematic`, where hq_int is its SPICE netlist with no wire load of its own. No figure here comes from the model, which is not built yet.
+The filter is judged by `signoff run signoff/hibquad.toml`, which simulates every row at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) and runs the mismatch rows with 8 or 16 fixed-seed samples at tt. In that run both integrators are the extracted netlist of the drawn core hq_int (capacitance extracted by signoff from `build/gds/hq_int.gds`), and the other blocks are simulated from their schematics with estimated wire loads. The lines marked "schematic" come from `signoff sim` of the same benches with `--schematic`, where hq_int is its SPICE netlist with no wire load of its own. Lines marked "model" are figures of the filter model (below), whose parameters come from node runs of the blocks on that same netlist.
 
 "Worst" is the corner or sample with the least margin, and the margin is the distance inside the nearer limit, negative where the row is missed. The table is written by `make results` (`doc/results.py`) from the `spec/values.csv` of those runs and of the core's own configuration, whose rows close the table.
 
@@ -81,7 +81,7 @@ The filter is judged by `signoff run signoff/hibquad.toml`, which simulates ever
 | Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | schematic |
 <!-- results: end -->
 
-Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other binding row holds at every corner on the extracted core, and of the stretch rows only the 56 dB dynamic range is missed.
+Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit 7807a16. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch open (missed on the extracted core in 1 of 8 samples, after three recorded attempts), and hq_int has int_dc_gain_half open (15.0 at ff_hot, after seven recorded attempts). Every other binding row holds at every corner on the extracted core, the model's agreement with the transistors included (0.68% at worst), and of the stretch rows only the 56 dB dynamic range is missed. Both planted faults of hibquad.toml are caught.
 
 The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
@@ -89,7 +89,7 @@ The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DR
 
 `model/hibquad.py` describes each integrator by its node-A admittance (a signed loss conductance and C_eff), its two taps (gm, node-B pole and zero, and so the weight of tap b) and the noise current that each group of devices puts into its node, and closes the loop of the two into H(s), the cutoff, Q, H(0), the output noise spectrum and the dynamic range. No parameter is typed in. Each is read at the same corner from the node runs of `benches/model/nodes.sp`, which are the whole filter with one node A driven and the other held at zero differential AC voltage by 1 F. That capacitor is open at DC, so the operating point, mismatch included, is the filter's own, and each node sees its own CMFF stage, every tap and CMFF output that lands on it, the top-level wire loads and, at A1, the bench's source.
 
-The model bench (`model`, `model/bench.py`) runs the node runs and the ac bench at each corner and prints `fc_error_pct`, the largest of |fc_model/fc_transistor - 1| over the 16 codes, beside the model's cutoff per code, Q and H(0) at code 15 and its dynamic range. Three rows of our own hold the model's fc15, H(0) and dynamic range to the limits of the transistor rows. The planted fault `tests/faults/hq_int_tap_a_four_fingers.patch` draws tap a with 4 fingers in the schematic and the layout alike, which LVS cannot see, and moves the model's H(0) out of its row.
+The model bench (`model`, `model/bench.py`) runs the node runs and the ac bench at each corner and prints `fc_error_pct`, the largest of |fc_model/fc_transistor - 1| over the 16 codes, beside the model's cutoff per code, Q and H(0) at code 15 and its dynamic range. In the `signoff run` on commit 7807a16, on the extracted core, the model is 0.34 to 0.68% above the ac bench at every code and corner, and its dynamic range is within 0.02 dB of the noise bench's. Three rows of our own hold the model's fc15, H(0) and dynamic range to the limits of the transistor rows. The planted fault `tests/faults/hq_int_tap_a_four_fingers.patch` draws tap a with 4 fingers in the schematic and the layout alike, which LVS cannot see, and moves the model's H(0) out of its row.
 
 The long records use the model, each from its own block runs: `make record-temperature` and `make record-mismatch` write `doc/records/`.
 

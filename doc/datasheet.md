@@ -1,6 +1,6 @@
 # hibquad datasheet
 
-hibquad is a fully differential, second-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices. A static 4-bit code sets the cutoff through the bias current of two cascode current-mirror integrators, and a dynamic bias replica keeps their cascodes saturated at every code. Inputs and outputs are currents with no DC component, so two macros cascade directly.
+hibquad is a fully differential, second-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices and cap_cmim. Two cascode current-mirror integrators form a loop, and a static 4-bit code sets their bias current, and so their gm, through a binary-weighted PMOS array (current bootstrapping). A dynamic bias replica, built from the integrator's own devices and fed by the same code, moves the cascode gate V_BI with the code so that every mirror stays saturated at every code. A common-mode feedforward stage removes the bias current from every tap, so inputs and outputs carry no DC and two macros cascade directly.
 
 ## Pins
 
@@ -26,7 +26,9 @@ hibquad is a fully differential, second-order, current-mode low-pass filter for 
 
 ## Transfer function
 
-H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff is w0/2pi. Figure `response.png` shows the response at all 16 codes at tt. Figure `fc_code.png` shows the cutoff against code at the four sign-off corners, from the transistor run of the whole filter in the model bench (markers) and from the filter model (lines), with the 24 MHz limit at code 15.
+H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff, 3 dB below the gain at 100 kHz, is 1.010 w0/2pi. The integrators' own loss (a DC gain of 22 to 36 at code 15) takes 0.4 to 0.6 dB off H(0) and up to 0.02 off Q (model bench), which the results table shows as a passband gain of 2.3 to 2.5 dB.
+
+Figure `response.png` shows the response at all 16 codes at tt, and `fc_code.png` the cutoff against code at the four sign-off corners, from the ac bench (markers) and from the filter model (lines). Both come from `signoff run signoff/hibquad.toml` on commit 7807a16 with the extracted core in both integrators.
 
 ![response](response.png)
 
@@ -34,7 +36,7 @@ H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrato
 
 ## Performance
 
-Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer, and mismatch rows use fixed-seed samples at tt. "extracted" lines come from `signoff run signoff/hibquad.toml`, where both integrators are the extracted netlist of the drawn core hq_int and the other blocks their schematics. "schematic" lines come from the same benches run with `--schematic`. No figure comes from the model. The margin is the distance of the worst figure inside the nearer limit, negative where it is missed.
+Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer, and mismatch rows use fixed-seed samples at tt. "extracted" lines come from `signoff run signoff/hibquad.toml`, where both integrators are the extracted netlist of the drawn core hq_int and the other blocks their schematics. "schematic" lines come from the same benches run with `--schematic`. Lines marked "model" are figures of the filter model, read from node runs of the blocks on that netlist. The margin is the distance of the worst figure inside the nearer limit, negative where it is missed.
 
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
@@ -85,11 +87,19 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 | Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | schematic |
 <!-- results: end -->
 
-Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit cb934cb. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch (missed on the extracted core in 1 of 8 samples, after three recorded attempts) and model_fc (no model yet) open, and hq_int has int_dc_gain_half (15.0 at ff_hot, after seven recorded attempts) open. Every other binding row holds at every corner on the extracted core, and of the stretch rows only the 56 dB dynamic range is missed.
+Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit 7807a16. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch open (missed on the extracted core in 1 of 8 samples, after three recorded attempts), and hq_int has int_dc_gain_half open (15.0 at ff_hot, after seven recorded attempts). Every other binding row holds at every corner on the extracted core, the model included, and of the stretch rows only the 56 dB dynamic range is missed.
+
+## Cutoff over temperature, supply and process
+
+RECORDS_TEMPERATURE
+
+## Cutoff under mismatch
+
+RECORDS_MISMATCH
 
 ## Noise
 
-Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. The total of the transistor noise bench is drawn over the model's total.
+Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. Node A2 carries the most, because its noise reaches the input with the weight (s + 1.4)/1, and the output tap the least. The total of the transistor noise bench is drawn over the model's total, and the two dynamic ranges agree within 0.02 dB at every corner (51.52 and 51.50 dB at tt, 51.08 and 51.07 dB at ff_hot). The bias blocks' noise reaches both halves alike, so it is common mode and under 0.01% of the output noise.
 
 ![output noise at code 15](noise15.png)
 
@@ -100,6 +110,27 @@ With pd high the array currents, vbp and vbi are switched off, both integrators'
 Figure `wakeup0.png` shows the differential output current at code 0 with the full-scale DC input (6 uA a pin), pd released at 200 ns. The band is 1% of the final value, as the wakeup bench measures it.
 
 ![wake-up at code 0](wakeup0.png)
+
+## Filter model
+
+`model/hibquad.py` states each integrator by its node-A admittance (a signed loss conductance g and C_eff), its taps (gm, node-B pole and zero) and the noise current that each group of devices (mirror family, array, CMFF, bias, passives, the bench's source) puts into its node, and closes the two into H(s) = G_b2 G_a1 / ((Y1 + G_b1) Y2 + G_a1 G_a2). Every parameter is read at the same corner from the node runs of `benches/model/nodes.sp`: the whole filter, one node A driven and the other held at zero differential AC voltage by 1 F, which is open at DC. Each node so sees its own CMFF stage, every output that lands on it, the top-level wire loads and, at A1, the bench's source.
+
+| Parameter, code 15, extracted core | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| C_eff at A1 (pF) | 6.42 | 6.90 | 7.01 | 5.97 |
+| C_eff at A2 (pF) | 6.22 | 6.71 | 6.82 | 5.78 |
+| Integrator 1 DC gain, gm_u/g | 34.9 | 36.2 | 23.1 | 21.7 |
+| Tap-a pole (GHz) | 4.0 | 4.3 | 3.1 | 3.5 |
+| Q | 0.706 | 0.708 | 0.697 | 0.694 |
+| Cutoff, model against ac bench | +0.66% | +0.62% | +0.60% | +0.68% |
+
+The figures come from the model bench of the same `signoff run` on commit 7807a16 (`spec/model/CORNER/model.csv`). The model is high by 0.34 to 0.68% at every code and corner, well inside the 5% of model_fc.
+
+## Layout
+
+The drawn core hq_int is one integrator with its current array, about 150 x 115 um, DRC clean and LVS matched by `signoff run signoff/hq_int.toml`. `doc/hq_int_layout.md` describes its floorplan and matching.
+
+![hq_int layout](hq_int_layout.png)
 
 ## Plots
 
@@ -114,5 +145,3 @@ Figure `wakeup0.png` shows the differential output current at code 0 with the fu
 | noise15.png | output noise at code 15, tt, model groups and transistor total | RUN/model/tt/noise15.csv, RUN/noise/tt/noise_spectrum.dat |
 | wakeup0.png | wake-up at code 0, tt | RUN/wakeup/tt/wakeup.dat and post.log |
 | hq_int_layout.png | the drawn core (`make layout-plot`) | build/gds/hq_int.gds |
-
-The records name no netlist, so `make plots RECORDS_NETLIST="extracted core"` (or the netlist that made them) is needed for fc_temperature.png and fc_mismatch.png. The response, cutoff, noise and wake-up plots now in `doc/` are drawn from `signoff sim` runs on commit 5b3efc7 with the extracted core, at tt for ac, noise and wakeup (`--samples 0`) and at the four corners for model. fc_temperature.png and fc_mismatch.png are not drawn yet, as `doc/records` holds no records.
