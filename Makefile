@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings schematic results layout layout-plot test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings schematic results layout layout-plot record-temperature record-mismatch test pytest signoff clean FORCE
 
 all: tables table
 
@@ -80,6 +80,51 @@ results:
 	  --source extracted build/signoff/hibquad/spec/values.csv --source extracted build/signoff/hq_int/spec/values.csv \
 	  --source schematic build/schematic/spec/values.csv --source schematic build/schematic-core/spec/values.csv \
 	  --into README.md --into doc/datasheet.md
+
+# LONG RECORDS
+# An hour or more each at four jobs, so neither is in all or test. Each signoff sim keeps its exit
+# status and wall time beside its folder, and model/records.py reads every run and fails the record
+# on any that is missing or void. signoff sim exits 1 when one of the ac bench's rows misses, which
+# records.py takes as a result. RECORD_NETLIST=--schematic runs them about ten times faster while
+# working on them, but the committed records are of the extracted core.
+RECORD_JOBS ?= 4
+RECORD_NETLIST ?=
+RECORD_TEMPS := -40,-16,8,32,56,80,105
+RECORD_VDDS := 1.08,1.2,1.32
+RECORD_MODEL_SAMPLES := 100
+RECORD_AC_SAMPLES := 16
+RECORD_TEMPERATURE_MODEL = $(strip $(SIGNOFF) sim $(CONFIG) model_blocks --corner tt,ss_hot,ff_hot \
+  --at temp=$(RECORD_TEMPS) --at vdd=$(RECORD_VDDS) -j $(RECORD_JOBS) $(RECORD_NETLIST) --out build/records/temperature-model)
+RECORD_TEMPERATURE_AC = $(strip $(SIGNOFF) sim $(CONFIG) ac --corner $(CORNERS) --samples 0 -j $(RECORD_JOBS) \
+  $(RECORD_NETLIST) --out build/records/temperature-ac)
+RECORD_MISMATCH_MODEL = $(strip $(SIGNOFF) sim $(CONFIG) model_spread --corner tt --samples $(RECORD_MODEL_SAMPLES) \
+  -j $(RECORD_JOBS) $(RECORD_NETLIST) --out build/records/mismatch-model)
+RECORD_MISMATCH_AC = $(strip $(SIGNOFF) sim $(CONFIG) ac --corner tt --samples $(RECORD_AC_SAMPLES) -j $(RECORD_JOBS) \
+  $(RECORD_NETLIST) --out build/records/mismatch-ac)
+
+record-temperature: layout
+	@mkdir -p build/records; rm -f build/records/temperature-*.status
+	@start=$$(date +%s); status=0; $(RECORD_TEMPERATURE_MODEL) > build/records/temperature-model.log 2>&1 || status=$$?; \
+	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/temperature-model.status
+	@start=$$(date +%s); status=0; $(RECORD_TEMPERATURE_AC) > build/records/temperature-ac.log 2>&1 || status=$$?; \
+	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/temperature-ac.status
+	$(PYTHON) model/records.py temperature \
+	  --model build/records/temperature-model --model-command "$(RECORD_TEMPERATURE_MODEL)" \
+	  --transistors build/records/temperature-ac --transistor-command "$(RECORD_TEMPERATURE_AC)" \
+	  --processes tt,ss,ff --vdds $(RECORD_VDDS) --temps=$(RECORD_TEMPS) --corners $(CORNERS) \
+	  --commit $$(git describe --always --dirty) --csv doc/records/temperature.csv --md doc/records/temperature.md
+
+record-mismatch: layout
+	@mkdir -p build/records; rm -f build/records/mismatch-*.status
+	@start=$$(date +%s); status=0; $(RECORD_MISMATCH_MODEL) > build/records/mismatch-model.log 2>&1 || status=$$?; \
+	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/mismatch-model.status
+	@start=$$(date +%s); status=0; $(RECORD_MISMATCH_AC) > build/records/mismatch-ac.log 2>&1 || status=$$?; \
+	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/mismatch-ac.status
+	$(PYTHON) model/records.py mismatch \
+	  --model build/records/mismatch-model --model-command "$(RECORD_MISMATCH_MODEL)" \
+	  --transistors build/records/mismatch-ac --transistor-command "$(RECORD_MISMATCH_AC)" \
+	  --model-samples $(RECORD_MODEL_SAMPLES) --transistor-samples $(RECORD_AC_SAMPLES) \
+	  --commit $$(git describe --always --dirty) --csv doc/records/mismatch.csv --md doc/records/mismatch.md
 
 # LAYOUT
 # the GDS is rebuilt every time, it takes about a second

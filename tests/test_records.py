@@ -1,0 +1,213 @@
+import csv
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "records"
+sys.path.insert(0, str(ROOT))
+from model import records  # noqa: E402
+
+
+def copy_cases(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    return tmp_path / "cases"
+
+
+def mismatch(tmp_path, cases=CASES, model_samples=5, transistor_samples=4):
+    argv = ["mismatch", "--model", str(cases / "mismatch-model"), "--model-command", "sim model",
+            "--transistors", str(cases / "mismatch-ac"), "--transistor-command", "sim ac",
+            "--model-samples", str(model_samples), "--transistor-samples", str(transistor_samples),
+            "--commit", "abc1234", "--csv", str(tmp_path / "mismatch.csv"), "--md", str(tmp_path / "mismatch.md")]
+    status = records.main(argv)
+    return status, read_csv(tmp_path / "mismatch.csv"), (tmp_path / "mismatch.md").read_text()
+
+
+def temperature(tmp_path, cases=CASES):
+    argv = ["temperature", "--model", str(cases / "temperature-model"), "--model-command", "sim model",
+            "--transistors", str(cases / "temperature-ac"), "--transistor-command", "sim ac",
+            "--processes", "tt,ss", "--vdds", "1.2", "--temps=-40,105", "--corners", "tt,ss_cold",
+            "--commit", "abc1234", "--csv", str(tmp_path / "temperature.csv"), "--md", str(tmp_path / "temperature.md")]
+    status = records.main(argv)
+    return status, read_csv(tmp_path / "temperature.csv"), (tmp_path / "temperature.md").read_text()
+
+
+def read_csv(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        return reader.fieldnames, list(reader)
+
+
+def table_row(text, first):
+    return next(line for line in text.splitlines() if line.startswith(f"| {first} |"))
+
+
+# STATISTICS
+
+def test_spread_is_the_sample_sigma():
+    mean, sigma, ratio = records.spread([9.0, 10.0, 11.0])
+    assert mean == pytest.approx(10.0)
+    assert sigma == pytest.approx(1.0)
+    assert ratio == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("values", [[10.0], []])
+def test_a_spread_needs_two_samples(values):
+    with pytest.raises(records.RecordError):
+        records.spread(values)
+
+
+# MISMATCH RECORD
+
+def test_mismatch_known_sigma_over_mean_without_the_failed_samples(tmp_path):
+    status, (columns, rows), text = mismatch(tmp_path)
+    assert status == 1
+    assert columns == ["source", "sample", "code", "fc_mhz"]
+    assert sorted({(row["source"], row["sample"]) for row in rows}) == [
+        ("model", "1"), ("model", "2"), ("model", "3"),
+        ("transistors", "1"), ("transistors", "2"), ("transistors", "3")]
+    for code in (0, 7, 15):
+        cells = table_row(text, code).split("|")[2:-1]
+        # model: 10 + 2c MHz at (1 - d, 1, 1 + d), d = (c + 1)%; transistors: 8 + 2c MHz at 0.95, 1, 1.05
+        assert float(cells[0]) == pytest.approx(10 + 2 * code, rel=1e-3)
+        assert cells[2].strip() == f"{code + 1:.2f}%"
+        assert cells[3].strip() == f"{code + 1:.2f}%"
+        assert float(cells[4]) == pytest.approx(8 + 2 * code, rel=1e-3)
+        assert cells[6].strip() == "5.00%"
+    # 9.9 MHz against 7.6 MHz
+    assert "(the worst is +30.26% at sample 1, code 0)" in text
+    assert "from 3 samples, the transistor figures from 3" in text
+    assert ("Sigma/mean is 1.00% from the model and 5.00% from the transistors at code 0, "
+            "and 16.00% from the model and 5.00% from the transistors at code 15.") in text
+
+
+def test_mismatch_lists_every_failed_sample(tmp_path):
+    _, _, text = mismatch(tmp_path)
+    failed = text.split("## Failed runs", 1)[1]
+    assert "3 item(s) failed" in failed
+    assert "| model | tt_sample_4" in failed and "fc_model_mhz" in failed
+    assert "| model | tt_sample_5" in failed and "no model.csv" in failed and "no stable" in failed
+    assert "| transistors | tt_sample_4" in failed and "not printed: fc7_mhz" in failed
+
+
+def test_a_missing_sample_is_a_failure(tmp_path):
+    status, _, text = mismatch(tmp_path, model_samples=6)
+    assert status == 1
+    assert "| model | sample 6 | no run |" in text
+
+
+def test_a_clean_mismatch_record_passes_and_names_its_run(tmp_path):
+    status, _, text = mismatch(tmp_path, model_samples=3, transistor_samples=3)
+    assert status == 0
+    assert "None. Every run was read." in text
+    assert "commit abc1234" in text and "sim model\nsim ac" in text
+    assert "hq_int extracted from its layout" in text
+    assert "| model | 0 | 5.0 min |" in text
+
+
+# RUN READERS
+
+def sample(name):
+    return CASES / "mismatch-model" / "spec" / "model_spread" / name
+
+
+def test_a_good_model_run_reads():
+    run = records.read_model_run(sample("tt_sample_3"), noise=False)
+    assert run.failure is None
+    assert run.fc[0] == pytest.approx(10.1)
+    assert run.fc[15] == pytest.approx(46.4)
+    assert (run.process, run.vdd, run.temp, run.sample) == ("tt", 1.2, 27.0, 3)
+
+
+def test_a_missing_model_csv_fails():
+    run = records.read_model_run(sample("tt_sample_5"), noise=False)
+    assert run.fc == {}
+    assert "no model.csv" in run.failure
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],                                      # code 15 missing
+    lambda lines: lines + [lines[-1]],                             # code 15 twice
+    lambda lines: [lines[0].replace("fc_model_mhz", "fc")] + lines[1:],
+    lambda lines: lines[:3] + ["2,nan,0.714,2.9,1"] + lines[4:],
+    lambda lines: lines[:3] + ["2,-13.58,0.714,2.9,1"] + lines[4:],
+    lambda lines: lines[:3] + ["2,13.58,0.714"] + lines[4:],
+    lambda lines: lines[:3] + ["2,13.7,0.714,2.9,1"] + lines[4:],  # disagrees with the printed fc2
+    lambda lines: [],
+])
+def test_a_garbled_model_csv_fails(tmp_path, edit):
+    folder = tmp_path / "tt_sample_1"
+    shutil.copytree(sample("tt_sample_1"), folder)
+    lines = (folder / "model.csv").read_text().splitlines()
+    (folder / "model.csv").write_text("\n".join(edit(lines)) + "\n")
+    run = records.read_model_run(folder, noise=False)
+    assert run.failure
+    assert run.fc == {}
+
+
+def test_a_model_run_needs_its_dynamic_range_with_noise():
+    run = records.read_model_run(sample("tt_sample_1"), noise=True)
+    assert "not printed: dr_db" in run.failure
+
+
+def test_a_void_ac_run_fails():
+    run = records.read_transistor_run(CASES / "temperature-ac" / "spec" / "ac" / "ss_cold")
+    assert "timestep too small" in run.failure
+
+
+# TEMPERATURE RECORD
+
+def test_temperature_rows_and_columns(tmp_path):
+    status, (columns, rows), _ = temperature(tmp_path)
+    assert status == 1
+    assert columns == ["source", "process", "vdd", "temp_c", "code", "fc_mhz", "h0_db", "q", "dr_db"]
+    model = [row for row in rows if row["source"] == "model"]
+    assert sorted({(row["process"], row["temp_c"]) for row in model}) == [("tt", "-40"), ("tt", "105")]
+    assert len(model) == 32
+    assert all(row["dr_db"] == "" for row in model if row["code"] != "15")
+    assert sorted(row["dr_db"] for row in model if row["code"] == "15") == ["51.4", "51.6"]
+    cold = next(row for row in model if row["temp_c"] == "-40" and row["code"] == "15")
+    assert (float(cold["fc_mhz"]), float(cold["q"]), float(cold["h0_db"])) == (pytest.approx(45.6), 0.71, 2.6)
+    transistors = [row for row in rows if row["source"] == "transistors"]
+    assert len(transistors) == 16
+    assert all(row["h0_db"] == row["q"] == row["dr_db"] == "" for row in transistors)
+    assert float(transistors[15]["fc_mhz"]) == pytest.approx(47.5)
+
+
+def test_temperature_tables_and_failures(tmp_path):
+    _, _, text = temperature(tmp_path)
+    fc15 = text.split("## Cutoff at code 15", 1)[1]
+    assert table_row(fc15, "tt").startswith("| tt | 1.2 V | 45.6 | 30.4 | 30.4 to 45.6 |")
+    assert table_row(fc15, "ss").startswith("| ss | 1.2 V | failed | failed | no run |")
+    assert "code 15 is 30.4 MHz at tt, 1.2 V, 105 C, the highest 45.6 MHz at tt, 1.2 V, -40 C." in fc15
+    assert "| tt | 1.2 V | 0.7 to 0.71 | 2.4 to 2.6 | 51.4 to 51.6 |" in text
+    # the model at tt, -40 C is 1.2/1.25 of the ac bench's cutoff at every code
+    assert "| tt | tt, 1.2 V, -40 C | 10 | 9.6 | 47.5 | 45.6 | -4.00% |" in text
+    failed = text.split("## Failed runs", 1)[1]
+    assert "| model | ss_hot_temp_-40.0_vdd_1.2 (ss, 1.2 V, -40 C) | not printed" in failed
+    assert "no -3 dB point" in failed
+    assert "| model | ss, 1.2 V, 105 C | no run |" in failed
+    assert "| transistors | ss_cold (ss, 1.2 V, -40 C) | run.log: Error: timestep too small" in failed
+
+
+@pytest.mark.parametrize("name, content, failed", [
+    ("temperature-model.status", "1 600\n", "exited 1"),
+    ("temperature-ac.status", "2 90\n", "exited 2"),
+    ("temperature-ac.status", "done\n", "temperature-ac.status: 'done' is not 'status seconds'"),
+    ("temperature-model.status", None, "no temperature-model.status"),
+])
+def test_a_failed_or_unknown_signoff_sim_fails(tmp_path, name, content, failed):
+    cases = copy_cases(tmp_path)
+    if content is None:
+        (cases / name).unlink()
+    else:
+        (cases / name).write_text(content)
+    _, _, text = temperature(tmp_path, cases)
+    assert f"| signoff sim | {failed}" in text.split("## Failed runs", 1)[1]
+
+
+def test_an_ac_sim_that_exits_1_is_a_result(tmp_path):
+    _, _, text = temperature(tmp_path)
+    assert "| transistors | signoff sim |" not in text
