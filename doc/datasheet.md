@@ -91,11 +91,15 @@ Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/h
 
 ## Cutoff over temperature, supply and process
 
-RECORDS_TEMPERATURE
+`make record-temperature` runs the model from its own node runs at the 16 codes, from -40 to 105 C in 7 steps, at tt, ss and ff and at 1.08, 1.2 and 1.32 V (63 points, extracted core), with the ac bench at the four sign-off corners beside it. The record is `doc/records/temperature.md` and `.csv`, made on commit 7b03ae8. At code 15 the model's cutoff runs from 30.7 MHz (ss, 1.08 V, 105 C) to 60.2 MHz (ff, 1.32 V, -40 C), and at code 0 from 5.1 to 10.4 MHz at the same points. Figure `fc_temperature.png` shows codes 0, 3, 7, 11 and 15.
+
+![cutoff against temperature](fc_temperature.png)
 
 ## Cutoff under mismatch
 
-RECORDS_MISMATCH
+`make record-mismatch` runs 100 fixed-seed mismatch samples of the node runs at tt through the model, and 16 samples of the ac bench of the whole filter beside them (`doc/records/mismatch.md` and `.csv`, made on commit d9330cd, extracted core). Sigma/mean of the cutoff is 5.5% from the model and 4.3% from the transistors at code 0, and 1.7% and 1.3% at code 15. Over the 16 samples that both read, the model's sigma/mean is 4.35% at code 0 and 1.32% at code 15, and each sample's cutoff is within 0.85% of the ac bench's, so the wider model figure comes from its larger sample set. Figure `fc_mismatch.png` shows every code.
+
+![cutoff spread under mismatch](fc_mismatch.png)
 
 ## Noise
 
