@@ -44,15 +44,19 @@ def to_int(text, where):
     return int(value)
 
 
-def read_csv(path, columns, exact=False):
-    """Rows of a CSV file as dicts of text, after checking its header for the columns."""
+def read_lines(path):
+    """The lines of an ASCII file, or a PlotError naming it."""
     try:
-        with open(path, newline="", encoding="ascii") as handle:
-            lines = list(csv.reader(handle))
+        return Path(path).read_text(encoding="ascii").splitlines()
     except FileNotFoundError:
         raise PlotError(f"{path}: no such file") from None
     except (OSError, ValueError) as error:
         raise PlotError(f"{path}: cannot read: {error}") from None
+
+
+def read_csv(path, columns, exact=False):
+    """Rows of a CSV file as dicts of text, after checking its header for the columns."""
+    lines = list(csv.reader(read_lines(path)))
 
     lines = [(number, line) for number, line in enumerate(lines, 1) if line]
     if not lines:
@@ -80,13 +84,7 @@ def read_csv(path, columns, exact=False):
 
 def read_columns(path, count):
     """A wrdata file of `count` numbers a line, as an array of rows."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: cannot read: {error}") from None
+    lines = read_lines(path)
 
     rows = []
     for number, line in enumerate(lines, 1):
@@ -106,12 +104,7 @@ def read_columns(path, count):
 
 def read_figures(path):
     """{name: value} of the 'name = value' lines that a post step printed."""
-    try:
-        lines = Path(path).read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: cannot read: {error}") from None
+    lines = read_lines(path)
     figures = {}
     for number, line in enumerate(lines, 1):
         match = FIGURE_LINE.match(line.strip())
@@ -142,12 +135,7 @@ def run_folder(run, bench, corner):
 def netlist(folder):
     """'schematic', 'extracted core' or the extracted cells, from the cells that signoff wrote for a run."""
     path = Path(folder) / "cells.spice"
-    try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: cannot read: {error}") from None
+    lines = read_lines(path)
 
     cells = {}
     for line in lines[1:]:

@@ -66,6 +66,16 @@ def limit_mark(axis, code, value, label):
     axis.plot([code - 0.4, code + 0.4], [value, value], color=LIMIT_COLOUR, linewidth=2.5, label=label)
 
 
+def code_axis(axis, ylabel, title):
+    axis.set_xlim(-0.5, 15.5)
+    axis.set_ylim(0, None)
+    axis.set_xticks(range(0, 16, 3))
+    axis.set_xlabel("code")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, linewidth=0.3)
+
+
 # PLOTS
 # each loads and checks its inputs first and returns the drawing, so a missing input draws nothing
 
@@ -112,13 +122,7 @@ def fc_code(inputs):
         limit_mark(axis, 15, limit, f"limit at code 15, {limit:g} MHz min")
         axis.plot([], [], "k-", linewidth=1.2, label="model")
         axis.plot([], [], "ko", markersize=3.5, markerfacecolor="none", label="transistors")
-        axis.set_xlim(-0.5, 15.5)
-        axis.set_ylim(0, None)
-        axis.set_xticks(range(0, 16, 3))
-        axis.set_xlabel("code")
-        axis.set_ylabel("cutoff (MHz)")
-        axis.set_title(f"Cutoff against code, sign-off corners, {netlist}", fontsize=10)
-        axis.grid(True, linewidth=0.3)
+        code_axis(axis, "cutoff (MHz)", f"Cutoff against code, sign-off corners, {netlist}")
         axis.legend(fontsize=7, loc="upper left")
         save(plt, figure, path, inputs.caption(source))
     return draw
@@ -185,13 +189,7 @@ def fc_mismatch(inputs):
             labels = [f"budget at code {code}, {budget:g} % max" for code, budget in budgets]
         for (code, budget), label in zip(budgets, labels):
             limit_mark(axis, code, budget, label)
-        axis.set_xlim(-0.5, 15.5)
-        axis.set_ylim(0, None)
-        axis.set_xticks(range(0, 16, 3))
-        axis.set_xlabel("code")
-        axis.set_ylabel("cutoff sigma/mean (%)")
-        axis.set_title(f"Cutoff spread under mismatch, {MISMATCH_CORNER}", fontsize=10)
-        axis.grid(True, linewidth=0.3)
+        code_axis(axis, "cutoff sigma/mean (%)", f"Cutoff spread under mismatch, {MISMATCH_CORNER}")
         axis.legend(fontsize=7)
         save(plt, figure, out, inputs.caption(path) + ", sigma with n - 1")
     return draw

@@ -89,15 +89,20 @@ def printed(text, names):
 
 # AC RESULTS
 
-def read_columns(path, names):
-    """wrdata with wr_singlescale and wr_vecnames: frequency, then the named columns."""
-    path = Path(path)
+def read_lines(path):
+    """The lines of an ASCII result file, or a BlockError naming it."""
     try:
-        lines = path.read_text(encoding="ascii").splitlines()
+        return Path(path).read_text(encoding="ascii").splitlines()
     except FileNotFoundError:
         raise BlockError(f"{path}: no such file") from None
     except (OSError, ValueError) as error:
         raise BlockError(f"{path}: cannot read: {error}") from None
+
+
+def read_columns(path, names):
+    """wrdata with wr_singlescale and wr_vecnames: frequency, then the named columns."""
+    path = Path(path)
+    lines = read_lines(path)
     if not lines:
         raise BlockError(f"{path}: empty")
     header = lines[0].split()
@@ -134,12 +139,7 @@ def complex_columns(path, names):
 def read_raw(path):
     """ngspice ascii rawfile of one real plot: {vector name: array}."""
     path = Path(path)
-    try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise BlockError(f"{path}: no such file") from None
-    except (OSError, ValueError) as error:
-        raise BlockError(f"{path}: cannot read: {error}") from None
+    lines = read_lines(path)
     fields = {}
     index = 0
     while index < len(lines) and not lines[index].startswith("Variables:"):
