@@ -25,10 +25,10 @@ def jittered_grid(stop, step, seed):
     return np.sort(np.concatenate((time, time[repeats])))
 
 
-def sine_record(path, harmonics, stop=5e-6, seed=1):
+def sine_record(path, harmonics, stop=5e-6, seed=1, offset=3e-6):
     time = jittered_grid(stop, 1e-9, seed)
     phase = 2 * np.pi * FREQUENCY * time
-    value = 3e-6 + AMPLITUDE * np.sin(phase + 0.3)
+    value = offset + AMPLITUDE * np.sin(phase + 0.3)
     for order, level_dbc in harmonics.items():
         value += AMPLITUDE * 10 ** (level_dbc / 20) * np.sin(order * phase + 0.7 * order)
 
@@ -57,6 +57,16 @@ def test_second_and_third_harmonic(tmp_path):
     # a harmonic off by a factor of 2 moves THD by several dB, far outside this
     assert figures["thd_dbc"] == pytest.approx(expected, abs=0.02)
     assert figures["fund_ua"] == pytest.approx(AMPLITUDE * 1e6, rel=1e-4)
+    assert figures["hd2_dbc"] == pytest.approx(-40, abs=0.02)
+    assert figures["hd3_dbc"] == pytest.approx(-50, abs=0.02)
+    assert figures["dc_ua"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_harmonics_in_the_other_order(tmp_path):
+    figures = measure(sine_record(tmp_path / "h32.txt", {2: -50, 3: -40}, offset=-7e-6))
+    assert figures["hd2_dbc"] == pytest.approx(-50, abs=0.02)
+    assert figures["hd3_dbc"] == pytest.approx(-40, abs=0.02)
+    assert figures["dc_ua"] == pytest.approx(-7.0, abs=0.01)
 
 
 def test_pure_sine(tmp_path):

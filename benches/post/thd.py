@@ -31,10 +31,19 @@ def measure(args):
     if distortion == 0:
         raise wave.WaveError(f"{args.file}: harmonics are exactly zero, THD is undefined")
 
+    # HD2 and HD3 apart, and the DC level under the tone, for the offset analysis
     return {
         "thd_dbc": 20 * math.log10(distortion / fundamental),
         "fund_ua": fundamental * 1e6,
+        "hd2_dbc": level_dbc(harmonics[0], fundamental),
+        "hd3_dbc": level_dbc(harmonics[1], fundamental),
+        "dc_ua": samples.mean() * 1e6,
     }
+
+
+def level_dbc(amplitude, fundamental):
+    # a harmonic at exactly zero is printed at a floor instead of -inf
+    return 20 * math.log10(max(amplitude / fundamental, 1e-15))
 
 
 def main(argv=None):
