@@ -1,6 +1,7 @@
 hibquad ac response at every code
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 .param b0=0 b1=0 b2=0 b3=0
 vc0 code0_drive 0 {b0*vdd}

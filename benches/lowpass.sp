@@ -1,6 +1,7 @@
 hibquad passband and stopband at code 15, full scale
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 * CODE 15, AWAKE
 vc0 code0_drive 0 {vdd}
@@ -10,11 +11,11 @@ vc3 code3_drive 0 {vdd}
 vpd pd_drive 0 0
 
 * TWO TONES
-* 1 MHz at full scale (96 uA peak a pin) plus 200 MHz at a quarter of it
-isp1 0 inp sin(0 96u 1meg)
-isn1 0 inn sin(0 -96u 1meg)
-isp2 0 inp sin(0 24u 200meg)
-isn2 0 inn sin(0 -24u 200meg)
+* 1 MHz at full scale (I_B/2 a pin) plus 200 MHz at a quarter of it
+isp1 0 inp sin(0 {ib15/2} 1meg)
+isn1 0 inn sin(0 {-ib15/2} 1meg)
+isp2 0 inp sin(0 {ib15/8} 200meg)
+isn2 0 inn sin(0 {-ib15/8} 200meg)
 
 .control
 save vmp#branch vmn#branch

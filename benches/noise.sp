@@ -1,6 +1,8 @@
 hibquad dynamic range at code 15
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
+.csparam ib15 = {ib15}
 
 * CODE 15, AWAKE
 vc0 code0_drive 0 {vdd}
@@ -29,7 +31,7 @@ set wr_singlescale
 wrdata noise_spectrum.dat onoise_spectrum
 setplot noise2
 let in_rms = sqrt(onoise_total)/ac1.g100k
-let dr_db = 20*log10(192e-6/sqrt(2)/in_rms)
+let dr_db = 20*log10(ib15/sqrt(2)/in_rms)
 let dr_strict_db = dr_db - 20*log10(2)
 let onoise_rms = sqrt(onoise_total)
 print onoise_rms in_rms dr_db dr_strict_db

@@ -1,6 +1,7 @@
 hibquad supply current in power-down
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 * CODE 15, POWERED DOWN
 vc0 code0_drive 0 {vdd}

@@ -1,6 +1,7 @@
 hibquad supply power at code 15
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 * CODE 15, AWAKE, NO SIGNAL
 vc0 code0_drive 0 {vdd}

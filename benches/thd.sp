@@ -1,6 +1,7 @@
 hibquad THD at code 0, 1 MHz at full scale
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 * CODE 0, AWAKE
 vc0 code0_drive 0 0
@@ -10,9 +11,9 @@ vc3 code3_drive 0 0
 vpd pd_drive 0 0
 
 * FULL SCALE
-* antiphase 6 uA peaks, half the code-0 bias on each pin
-isp 0 inp sin(0 6u 1meg)
-isn 0 inn sin(0 -6u 1meg)
+* antiphase peaks of half the code-0 bias on each pin
+isp 0 inp sin(0 {ib0/2} 1meg)
+isn 0 inn sin(0 {-ib0/2} 1meg)
 
 .control
 save vmp#branch vmn#branch

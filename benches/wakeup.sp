@@ -1,6 +1,7 @@
 hibquad wake-up at code 0 from power-down
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 * CODE 0, PD RELEASED AT 200 NS
 vc0 code0_drive 0 0
@@ -10,8 +11,8 @@ vc3 code3_drive 0 0
 vpd pd_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 
 * FULL-SCALE DC INPUT
-isp 0 inp 6u
-isn 0 inn -6u
+isp 0 inp {ib0/2}
+isn 0 inn {-ib0/2}
 
 .control
 save vmp#branch vmn#branch xdut.vbp xdut.vbi inp inn

@@ -51,12 +51,20 @@ input-referred noise is the output noise over |H| at 100 kHz, and the dynamic ra
 is the full-scale rms, I_B/sqrt(2), over its rms from 10 kHz to 100 MHz.
 """
 
+import importlib.util
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-UNIT_CURRENT = 12e-6
+# the benches' bias law, loaded by its path: benches/post on sys.path would hide the standard wave module
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+_spec = importlib.util.spec_from_file_location("bias_law", BENCHES / "post" / "bias_law.py")
+bias_law = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bias_law)
+
+BIAS_FILE = BENCHES / "bias.sp"
 REFERENCE_FREQUENCY = 100e3
 NOISE_BAND = (10e3, 100e6)
 SEARCH_LIMIT = 10e9
@@ -66,9 +74,9 @@ class ModelError(Exception):
     """A model that cannot be evaluated as asked."""
 
 
-def bias_current(code):
-    """I_B(code) of one unit device."""
-    return (1 + code) * UNIT_CURRENT
+def bias_current(code, bias_file=BIAS_FILE):
+    """I_B(code) of one unit device, by the code law of the benches."""
+    return bias_law.current(bias_law.read(bias_file), code)
 
 
 @dataclass

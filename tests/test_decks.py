@@ -32,7 +32,7 @@ def benches():
         return {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
 
 
-def simulate(name, tmp_path, standin=STANDIN):
+def simulate(name, tmp_path, standin=STANDIN, bias=None):
     """Runs one locked bench deck on a stand-in, laid out as signoff lays it out."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
@@ -41,7 +41,10 @@ def simulate(name, tmp_path, standin=STANDIN):
     (tmp_path / "ip").mkdir()
     (tmp_path / "benches").mkdir()
     shutil.copy(standin, tmp_path / "ip" / "hibquad.sp")
-    shutil.copy(ROOT / "benches" / "fixture.sp", tmp_path / "benches" / "fixture.sp")
+    for part in ("fixture.sp", "bias.sp"):
+        shutil.copy(ROOT / "benches" / part, tmp_path / "benches" / part)
+    if bias is not None:
+        (tmp_path / "benches" / "bias.sp").write_text(bias)
 
     lines = (ROOT / bench["deck"]).read_text().splitlines()
     deck = [lines[0], f".param vdd={VDD}", ".temp 27", ".option method=gear reltol=1e-4", *lines[1:]]
@@ -52,14 +55,15 @@ def simulate(name, tmp_path, standin=STANDIN):
     return result.returncode, result.stdout + result.stderr, figures
 
 
-def run_bench(name, tmp_path):
+def run_bench(name, tmp_path, bias=None):
     """Runs a bench deck and its post step on the stand-in, and fails on any simulator error."""
     bench = benches()[name]
-    code, log, figures = simulate(name, tmp_path)
+    code, log, figures = simulate(name, tmp_path, bias=bias)
     assert code == 0 and not re.search(r"rror|failed", log), log[-3000:]
 
     if "post" in bench:
-        command = [word.replace("$SIGNOFF_DIR", str(tmp_path)) for word in shlex.split(bench["post"])]
+        words = [word.replace("$SIGNOFF_DIR", str(tmp_path)) for word in shlex.split(bench["post"])]
+        command = [str(tmp_path / word) if word == "benches/bias.sp" else word for word in words]
         post = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
         assert post.returncode == 0, post.stderr
         figures.update((key, float(value)) for key, value in FIGURE.findall(post.stdout))
@@ -127,3 +131,91 @@ def test_ac_prints_no_cutoff_for_a_dead_output(tmp_path):
     code, log, figures = simulate("ac", tmp_path / "run", standin=dead)
     assert re.search(r"rror|failed", log)
     assert all(value <= 0 for key, value in figures.items() if key.startswith("fc"))
+
+
+# BIAS LAW
+# Every amplitude follows benches/bias.sp. A law of 20 uA at code 0 and 240 uA at code 15 must move
+# each bench's input and post step with it, so an amplitude typed into a deck or a post argument fails.
+OTHER_LAW = ".param ib0=20u ib15=240u\n"
+CURRENT_LITERAL = re.compile(r"(?<![\w.])[-+]?(\d+\.?\d*|\.\d+)(e-\d+|[munpf])(?![\w])", re.I)
+
+
+def test_amplitudes_follow_the_bias_law(tmp_path):
+    assert run_bench("thd", tmp_path / "thd", OTHER_LAW)["fund_ua"] == pytest.approx(20 * response(1e6), rel=0.005)
+
+    wakeup = run_bench("wakeup", tmp_path / "wakeup", OTHER_LAW)
+    assert wakeup["final_ua"] == pytest.approx(20 * H0, rel=0.005)
+    assert wakeup["t_wake_ns"] < 200
+
+    lowpass = run_bench("lowpass", tmp_path / "lowpass", OTHER_LAW)
+    assert lowpass["gain_db"] == pytest.approx(20 * math.log10(response(1e6)), abs=0.02)
+
+    density = 0.25**2 * 4 * BOLTZMANN * 300.15 * (3e3 + 1e3)
+    input_rms = math.sqrt(density * (100e6 - 10e3)) / H0
+    noise = run_bench("noise", tmp_path / "noise", OTHER_LAW)
+    assert noise["dr_db"] == pytest.approx(20 * math.log10(240e-6 / math.sqrt(2) / input_rms), abs=0.1)
+
+
+def test_the_old_amplitude_fails_under_another_law(tmp_path):
+    bench = benches()["wakeup"]
+    code, log, _ = simulate("wakeup", tmp_path, bias=OTHER_LAW)
+    assert code == 0
+    stale = shlex.split(bench["post"].replace("1.4*ib0", "16.8e-6").replace("$SIGNOFF_DIR", str(tmp_path)))
+    post = subprocess.run(stale, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert "dead or wrong" in post.stderr
+
+
+def source_values(text):
+    """The current values of a source's text: pwl values, sin offset and peak, or its dc value."""
+    shape = re.match(r"(pwl|sin)\((.*)\)", text, re.I)
+    if not shape:
+        return text.split()[:2]
+    points = shape.group(2).split()
+    return points[1::2] if shape.group(1).lower() == "pwl" else points[:2]
+
+
+def test_source_values_split_a_line():
+    assert source_values("pwl(0 0 0.5u 0 0.501u 3u)") == ["0", "0", "3u"]
+    assert source_values("sin(0 6u 1meg)") == ["0", "6u"]
+    assert source_values("dc {ib0/2} ac 0.5") == ["dc", "{ib0/2}"]
+    assert CURRENT_LITERAL.search("3u") and CURRENT_LITERAL.search("-6e-6") and not CURRENT_LITERAL.search("{ib0/2}")
+
+
+def test_no_deck_types_a_signal_current(tmp_path):
+    decks = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches" / "blocks").glob("*.sp"))
+    typed = []
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            words = line.split()
+            # current sources other than the bench's reference, whose 12 uA the specification fixes
+            if words and words[0][0].lower() == "i" and not words[0].lower().startswith("iref"):
+                if any(CURRENT_LITERAL.search(value) for value in source_values(" ".join(words[3:]))):
+                    typed.append(f"{deck.name}: {line}")
+    assert not typed, typed
+    for bench in benches().values():
+        words = shlex.split(bench.get("post", ""))
+        for flag, value in zip(words, words[1:]):
+            if flag in ("--expect", "--in1", "--in2"):
+                assert re.fullmatch(r"[\d.]+\*ib(0|15)", value), bench["post"]
+
+
+# OUTPUT OFFSET
+# 1 uA at code 0 and -2.5 uA at code 15 into outp, a ramp of 0.5 uA over the last 1 us, and 8 uA of
+# start-up junk before 2 us that the mean must leave out: offsets of 1.25 and -2.25 uA
+OFFSET_SOURCE = ("bofs outp 0 i = 1u*(1 - v(code3)/v(vdd)) - 2.5u*v(code3)/v(vdd)"
+                 " + ((time > 2u) ? 0.5u*(time - 2u)/1u : 8u)\n")
+
+
+def test_offset_reads_the_mean_of_the_last_microsecond(tmp_path):
+    shifted = tmp_path / "offset.sp"
+    shifted.write_text(STANDIN.read_text().replace(".ends hibquad", OFFSET_SOURCE + ".ends hibquad"))
+    code, log, figures = simulate("offset", tmp_path / "run", standin=shifted)
+    assert code == 0 and not re.search(r"rror|failed", log), log[-3000:]
+    assert figures["offset0_ua"] == pytest.approx(1.25, abs=0.01)
+    assert figures["offset15_ua"] == pytest.approx(-2.25, abs=0.01)
+
+
+def test_offset_of_the_clean_stand_in_is_zero(tmp_path):
+    figures = run_bench("offset", tmp_path)
+    assert abs(figures["offset0_ua"]) < 1e-3 and abs(figures["offset15_ua"]) < 1e-3
+

@@ -1,6 +1,7 @@
 hibquad cascode window on vbi and replica headroom at every code
 .include ip/hibquad.sp
 .include benches/fixture.sp
+.include benches/bias.sp
 
 .param b0=0 b1=0 b2=0 b3=0 code=0 half=0
 vc0 code0_drive 0 {b0*vdd}
@@ -11,8 +12,8 @@ vpd pd_drive 0 0
 
 * FULL-SCALE DC INPUT
 * I_B/2 into inp and out of inn when half = 1
-isp 0 inp dc {half*(1+code)*6u}
-isn 0 inn dc {-half*(1+code)*6u}
+isp 0 inp dc {half*(ib0 + code*(ib15 - ib0)/15)/2}
+isn 0 inn dc {-half*(ib0 + code*(ib15 - ib0)/15)/2}
 
 .control
 let vbi = vector(32)

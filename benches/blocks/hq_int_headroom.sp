@@ -1,6 +1,7 @@
 hq_int array headroom and node-A voltage at every code, schematic only
 .include ip/hq_bias.sp
 .include ip/hq_dynbias.sp
+.include benches/bias.sp
 
 .param b0=0 b1=0 b2=0 b3=0 code=0 half=0
 
@@ -30,8 +31,8 @@ xdut ap an oap oan obp obn vbp vbi codeb0 codeb1 codeb2 codeb3 pd vdd vss hq_int
 
 * DIFFERENTIAL INPUT
 * I_B/2 a pin at the m = 1/2 point
-isp 0 ap dc {half*(1+code)*6u}
-isn 0 an dc {-half*(1+code)*6u}
+isp 0 ap dc {half*(ib0 + code*(ib15 - ib0)/15)/2}
+isn 0 an dc {-half*(ib0 + code*(ib15 - ib0)/15)/2}
 
 * NEXT-STAGE NODE A
 * a copy of the integrator with ap and an tied, buffered, as in the gain deck

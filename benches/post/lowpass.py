@@ -6,12 +6,20 @@ from pathlib import Path
 
 # benches/post goes first, because the standard library has its own wave module
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_law  # noqa: E402
 import wave  # noqa: E402
 
 
 def measure(args):
     if args.f1 == args.f2:
         raise wave.WaveError("the two tones must differ")
+    try:
+        law = bias_law.read(args.bias) if args.bias else None
+        inputs = [bias_law.amount(text, law) for text in (args.in1, args.in2)]
+    except bias_law.BiasError as error:
+        raise wave.WaveError(str(error)) from None
+    if min(inputs) <= 0:
+        raise wave.WaveError("input amplitudes must be positive")
     record = wave.read_record(args.file)
 
     # the window holds whole periods of the common frequency, so whole cycles of each tone
@@ -25,7 +33,7 @@ def measure(args):
 
     samples = wave.resample(record, start, stop, wave.grid_size(record, start, stop, max(bins)))
     gains = []
-    for bin_index, amplitude_in, name in zip(bins, (args.in1, args.in2), ("f1", "f2")):
+    for bin_index, amplitude_in, name in zip(bins, inputs, ("f1", "f2")):
         amplitude_out = wave.tone_amplitude(samples, bin_index)
         if amplitude_out == 0:
             raise wave.WaveError(f"{args.file}: no output at {name}, gain is undefined")
@@ -43,8 +51,9 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata record, time and value")
     parser.add_argument("--f1", type=wave.positive_exact, required=True, help="passband tone, Hz")
     parser.add_argument("--f2", type=wave.positive_exact, required=True, help="stopband tone, Hz")
-    parser.add_argument("--in1", type=wave.positive, required=True, help="input amplitude at f1, A")
-    parser.add_argument("--in2", type=wave.positive, required=True, help="input amplitude at f2, A")
+    parser.add_argument("--in1", required=True, help="input amplitude at f1, A, or FACTOR*ib15 with --bias")
+    parser.add_argument("--in2", required=True, help="input amplitude at f2, A, or FACTOR*ib15 with --bias")
+    parser.add_argument("--bias", help="bias file whose ib0 and ib15 the amounts may name")
     parser.add_argument("--settle", type=wave.nonnegative, default=1e-6, help="ignore time before this, s")
     return wave.run(parser, measure, argv)
 

@@ -8,6 +8,7 @@ import numpy as np
 
 # benches/post goes first, because the standard library has its own wave module
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_law  # noqa: E402
 import wave  # noqa: E402
 
 
@@ -37,6 +38,9 @@ def settle_time(record, release, final, half_band):
 
 
 def measure(args):
+    args.expect = bias_amount(args.expect, args.bias)
+    if args.expect == 0:
+        raise wave.WaveError("the expected final current is zero")
     record = wave.read_record(args.file)
     if not record.start <= args.release < record.stop - args.window:
         raise wave.WaveError(
@@ -70,11 +74,19 @@ def check_final(final, args):
 parser_name = "wakeup.py"
 
 
+def bias_amount(text, bias_file):
+    try:
+        return bias_law.amount(text, bias_law.read(bias_file) if bias_file else None)
+    except bias_law.BiasError as error:
+        raise wave.WaveError(str(error)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=parser_name, description="time from release until settled")
     parser.add_argument("file", help="wrdata record, time and value")
     parser.add_argument("--release", type=wave.nonnegative, required=True, help="power-down release time, s")
-    parser.add_argument("--expect", type=wave.nonzero, required=True, help="signed final current, A")
+    parser.add_argument("--expect", required=True, help="signed final current, A, or FACTOR*ib0 with --bias")
+    parser.add_argument("--bias", help="bias file whose ib0 and ib15 the amounts may name")
     parser.add_argument("--tol-db", type=wave.positive, default=1.0, help="allowed final error, dB")
     parser.add_argument("--window", type=wave.positive, default=0.5e-6, help="final-value window, s")
     parser.add_argument("--band", type=wave.positive, default=0.01, help="settling band, relative")
