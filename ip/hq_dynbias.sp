@@ -2,12 +2,12 @@
 
 * CODE-WEIGHTED REPLICA CURRENT
 * copies of the integrator's array units, 2 I_B(code) in all, so the stack
-* carries 24 uA at code 0 and vbi charges fast with no floor current
-* the fixed 2 I_u is split in two half units, xsf and xsfl
-xsf sf vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xwf vbi pd sf vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsfl sfl vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xwfl vbi pd sfl vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* carries 45 uA at code 0 and vbi charges fast with no floor current
+* the fixed 4 I_u comes from two units, xsf and xsfl, as in the integrator
+xsf sf vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xwf vbi pd sf vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsfl sfl vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xwfl vbi pd sfl vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xs1 s1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xw1 vbi codeb0 s1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xs2 s2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8

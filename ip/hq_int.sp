@@ -30,10 +30,14 @@ xc1 ap an cap_cmim w=29.5u l=29.5u
 xc2 an ap cap_cmim w=29.5u l=29.5u
 
 * ARRAY, HALF P
-* unit 24 uA, 32u/1u: V_SD,sat 0.13 to 0.19 V, gds about 2 uS, vbp load 0.25 pF
+* unit 2 I_u = 22.6 uA, 32u/1u: V_SD,sat 0.13 to 0.19 V, gds about 2 uS, vbp load 0.25 pF
 * switch 8u/0.13u drops about 20 mV at 24 uA, ss_cold
+* Two fixed units, so I_B = (2 + code) I_u. The higher code-0 current lifts the mirror
+* family out of weak inversion, where the node-A curvature turned offsets into HD2
 xsfp sp0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfp ap pd sp0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsfp2 sp0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xwfp2 ap pd sp0b vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwp1 ap codeb0 sp1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
@@ -68,6 +72,8 @@ xwp15 ap codeb3 sp15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * ARRAY, HALF N
 xsfn sn0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfn an pd sn0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsfn2 sn0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xwfn2 an pd sn0b vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsn1 sn1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwn1 an codeb0 sn1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsn2 sn2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8

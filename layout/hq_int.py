@@ -21,8 +21,9 @@ SIZES = {
     "xclp": dict(w=1, l=0.13, ng=1), "xcln": dict(w=1, l=0.13, ng=1),
 }
 for half in "pn":
-    SIZES[f"xsf{half}"] = dict(w=32, l=1, ng=8)
-    SIZES[f"xwf{half}"] = dict(w=8, l=0.13, ng=2)
+    for fixed in ("", "2"):
+        SIZES[f"xsf{half}{fixed}"] = dict(w=32, l=1, ng=8)
+        SIZES[f"xwf{half}{fixed}"] = dict(w=8, l=0.13, ng=2)
     for bit in range(1, 16):
         SIZES[f"xs{half}{bit}"] = dict(w=32, l=1, ng=8)
         SIZES[f"xw{half}{bit}"] = dict(w=8, l=0.13, ng=2)
@@ -48,12 +49,13 @@ SWITCH_GATE = {
     "xwn4": "codeb2", "xwn5": "codeb2", "xwn6": "codeb2", "xwn7": "codeb2",
     "xwn8": "codeb3", "xwn9": "codeb3", "xwn10": "codeb3", "xwn11": "codeb3",
     "xwn12": "codeb3", "xwn13": "codeb3", "xwn14": "codeb3", "xwn15": "codeb3",
+    "xwfp2": "pd", "xwfn2": "pd",
 }
 
 
 def array_units(half):
     """Current source, switch and switch gate of every array unit of one half, by weight."""
-    units = {"f": [(f"xsf{half}", f"xwf{half}", SWITCH_GATE[f"xwf{half}"])]}
+    units = {"f": [(f"xsf{half}{fixed}", f"xwf{half}{fixed}", SWITCH_GATE[f"xwf{half}{fixed}"]) for fixed in ("", "2")]}
     for number in range(1, 16):
         weight = str(number.bit_length() - 1)
         switch = f"xw{half}{number}"
@@ -62,12 +64,13 @@ def array_units(half):
 
 
 # COMMON-CENTROID ARRAY
-# groups are (half, weight); the two lower rows repeat the upper two turned by
-# 180 degrees, so every binary group of one half sits about the array centre and
-# the fixed and LSB units of one half face those of the other
+# groups are (half, weight), dd a dummy; the three lower rows repeat the upper three
+# turned by 180 degrees, so every group of one half sits about the array centre except
+# the single LSB units, where the turn swaps the halves and the two face each other
 ARRAY_TOP = [
-    "p3 n3 p2 p3 n3 n2 p3 n3",
-    "n2 p1 n3 pf p0 p3 n1 p2",
+    "p3 n3 p2 n3 p3 n2",
+    "n2 p1 nf pf n1 p2",
+    "p3 n3 p0 dd n3 p3",
 ]
 
 # LAYERS
@@ -426,22 +429,22 @@ def array_slots():
     top_rows = [row.split() for row in ARRAY_TOP]
     width = len(top_rows[0])
     turned = []
-    for row in reversed(top_rows):
+    for row in top_rows:
         mirrored = []
         for tag in reversed(row):
             half, weight = tag[0], tag[1]
-            if weight in "f0":
+            if weight == "0":
                 half = "n" if half == "p" else "p"
             mirrored.append(half + weight)
         turned.append(mirrored)
-    grid = [turned[1], turned[0], top_rows[1], top_rows[0]]
+    grid = turned + list(reversed(top_rows))
     slots = []
     for row in grid:
         if len(row) != width:
             sys.exit("every array row needs the same number of units")
         line = []
         for tag in row:
-            line.append(groups[tag[0]][tag[1]].pop(0) + (NODE[tag[0]], tag))
+            line.append(None if tag == "dd" else groups[tag[0]][tag[1]].pop(0) + (NODE[tag[0]], tag))
         slots.append(line)
     left = [unit for half in groups.values() for group in half.values() for unit in group]
     if left:
@@ -451,12 +454,12 @@ def array_slots():
 
 def draw_array(top, devices, y0, trunks):
     slots = array_slots()
-    source = devices[slots[0][0][0]]
-    switch = devices[slots[0][0][1]]
-    for row in slots:
-        for unit in row:
-            if devices[unit[0]].cell is not source.cell or devices[unit[1]].cell is not switch.cell:
-                sys.exit("every array unit must have the same size")
+    units = [unit for row in slots for unit in row if unit]
+    source = devices[units[0][0]]
+    switch = devices[units[0][1]]
+    for unit in units:
+        if devices[unit[0]].cell is not source.cell or devices[unit[1]].cell is not switch.cell:
+            sys.exit("every array unit must have the same size")
 
     unit_pitch = array_pitch(source, switch)
     columns = len(slots[0]) + 2
@@ -480,7 +483,7 @@ def draw_array(top, devices, y0, trunks):
         for column in range(columns):
             x = x_first + column * unit_pitch
             sx = x + source.width + SWITCH_GAP
-            dummy = row in (0, rows - 1) or column in (0, columns - 1)
+            dummy = row in (0, rows - 1) or column in (0, columns - 1) or not slots[row - 1][column - 1]
             top.place(source, x, y)
             top.place(switch, sx, y)
             gate_x = source_gate(top, source, x, y)
