@@ -20,9 +20,10 @@ def write(tmp_path, text):
 
 def test_the_benches_law():
     law = bias_law.read(ROOT / "benches" / "bias.sp")
-    assert law == {"ib0": pytest.approx(12e-6), "ib15": pytest.approx(192e-6)}
-    assert bias_law.current(law, 0) == pytest.approx(12e-6)
-    assert bias_law.current(law, 7) == pytest.approx(96e-6)
+    # I_B = (2 + code) 192 uA / 17
+    assert law == {"ib0": pytest.approx(2 * 192e-6 / 17, rel=1e-4), "ib15": pytest.approx(192e-6)}
+    assert bias_law.current(law, 0) == pytest.approx(2 * 192e-6 / 17, rel=1e-4)
+    assert bias_law.current(law, 7) == pytest.approx(9 * 192e-6 / 17, rel=1e-4)
     assert hibquad.bias_current(15) == pytest.approx(192e-6)
 
 

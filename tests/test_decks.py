@@ -14,6 +14,7 @@ CONFIG = ROOT / "signoff" / "hibquad.toml"
 STANDIN = ROOT / "tests" / "cases" / "standin.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 VDD = 1.2
+IB0_UA = float(re.search(r"ib0=(\S+)u", (ROOT / "benches" / "bias.sp").read_text()).group(1))
 BOLTZMANN = 1.380649e-23
 
 # CLOSED-FORM ANSWERS OF THE STAND-IN
@@ -81,7 +82,7 @@ def test_ac_finds_the_cutoff_and_gain(tmp_path):
 
 def test_thd_sees_the_full_scale_input(tmp_path):
     figures = run_bench("thd", tmp_path)
-    assert figures["fund_ua"] == pytest.approx(12 * response(1e6), rel=0.005)
+    assert figures["fund_ua"] == pytest.approx(IB0_UA * response(1e6), rel=0.005)
     assert figures["thd_dbc"] < -60
 
 
@@ -109,7 +110,7 @@ def test_power_and_power_down_current(tmp_path):
 
 def test_wakeup_expects_the_right_sign(tmp_path):
     figures = run_bench("wakeup", tmp_path)
-    assert figures["final_ua"] == pytest.approx(12 * H0, rel=0.005)
+    assert figures["final_ua"] == pytest.approx(IB0_UA * H0, rel=0.005)
     assert figures["t_wake_ns"] < 200
 
 
