@@ -1,4 +1,4 @@
-hibquad output offset at codes 0 and 15, no input
+hibquad output offset and common-mode current at codes 0 and 15, no input
 .include ip/hibquad.sp
 .include benches/fixture.sp
 .include benches/bias.sp
@@ -19,15 +19,21 @@ save vmp#branch vmn#branch
 * and leaves the loop where it started
 tran 2n 3u 0 2n
 let iout = -(vmp#branch - vmn#branch)
+let icm = -(vmp#branch + vmn#branch)/2
 meas tran offset0 avg iout from=2u to=3u
+meas tran cm0 avg icm from=2u to=3u
 let offset0_ua = offset0*1e6
-print offset0_ua
+let icm0_ua = cm0*1e6
+print offset0_ua icm0_ua
 alterparam b = 1
 reset
 tran 2n 3u 0 2n
 let iout = -(vmp#branch - vmn#branch)
+let icm = -(vmp#branch + vmn#branch)/2
 meas tran offset15 avg iout from=2u to=3u
+meas tran cm15 avg icm from=2u to=3u
 let offset15_ua = offset15*1e6
-print offset15_ua
+let icm15_ua = cm15*1e6
+print offset15_ua icm15_ua
 .endc
 .end

@@ -215,8 +215,13 @@ def test_offset_reads_the_mean_of_the_last_microsecond(tmp_path):
     assert figures["offset0_ua"] == pytest.approx(1.25, abs=0.01)
     assert figures["offset15_ua"] == pytest.approx(-2.25, abs=0.01)
 
+    # all of it on one pin, so the common mode, the mean of the two pins, is half of it
+    assert figures["icm0_ua"] == pytest.approx(0.625, abs=0.01)
+    assert figures["icm15_ua"] == pytest.approx(-1.125, abs=0.01)
+
 
 def test_offset_of_the_clean_stand_in_is_zero(tmp_path):
     figures = run_bench("offset", tmp_path)
     assert abs(figures["offset0_ua"]) < 1e-3 and abs(figures["offset15_ua"]) < 1e-3
+    assert abs(figures["icm0_ua"]) < 1e-3 and abs(figures["icm15_ua"]) < 1e-3
 
