@@ -95,15 +95,17 @@ plots:
 # LONG RECORDS
 # An hour or more each at four jobs, so neither is in all or test. Each signoff sim keeps its exit
 # status and wall time beside its folder, and model/records.py reads every run and fails the record
-# on any that is missing or void. signoff sim exits 1 when one of the ac bench's rows misses, which
-# records.py takes as a result. RECORD_NETLIST=--schematic runs them about ten times faster while
-# working on them, but the committed records are of the extracted core.
+# on any that is missing or void. signoff sim exits 1 when a row misses (one of the ac bench's, or
+# thd0_mismatch), which records.py takes as a result. RECORD_NETLIST=--schematic runs them about
+# ten times faster while working on them, but the committed records are of the extracted core.
+# record-mismatch writes both of its records even when the first fails, and fails if either does.
 RECORD_JOBS ?= 4
 RECORD_NETLIST ?=
 RECORD_TEMPS := -40,-16,8,32,56,80,105
 RECORD_VDDS := 1.08,1.2,1.32
 RECORD_MODEL_SAMPLES := 100
 RECORD_AC_SAMPLES := 16
+RECORD_DISTORTION_SAMPLES := 32
 RECORD_TEMPERATURE_MODEL = $(strip $(SIGNOFF) sim $(CONFIG) model_blocks --corner tt,ss_hot,ff_hot \
   --at temp=$(RECORD_TEMPS) --at vdd=$(RECORD_VDDS) -j $(RECORD_JOBS) $(RECORD_NETLIST) --out build/records/temperature-model)
 RECORD_TEMPERATURE_AC = $(strip $(SIGNOFF) sim $(CONFIG) ac --corner $(CORNERS) --samples 0 -j $(RECORD_JOBS) \
@@ -112,6 +114,8 @@ RECORD_MISMATCH_MODEL = $(strip $(SIGNOFF) sim $(CONFIG) model_spread --corner t
   -j $(RECORD_JOBS) $(RECORD_NETLIST) --out build/records/mismatch-model)
 RECORD_MISMATCH_AC = $(strip $(SIGNOFF) sim $(CONFIG) ac --corner tt --samples $(RECORD_AC_SAMPLES) -j $(RECORD_JOBS) \
   $(RECORD_NETLIST) --out build/records/mismatch-ac)
+RECORD_MISMATCH_DISTORTION = $(strip $(SIGNOFF) sim $(CONFIG) thd offset --corner tt --samples $(RECORD_DISTORTION_SAMPLES) \
+  -j $(RECORD_JOBS) $(RECORD_NETLIST) --out build/records/mismatch-distortion)
 
 record-temperature: layout
 	@mkdir -p build/records; rm -f build/records/temperature-*.status
@@ -131,11 +135,18 @@ record-mismatch: layout
 	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/mismatch-model.status
 	@start=$$(date +%s); status=0; $(RECORD_MISMATCH_AC) > build/records/mismatch-ac.log 2>&1 || status=$$?; \
 	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/mismatch-ac.status
-	$(PYTHON) model/records.py mismatch \
+	@start=$$(date +%s); status=0; $(RECORD_MISMATCH_DISTORTION) > build/records/mismatch-distortion.log 2>&1 || status=$$?; \
+	  echo "$$status $$(( $$(date +%s) - start ))" > build/records/mismatch-distortion.status
+	status=0; $(PYTHON) model/records.py mismatch \
 	  --model build/records/mismatch-model --model-command "$(RECORD_MISMATCH_MODEL)" \
 	  --transistors build/records/mismatch-ac --transistor-command "$(RECORD_MISMATCH_AC)" \
 	  --model-samples $(RECORD_MODEL_SAMPLES) --transistor-samples $(RECORD_AC_SAMPLES) \
-	  --commit $$(git describe --always --dirty) --csv doc/records/mismatch.csv --md doc/records/mismatch.md
+	  --commit $$(git describe --always --dirty) --csv doc/records/mismatch.csv --md doc/records/mismatch.md || status=1; \
+	$(PYTHON) model/records.py distortion \
+	  --runs build/records/mismatch-distortion --command "$(RECORD_MISMATCH_DISTORTION)" \
+	  --samples $(RECORD_DISTORTION_SAMPLES) \
+	  --commit $$(git describe --always --dirty) --csv doc/records/distortion.csv --md doc/records/distortion.md || status=1; \
+	exit $$status
 
 # LAYOUT
 # the GDS is rebuilt every time, it takes about a second

@@ -14,6 +14,12 @@ PROCESS_ORDER = ("tt", "ss", "ff", "sf", "fs")
 MODEL_COLUMNS = ("code", "fc_model_mhz", "q", "h0_db")
 TEMPERATURE_COLUMNS = ("source", "process", "vdd", "temp_c", "code", "fc_mhz", "h0_db", "q", "dr_db")
 MISMATCH_COLUMNS = ("source", "sample", "code", "fc_mhz")
+THD_FIGURES = ("thd_dbc", "hd2_dbc", "hd3_dbc", "fund_ua", "dc_ua")
+OFFSET_FIGURES = ("offset0_ua", "offset15_ua")
+DISTORTION_COLUMNS = ("sample",) + THD_FIGURES + OFFSET_FIGURES
+THD_LIMIT_DBC = -36.0          # thd0_mismatch
+THD_BUDGET_DBC = -37.5
+OFFSET_BUDGETS_UA = {0: 2.4, 15: 38.4}   # code: sigma
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -24,6 +30,8 @@ MOS_LINE = re.compile(r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_([a-z]{2})(?:_mismatc
 CAP_LINE = re.compile(r"^\.lib\s+\S*cornerCAP\.lib\s+cap_([a-z]+)(?:_mismatch)?\s*$", re.IGNORECASE)
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 SCHEMATIC = re.compile(r"^(\w+)\.schematic\.spice$")
+CELL_HEADER = re.compile(r"^\*\s*(\w+)\s*$")
+SUBCKT_LINE = re.compile(r"^\.subckt\s+(\w+)\b", re.IGNORECASE)
 
 
 class RecordError(Exception):
@@ -42,6 +50,7 @@ class Run:
     q: dict = field(default_factory=dict)
     h0_db: dict = field(default_factory=dict)
     dr_db: float = None
+    figures: dict = field(default_factory=dict)   # name: value, as printed
     failure: str = None
 
     @property
@@ -167,18 +176,18 @@ def read_model_run(folder, noise):
     return run
 
 
-def bench_error(log):
-    """The error line of model/bench.py, where its log holds one."""
+def bench_error(log, prefix="model: "):
+    """The error line of a bench script (model/bench.py by default), where its log holds one."""
     try:
         lines = Path(log).read_text(encoding="ascii", errors="replace").splitlines()
     except OSError:
         return ""
-    errors = [line.strip() for line in lines if line.startswith("model: ")]
+    errors = [line.strip() for line in lines if line.startswith(prefix)]
     return f" ({errors[-1][:120]})" if errors else ""
 
 
-def read_transistor_run(folder):
-    """One run of the ac bench: the fcN_mhz that it printed, or its failure."""
+def read_deck_run(folder, names, signed=()):
+    """One run of a deck: its conditions, and the figures that a run.log no error voided printed."""
     folder = Path(folder)
     run = Run(folder.name, sample=sample_number(folder.name))
     try:
@@ -187,11 +196,37 @@ def read_transistor_run(folder):
         void = [line.strip() for line in text.splitlines() if VOID.search(line)]
         if void:
             raise RecordError(f"run.log: {void[0][:100]}")
-        figures = printed(text, [f"fc{code}_mhz" for code in CODES])
-        run.fc = {code: figures[f"fc{code}_mhz"] for code in CODES}
+        run.figures = printed(text, names, signed)
     except RecordError as error:
         run.failure = str(error)
     return run
+
+
+def read_transistor_run(folder):
+    """One run of the ac bench: the fcN_mhz that it printed, or its failure."""
+    run = read_deck_run(folder, [f"fc{code}_mhz" for code in CODES])
+    if run.failure is None:
+        run.fc = {code: run.figures[f"fc{code}_mhz"] for code in CODES}
+    return run
+
+
+def read_thd_run(folder):
+    """One run of the thd bench: a clean run.log, and the figures of benches/post/thd.py in post.log."""
+    folder = Path(folder)
+    run = read_deck_run(folder, ())
+    if run.failure is not None:
+        return run
+    try:
+        text = read_text(folder / "post.log")
+        run.figures = printed(text, THD_FIGURES, signed=("thd_dbc", "hd2_dbc", "hd3_dbc", "dc_ua"))
+    except RecordError as error:
+        run.failure = f"post.log: {error}" + bench_error(folder / "post.log", "thd.py: ")
+    return run
+
+
+def read_offset_run(folder):
+    """One run of the offset bench: the signed offsets at codes 0 and 15."""
+    return read_deck_run(folder, OFFSET_FIGURES, signed=OFFSET_FIGURES)
 
 
 def sample_number(name):
@@ -228,9 +263,37 @@ def netlists(out):
     return kinds
 
 
-def simulation(out, command, worst_status):
-    """A signoff sim's status; a status above worst_status, or none, is a failure."""
-    result = Simulation(command, netlists=netlists(out))
+def schematic_netlists(out, bench):
+    """Cells of a --schematic sim, which leaves no netlists folder: values.csv says schematic on every
+    row, and the cells are those of a run's cells.spice."""
+    try:
+        rows = list(csv.DictReader(read_text(Path(out) / "spec" / "values.csv").splitlines()))
+        folders = sorted(bench_folders(out, bench))
+    except RecordError:
+        return {}
+    if not rows or any(row.get("netlist") != "schematic" for row in rows):
+        return {}
+    for folder in folders:
+        try:
+            lines = read_text(folder / "cells.spice").splitlines()
+        except RecordError:
+            continue
+        kinds = {}
+        for header, line in zip(lines, lines[1:]):
+            cell, subckt = CELL_HEADER.match(header.strip()), SUBCKT_LINE.match(line.strip())
+            if cell and subckt and cell.group(1) == subckt.group(1):
+                kinds[cell.group(1)] = "schematic"
+        return kinds
+    return {}
+
+
+def simulation(out, command, worst_status, schematic_bench=None):
+    """A signoff sim's status; a status above worst_status, or none, is a failure. With
+    schematic_bench, a --schematic sim names its cells from that bench's runs."""
+    kinds = netlists(out)
+    if not kinds and schematic_bench and not (Path(out) / "netlists").is_dir():
+        kinds = schematic_netlists(out, schematic_bench)
+    result = Simulation(command, netlists=kinds)
     try:
         result.status, result.seconds = read_status(out)
         if result.status > worst_status:
@@ -322,7 +385,7 @@ def spread(values):
         raise RecordError(f"{len(values)} sample(s), a spread needs 2")
     mean = statistics.fmean(values)
     sigma = statistics.stdev(values)
-    return mean, sigma, sigma / mean
+    return mean, sigma, sigma / mean if mean else None
 
 
 def spread_per_code(runs):
@@ -397,19 +460,19 @@ def span_text(values):
     return f"{min(values):.4g} to {max(values):.4g}" if values else "no run"
 
 
-def ran_block(results, target, commit):
+def ran_block(results, target, commit, labels=("model", "transistors")):
     lines = [f"Written by `make {target}` (model/records.py) on commit {commit}, which ran:", "", "```"]
     lines += [result.command for result in results]
     lines += ["```", "", "| Simulation | Exit status | Wall time |", "|---|---|---|"]
-    for label, result in zip(("model", "transistors"), results):
+    for label, result in zip(labels, results):
         status = "unknown" if result.status is None else str(result.status)
         wall = "unknown" if result.seconds is None else f"{result.seconds / 60:.1f} min"
         lines.append(f"| {label} | {status} | {wall} |")
     return lines
 
 
-def failure_block(results, extra=()):
-    failures = [(label, where, reason) for label, result in zip(("model", "transistors"), results)
+def failure_block(results, extra=(), labels=("model", "transistors")):
+    failures = [(label, where, reason) for label, result in zip(labels, results)
                 for where, reason in result.failures]
     failures += list(extra)
     if not failures:
@@ -590,6 +653,130 @@ def record_mismatch(args):
     return model.failures + transistors.failures + [(where, reason) for _, where, reason in extra]
 
 
+# DISTORTION RECORD
+
+def distortion_rows(thd, offset):
+    by_sample = {}
+    for result, names in ((thd, THD_FIGURES), (offset, OFFSET_FIGURES)):
+        for run in result.runs:
+            by_sample.setdefault(run.sample, {}).update((name, run.figures[name]) for name in names)
+    return [[sample] + [cell(figures.get(name)) for name in DISTORTION_COLUMNS[1:]]
+            for sample, figures in sorted(by_sample.items())]
+
+
+def worst(runs, name):
+    """The run with the highest figure, the first of equals."""
+    return max(runs, key=lambda run: run.figures[name])
+
+
+def distortion_markdown(sim, thd, offset, samples, commit):
+    lines = ["# THD and output offset under mismatch", ""]
+    where = sorted({run.where() for run in thd.runs + offset.runs})
+    lines += [
+        f"We draw {samples} fixed-seed mismatch samples at {' and '.join(where) or 'tt'} and run two benches on "
+        "each. The thd bench drives antiphase sine peaks of half the code-0 bias on each input pin at 1 MHz, "
+        "at code 0, and benches/post/thd.py gives THD (harmonics 2 to 9), HD2, HD3, the fundamental and the DC "
+        "level of the differential output current. The offset bench has no input and gives the mean "
+        "differential output current over the last 1 us of a 3 us transient at codes 0 and 15. "
+        f"The runs simulate {netlist_text(sim)}.",
+        "",
+        "A sample's number is its seed in both benches, so the THD and the offset of a sample come from the "
+        "same draw. Sigma is the sample standard deviation (n - 1 in the denominator), as in the mismatch "
+        "rows. The unsampled tt run that signoff sim adds is left out. "
+        "Every sample's figures are in `distortion.csv` beside this page.",
+        "",
+    ]
+    lines += ran_block((sim,), "record-mismatch", commit, labels=("thd and offset",))
+
+    extra = []
+    lines += ["", "## THD at code 0", ""]
+    if thd.runs:
+        count = len(thd.runs)
+        unread = f" of the {samples}, and the failed ones are listed at the end" if count < samples else ""
+        thd_worst = worst(thd.runs, "thd_dbc")
+        hd2_worst, hd3_worst = worst(thd.runs, "hd2_dbc"), worst(thd.runs, "hd3_dbc")
+        over_limit = sum(run.figures["thd_dbc"] > THD_LIMIT_DBC for run in thd.runs)
+        over_budget = sum(run.figures["thd_dbc"] > THD_BUDGET_DBC for run in thd.runs)
+        lines += [
+            f"The figures come from {count} samples{unread}.",
+            "",
+            f"- The worst THD is {thd_worst.figures['thd_dbc']:.2f} dBc at sample {thd_worst.sample}.",
+            f"- {over_limit} of {count} samples are over {THD_LIMIT_DBC:g} dBc.",
+            f"- {over_budget} of {count} samples are over the {THD_BUDGET_DBC:g} dBc budget.",
+        ]
+        try:
+            mean, sigma, _ = spread(run.figures["thd_dbc"] for run in thd.runs)
+            lines.append(f"- THD has a mean of {mean:.2f} dBc and a sigma of {sigma:.2f} dB.")
+        except RecordError as error:
+            extra.append(("thd", "statistics", str(error)))
+        lines += [
+            f"- The worst HD2 is {hd2_worst.figures['hd2_dbc']:.2f} dBc at sample {hd2_worst.sample}, "
+            f"the worst HD3 {hd3_worst.figures['hd3_dbc']:.2f} dBc at sample {hd3_worst.sample}.",
+        ]
+    else:
+        lines.append("No thd run was read.")
+        extra.append(("thd", "statistics", "no sample"))
+
+    lines += ["", "## Output offset", "",
+              f"The figures come from {len(offset.runs)} samples.", "",
+              "| Code | Mean (uA) | Sigma (uA) | Sigma budget (uA) | Sigma over budget |", "|---|---|---|---|---|"]
+    for code, budget in OFFSET_BUDGETS_UA.items():
+        try:
+            mean, sigma, _ = spread(run.figures[f"offset{code}_ua"] for run in offset.runs)
+        except RecordError as error:
+            extra.append(("offset", "statistics", f"code {code}: {error}"))
+            lines.append(f"| {code} | | | {budget:g} | |")
+            continue
+        lines.append(f"| {code} | {mean:+.3g} | {sigma:.3g} | {budget:g} | {sigma / budget:.2f} |")
+    if len(offset.runs) >= 2:
+        lines += ["", f"A sigma estimated from n samples is uncertain by about 1/sqrt(2(n - 1)), which is "
+                  f"{100 / math.sqrt(2 * (len(offset.runs) - 1)):.0f}% here."]
+
+    # the HD2 of a code-0 offset, sample by sample
+    offsets = {run.sample: abs(run.figures["offset0_ua"]) for run in offset.runs}
+    pairs = [(offsets[run.sample], run.figures["hd2_dbc"]) for run in thd.runs if run.sample in offsets]
+    lines += ["", "## Offset and HD2", ""]
+    try:
+        if len(pairs) < 2:
+            raise statistics.StatisticsError(f"{len(pairs)} sample(s) with both runs, a correlation needs 2")
+        r = statistics.correlation([pair[0] for pair in pairs], [pair[1] for pair in pairs])
+        lines.append(f"Over the {len(pairs)} samples that both benches read, the correlation between |offset0_ua| "
+                     f"and HD2 in dBc is r = {r:+.3f}.")
+    except statistics.StatisticsError as error:
+        lines.append("The correlation between |offset0_ua| and HD2 could not be computed.")
+        extra.append(("thd and offset", "correlation", str(error)))
+
+    thd_by_sample = {run.sample: run for run in thd.runs}
+    offset_by_sample = {run.sample: run for run in offset.runs}
+    lines += ["", "## Every sample", "",
+              "| Sample | THD (dBc) | HD2 (dBc) | HD3 (dBc) | Fundamental (uA) | Offset, code 0 (uA) | "
+              "Offset, code 15 (uA) |", "|---|---|---|---|---|---|---|"]
+    for sample in range(1, samples + 1):
+        cells = []
+        for runs, names, form in ((thd_by_sample, THD_FIGURES[:4], "{:.2f}"),
+                                  (offset_by_sample, OFFSET_FIGURES, "{:+.3g}")):
+            run = runs.get(sample)
+            cells += [form.format(run.figures[name]) if run else "failed" for name in names]
+        lines.append(f"| {sample} | " + " | ".join(cells) + " |")
+
+    lines += [""] + failure_block((sim, thd, offset), extra, labels=("thd and offset", "thd", "offset"))
+    return "\n".join(lines) + "\n", extra
+
+
+def record_distortion(args):
+    sim = simulation(args.runs, args.command, 1, schematic_bench="thd")
+    thd, offset = Simulation(args.command), Simulation(args.command)
+    sample_runs(thd, args.runs, "thd", args.samples, read_thd_run)
+    sample_runs(offset, args.runs, "offset", args.samples, read_offset_run)
+
+    write_csv(args.csv, DISTORTION_COLUMNS, distortion_rows(thd, offset))
+    text, extra = distortion_markdown(sim, thd, offset, args.samples, args.commit)
+    Path(args.md).write_text(text, encoding="ascii")
+    sources = (("thd and offset", sim), ("thd", thd), ("offset", offset))
+    failures = [(label, where, reason) for label, result in sources for where, reason in result.failures]
+    return [(f"{label}: {where}", reason) for label, where, reason in failures + extra]
+
+
 # COMMAND LINE
 
 def numbers(text):
@@ -622,8 +809,17 @@ def main(argv=None):
     mismatch.add_argument("--model-samples", type=int, required=True)
     mismatch.add_argument("--transistor-samples", type=int, required=True)
 
+    distortion = records.add_parser("distortion", help="thd and offset samples at tt")
+    distortion.add_argument("--runs", required=True, help="--out folder of the thd and offset signoff sim")
+    distortion.add_argument("--command", required=True, help="that signoff sim, for the record")
+    distortion.add_argument("--samples", type=int, required=True)
+    distortion.add_argument("--commit", required=True)
+    distortion.add_argument("--csv", required=True)
+    distortion.add_argument("--md", required=True)
+
     args = parser.parse_args(argv)
-    failures = record_temperature(args) if args.record == "temperature" else record_mismatch(args)
+    record = {"temperature": record_temperature, "mismatch": record_mismatch, "distortion": record_distortion}
+    failures = record[args.record](args)
     print(f"wrote {args.csv} and {args.md}")
     for where, reason in failures:
         print(f"failed: {where}: {reason}", file=sys.stderr)

@@ -211,3 +211,182 @@ def test_a_failed_or_unknown_signoff_sim_fails(tmp_path, name, content, failed):
 def test_an_ac_sim_that_exits_1_is_a_result(tmp_path):
     _, _, text = temperature(tmp_path)
     assert "| transistors | signoff sim |" not in text
+
+
+# DISTORTION RECORD
+
+def distortion(tmp_path, cases=CASES, samples=4):
+    argv = ["distortion", "--runs", str(cases / "mismatch-distortion"), "--command", "sim thd offset",
+            "--samples", str(samples), "--commit", "abc1234",
+            "--csv", str(tmp_path / "distortion.csv"), "--md", str(tmp_path / "distortion.md")]
+    status = records.main(argv)
+    return status, read_csv(tmp_path / "distortion.csv"), (tmp_path / "distortion.md").read_text()
+
+
+def distortion_run(cases, bench, name):
+    return cases / "mismatch-distortion" / "spec" / bench / name
+
+
+def swap_samples(cases, first, second):
+    for bench, log in (("thd", "post.log"), ("offset", "run.log")):
+        one, other = distortion_run(cases, bench, first) / log, distortion_run(cases, bench, second) / log
+        texts = one.read_text(), other.read_text()
+        one.write_text(texts[1])
+        other.write_text(texts[0])
+
+
+def failed_rows(text):
+    return text.split("## Failed runs", 1)[1]
+
+
+def test_distortion_reads_every_sample_with_its_sign(tmp_path):
+    status, (columns, rows), text = distortion(tmp_path)
+    assert status == 0
+    assert columns == ["sample", "thd_dbc", "hd2_dbc", "hd3_dbc", "fund_ua", "dc_ua", "offset0_ua", "offset15_ua"]
+    # the unsampled tt run, at -20 dBc and 100 uA, is left out
+    assert [row["sample"] for row in rows] == ["1", "2", "3", "4"]
+    assert rows[0] == {"sample": "1", "thd_dbc": "-30", "hd2_dbc": "-31", "hd3_dbc": "-45", "fund_ua": "30",
+                       "dc_ua": "-3.1", "offset0_ua": "-3", "offset15_ua": "-20"}
+    assert table_row(text, 1) == "| 1 | -30.00 | -31.00 | -45.00 | 30.00 | -3 | -20 |"
+    assert table_row(text, 3) == "| 3 | -38.50 | -50.00 | -50.00 | 31.50 | +1 | +20 |"
+    assert "None. Every run was read." in text
+    assert "sim thd offset" in text and "commit abc1234" in text
+    assert "| thd and offset | 1 | 30.0 min |" in text
+    assert "hq_int extracted from its layout" in text
+
+
+@pytest.mark.parametrize("swapped, thd_sample, hd2_sample, hd3_sample", [
+    (False, 1, 1, 4),   # worst THD and HD2 first, worst HD3 last
+    (True, 4, 4, 1),
+])
+def test_distortion_worst_in_either_order(tmp_path, swapped, thd_sample, hd2_sample, hd3_sample):
+    cases = copy_cases(tmp_path)
+    if swapped:
+        swap_samples(cases, "tt_sample_1", "tt_sample_4")
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 0
+    assert f"The worst THD is -30.00 dBc at sample {thd_sample}." in text
+    assert (f"The worst HD2 is -31.00 dBc at sample {hd2_sample}, "
+            f"the worst HD3 -44.00 dBc at sample {hd3_sample}.") in text
+
+
+def test_distortion_counts_and_spread(tmp_path):
+    _, _, text = distortion(tmp_path)
+    # -30, -36.5, -38.5 and -36 dBc: -36 itself is not over the limit
+    assert "- 1 of 4 samples are over -36 dBc." in text
+    assert "- 3 of 4 samples are over the -37.5 dBc budget." in text
+    # mean -35.25 dBc, squared deviations 40.25 over n - 1 = 3
+    assert "THD has a mean of -35.25 dBc and a sigma of 3.66 dB." in text
+    # offset0 -3, 1, 1, 1 uA and offset15 -20, 20, 20, 20 uA: sigma 2 and 20 uA with n - 1
+    assert "| 0 | +0 | 2 | 2.4 | 0.83 |" in text
+    assert "| 15 | +10 | 20 | 38.4 | 0.52 |" in text
+    # |offset0| of 3, 1, 1, 1 against HD2 of -31, -40, -50, -45 dBc
+    assert "the correlation between |offset0_ua| and HD2 in dBc is r = +0.864." in text
+
+
+def test_a_missing_distortion_sample_is_a_failure(tmp_path):
+    status, (_, rows), text = distortion(tmp_path, samples=5)
+    assert status == 1
+    assert len(rows) == 4
+    assert "| thd | sample 5 | no run |" in failed_rows(text)
+    assert "| offset | sample 5 | no run |" in failed_rows(text)
+    assert table_row(text, 5) == "| 5 | failed | failed | failed | failed | failed | failed |"
+    assert "1 of 4 samples are over -36 dBc" in text
+
+
+@pytest.mark.parametrize("bench, log, old, new, failure", [
+    ("thd", "post.log", "hd2_dbc = -40", "hd2_dbc = -4o", "post.log: not printed: hd2_dbc"),
+    ("thd", "post.log", "hd3_dbc = -47\n", "", "post.log: not printed: hd3_dbc"),
+    ("thd", "post.log", "fund_ua = 31", "fund_ua = -31", "post.log: not a positive figure: fund_ua"),
+    ("thd", "post.log", "thd_dbc = -36.5", "thd_dbc = nan", "post.log: not printed: thd_dbc"),
+    ("offset", "run.log", "offset15_ua = 2.000000000e+01", "offset15_ua =", "not printed: offset15_ua"),
+    ("offset", "run.log", "offset0_ua = 1.0", "offset0_ua = x1.0", "not printed: offset0_ua"),
+])
+def test_a_garbled_or_missing_figure_fails(tmp_path, bench, log, old, new, failure):
+    cases = copy_cases(tmp_path)
+    path = distortion_run(cases, bench, "tt_sample_2") / log
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    status, (_, rows), text = distortion(tmp_path, cases)
+    assert status == 1
+    assert f"| {bench} | tt_sample_2 (tt, 1.2 V, 27 C) | {failure}" in failed_rows(text)
+    names = ("thd_dbc", "hd2_dbc") if bench == "thd" else ("offset0_ua", "offset15_ua")
+    assert all(rows[1][name] == "" for name in names)
+
+
+def test_a_failed_post_step_names_its_error(tmp_path):
+    cases = copy_cases(tmp_path)
+    (distortion_run(cases, "thd", "tt_sample_3") / "post.log").write_text(
+        "thd.py: thd.dat: no fundamental at 1e+06 Hz\n")
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 1
+    assert ("| thd | tt_sample_3 (tt, 1.2 V, 27 C) | post.log: not printed: thd_dbc, hd2_dbc, hd3_dbc, fund_ua "
+            "and more (thd.py: thd.dat: no fundamental at 1e+06 Hz) |") in failed_rows(text)
+    assert "- 1 of 3 samples are over -36 dBc." in text
+
+
+def test_a_missing_post_log_fails(tmp_path):
+    cases = copy_cases(tmp_path)
+    (distortion_run(cases, "thd", "tt_sample_4") / "post.log").unlink()
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 1
+    assert "| thd | tt_sample_4 (tt, 1.2 V, 27 C) | post.log: no post.log |" in failed_rows(text)
+
+
+@pytest.mark.parametrize("bench", ["thd", "offset"])
+def test_a_void_distortion_run_fails(tmp_path, bench):
+    cases = copy_cases(tmp_path)
+    log = distortion_run(cases, bench, "tt_sample_3") / "run.log"
+    log.write_text(log.read_text() + "Error: timestep too small; initial timepoint\n")
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 1
+    assert f"| {bench} | tt_sample_3 (tt, 1.2 V, 27 C) | run.log: Error: timestep too small" in failed_rows(text)
+
+
+@pytest.mark.parametrize("content, failed", [
+    ("2 90\n", "exited 2"),
+    ("done\n", "mismatch-distortion.status: 'done' is not 'status seconds'"),
+    (None, "no mismatch-distortion.status"),
+])
+def test_a_bad_distortion_status_fails(tmp_path, content, failed):
+    cases = copy_cases(tmp_path)
+    status_file = cases / "mismatch-distortion.status"
+    if content is None:
+        status_file.unlink()
+    else:
+        status_file.write_text(content)
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 1
+    assert f"| thd and offset | signoff sim | {failed} |" in failed_rows(text)
+
+
+def test_a_distortion_record_needs_two_samples_for_its_statistics(tmp_path):
+    status, _, text = distortion(tmp_path, samples=1)
+    assert status == 1
+    failed = failed_rows(text)
+    assert "| thd | statistics | 1 sample(s), a spread needs 2 |" in failed
+    assert "| offset | statistics | code 0: 1 sample(s)" in failed
+    assert "| thd and offset | correlation |" in failed
+
+
+def test_a_schematic_sim_names_its_cells_from_a_run(tmp_path):
+    cases = copy_cases(tmp_path)
+    shutil.rmtree(cases / "mismatch-distortion" / "netlists")
+    (cases / "mismatch-distortion" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nthd0,tt,-48.2,dBc,schematic\n")
+    (distortion_run(cases, "thd", "tt_sample_1") / "cells.spice").write_text(
+        "* The cells of bench thd\n* hq_bias\n.subckt hq_bias iref vdd vss\n.ends\n"
+        "* hq_int\n.subckt hq_int ap an vdd vss\nx1 a b hq_leaf\n.ends\n")
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 0
+    assert "The runs simulate hq_bias, hq_int from their schematics." in text
+
+
+def test_a_sim_without_netlists_and_not_on_schematics_fails(tmp_path):
+    cases = copy_cases(tmp_path)
+    shutil.rmtree(cases / "mismatch-distortion" / "netlists")
+    (cases / "mismatch-distortion" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nthd0,tt,-48.2,dBc,extracted\n")
+    status, _, text = distortion(tmp_path, cases)
+    assert status == 1
+    assert "| thd and offset | signoff sim | left no netlists folder |" in failed_rows(text)

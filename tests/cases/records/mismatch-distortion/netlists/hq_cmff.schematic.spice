@@ -1,0 +1,2 @@
+.subckt hq_cmff
+.ends

@@ -1,0 +1,2 @@
+.subckt hq_dynbias
+.ends

@@ -1,0 +1,3 @@
+* hq_int, extracted by Magic
+.subckt hq_int
+.ends

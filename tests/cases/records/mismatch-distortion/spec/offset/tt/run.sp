@@ -1,0 +1,6 @@
+* run at tt, 1.2 V, 27 C
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.option seed=1
+.temp 27
+.param vdd=1.2
