@@ -132,9 +132,9 @@ From the single sources, a draw has an RMS HD2 of -42.4 dBc and the median worst
 
 ## Fix
 
-HD2 is linear in each device's relative current error, gm/I times A_VT / sqrt(W L), so gate area and inversion level both act on it. More gate area at the same W/L keeps the operating point and gm/I, and gives 3 dB for each doubling of area (the sweep). Wider fingers at the same L, as in attempt 3 of `thd-under-mismatch.md`, also raise W/L and so gm/I, which takes back part of the gain. Scaling iref and ib0 together by 1.5 and 2 (cases `bias1.5-*` and `bias2-*`, a what-if in which every code moves) lowered the worst source's HD2 by 2.3 and 3.5 dB and the reference's HD3 by 2.1 and 3.5 dB, but it costs the same factor in power and raises the code-0 cutoff with gm.
+HD2 is linear in each device's relative current error, gm/I times A_VT / sqrt(W L), and in the curvature of the mirror family at code 0, so gate area and inversion level both act on it. More gate area at the same W/L keeps the operating point and gives 3 dB for each doubling of area (the sweep), at the cost of gate capacitance on node A and, through the kit's lower threshold at longer L, of headroom at ff_hot. Wider fingers at the same L, as in attempt 3 of `thd-under-mismatch.md`, raise gm/I and take back part of the gain. Scaling iref and ib0 together by 1.5 and 2 (cases `bias1.5-*` and `bias2-*`, a what-if in which every code moves) lowered the worst source's HD2 by 2.3 and 3.5 dB and the reference's HD3 by 2.1 and 3.5 dB.
 
-We point to about twice the gate area of the NMOS mirror family at the same W/L (for example 2.8u/0.42u fingers), because it buys the 3 dB that the extracted worst sample needs without moving the cutoff, the code law or the power. The integration capacitor must then be trimmed for the added gate capacitance at node A, and the headroom at ff_hot checked again.
+We took the inversion level, with I_B(15) held: the code law became I_B = (2 + code) x 192/17 uA, which doubles the code-0 current and leaves code 15, its cutoff, power and dynamic range where they were. Its figures on the extracted core are in `thd-under-mismatch.md` (attempt 4). This page's table is of the earlier law, I_B = (1 + code) x 12 uA, on f8a60ae.
 
 ## Not run
 
