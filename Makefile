@@ -66,7 +66,7 @@ crossings:
 
 # SCHEMATIC RUN AND RESULTS TABLE
 # signoff sim exits 1 when a row is missed, which is a result here; anything else fails
-RESULT_BENCHES := ac thd noise power wakeup pdown lowpass step model
+RESULT_BENCHES := ac thd noise power wakeup pdown lowpass step offset model
 
 schematic:
 	@mkdir -p build; status=0; $(SIGNOFF) sim $(CONFIG) $(RESULT_BENCHES) --schematic -j $(JOBS) --out build/schematic \

@@ -1,5 +1,7 @@
 # THD under mismatch at code 0
 
+The row now holds: the worst of the 8 extracted samples is -37.87 dBc after the code-0 current was raised (attempt 4 below). The history follows.
+
 Nominal THD at code 0 was -40.2 dBc at tt in the first cut, but `thd0_mismatch` read -34.2 dBc in the worst of its 8 mismatch samples, and 3 of the 8 exceeded -36 dBc (`signoff run signoff/hibquad.toml` on d2094a8, schematic). In the worst samples the output carried a DC offset of about 10 uA against a 16.5 uA signal.
 
 At code 0 every mirror device carried 12 uA or less in 2u/0.13u fingers and sat in weak inversion, where the kit's threshold mismatch becomes about 10% current error a sigma. Each tap and the CMFF output that cancels its bias come from different devices, so every tap pair injects its own offset, and the loop carries the node-A1 offsets to the output with a gain near 2. With a full-scale signal on top, the branch currents of integrator 2 reach the compressive part of the weak-inversion characteristic.
@@ -15,3 +17,35 @@ The mirror family and the CMFF sense devices moved to 2u/0.3u fingers (resized-m
 | 3 | as 2 with 3u fingers (1.5 times the gate area), sense pair and M2 replica scaled with them, C of 2 x 31.7u x 31.7u | -35.2 dBc extracted (1 of 8 over -36), and thd0 at ss_hot fell from -38.4 to -37.7 dBc | `signoff sim signoff/hibquad.toml thd --corner tt --samples 8`, extracted, not merged |
 
 The offset that drives the distortion scales with the inverse square root of the tap and mirror gate area, so halving it takes four times the area. At L = 0.3 um that much width lowers node A further at ff_hot, where the integrator DC gain at m = 1/2 is already under its target (signoff/pending), and a longer L lowers it more. Attempt 2 is kept because it holds every other row with more margin than attempt 3.
+
+## The mechanism
+
+`benches/analysis/offset_sources.py` injected one 1-sigma mismatch at a time into the schematic at tt (`code0-offset-sources.md`). Every offset that lands on node A1 or A2 is nulled at DC by the loop, which pulls integrator 2's mirror halves apart to do it. Near weak inversion the two halves then have different gm, and the full-scale signal comes out with a second harmonic in proportion to that imbalance. A DC shift at the output alone (integrator 2's tap b, CMFF 2's tap-b outputs) makes no HD2.
+
+We checked this on the worst extracted sample (sample 3 of the thd row on 26a742c, -35.1 dBc, -7.05 uA of output offset) by adding a DC input current that cancels its offset, 2.52 uA antiphase on each pin. HD2 fell from -36.5 to -53.8 dBc and THD to -41.9 dBc, and the opposite sign (twice the offset) took HD2 to -28.7 dBc. These runs were the sample's own deck (run.sp of that run) with the input sources edited by hand, not a committed bench.
+
+So the curvature of the mirror family at code 0 is the lever, not the output offset as such. More gate area lowers the offsets by the square root of the area. A higher inversion level at code 0 lowers the curvature that turns them into HD2, and the higher fc0 also lowers the capacitive share of the distortion at 1 MHz.
+
+## Code-0 current
+
+We moved the code law to I_B = (2 + code) I_u with I_u = 192/17 uA, so that I_B(15) stays at 192 uA and only the low codes change. On schematic copies with the fixed array units scaled by k (law (k + code) I_u), at tt:
+
+| k | I_B(0) | fc ratio | THD, nominal | THD with 2.5 uA antiphase input offset | HD2 with that offset | Worst THD of 8 samples | Output DC sigma, 8 samples |
+|---|---|---|---|---|---|---|---|
+| 1 | 12.0 uA | 5.94 | -43.3 dBc | -36.4 dBc | -38.0 dBc | -40.0 dBc | 2.2 uA |
+| 1.5 | 17.5 uA | 4.49 | -46.3 dBc | -41.9 dBc | -44.5 dBc | -43.3 dBc | 2.8 uA |
+| 2 | 22.6 uA | 3.73 | -48.2 dBc | -45.2 dBc | -48.7 dBc | -45.3 dBc | 3.3 uA |
+| 2.5 | 27.4 uA | 3.26 | -49.6 dBc | -47.4 dBc | -51.8 dBc | -46.8 dBc | 3.8 uA |
+
+These were `signoff sim signoff/hibquad.toml thd ac --corner tt --samples 0 --schematic` and `thd --samples 8 --schematic` on copies of f8a60ae with the fixed units, the vbp diode and benches/bias.sp edited, outside the repository. The offset in uA grows with the current, but less than the full scale does, and the curvature falls faster. k = 2 keeps the fc ratio above its 3.5 budget at every corner, and the two fixed units a half are whole array units, so the array keeps one unit cell and each half's fixed group sits on the array centre.
+
+## Attempts of the release work
+
+Extracted core in both integrators. thd0_mismatch is the worst of the 8 locked samples at tt, the offset sigma is that of offset0_ua over 16 samples at tt.
+
+| Attempt | Change | thd0_mismatch, worst | Offset sigma, code 0 | thd0 at ss_hot | fc15 at ss_hot | dr15 at ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| before | I_B = (1 + code) x 12 uA | -35.09 dBc, sample 3 | 4.9 uA (rms of the 8 thd samples) | -38.43 dBc | 30.54 MHz | 51.07 dB | `signoff run`, 1263c5d |
+| 4 | I_B = (2 + code) x 192/17 uA: two fixed units a half, vbp diode of 34 fingers, replica floor of two units | -37.87 dBc, sample 6 | OFFSET_SIGMA | -42.99 dBc | 30.33 MHz | 51.06 dB | `signoff run`, RUN_COMMIT |
+
+Attempt 4 meets the -37.5 dBc target with 0.37 dB to spare in sample 6, whose output offset is -10.3 uA, the largest of the 8. The offset itself stays over its 2.4 uA budget, a stretch row, because the new law raises gm at code 0 and with it the current error of every mismatched pair.
