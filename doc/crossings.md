@@ -28,32 +28,32 @@ The command writes `build/crossings.md` and replaces the results below. It fails
 
 The tables below are written by `make crossings` (benches/crossings.py).
 
-Run: `make crossings` on commit a2754e5, netlist: schematic.
+Run: `make crossings` on commit 9620691, netlist: schematic.
 
 | Row | Figure | Limit | x_ss_cold | x_ff_low | x_sf | x_fs | x_ff_cold | x_ff_wcs | x_ss_bcs |
 |---|---|---|---|---|---|---|---|---|---|
-| fc15 | ac.fc15_mhz | at least 24 MHz | 46.49 | 35.07 | 33.64 | 34.81 | 59.73 | 32.33 | 36.24 |
-| fc15_stretch (stretch) | ac.fc15_mhz | at least 30 MHz | 46.49 | 35.07 | 33.64 | 34.81 | 59.73 | 32.33 | 36.24 |
-| fc_ratio | ac.fc_ratio | at least 3 | 5.83 | 5.856 | 5.806 | 6.12 | 5.79 | 5.88 | 5.931 |
-| thd0 | thd.thd_dbc | at most -36 dBc | -40.88 | -42.85 | -40.75 | -40.7 | -48.11 | -42.28 | -39.78 |
-| dr15 | noise.dr_db | at least 50 dB | 52.11 | 51.71 | 51.94 | 51.97 | 50.82 | 51.92 | 51.96 |
-| dr15_stretch (stretch) | noise.dr_db | at least 56 dB | **52.11 misses** | **51.71 misses** | **51.94 misses** | **51.97 misses** | **50.82 misses** | **51.92 misses** | **51.96 misses** |
-| wake0 | wakeup.t_wake_ns | at most 1000 ns | 385 | 324.8 | 376.7 | 370.9 | 270.8 | 342.4 | 396.2 |
-| pdown | pdown.i_pd_ua | at most 3 uA | 0.0002586 | 1.997 | 0.6836 | 0.7855 | 0.005725 | 1.997 | 0.1952 |
-| function_typical | lowpass.reject_db | at least 25 dB | 26.6 | 30.85 | 31.8 | 31.3 | **22.07 misses** | 32.23 | 30.74 |
-| function | lowpass.gain_db | 1.9 to 3.9 dB | 2.481 | 2.127 | 2.197 | 2.272 | 2.645 | 2.127 | 2.264 |
-| ugf15 | blk_int.ugf15_mhz | at least 24 MHz | 47.62 | 36.02 | 34.52 | 35.77 | 60.5 | 33.19 | 37.28 |
+| fc15 | ac.fc15_mhz | at least 24 MHz | 46.2 | 34.8 | 33.36 | 34.58 | 59.31 | 32.11 | 35.94 |
+| fc15_stretch (stretch) | ac.fc15_mhz | at least 30 MHz | 46.2 | 34.8 | 33.36 | 34.58 | 59.31 | 32.11 | 35.94 |
+| fc_ratio | ac.fc_ratio | at least 3 | 3.701 | 3.67 | 3.63 | 3.804 | 3.691 | 3.686 | 3.692 |
+| thd0 | thd.thd_dbc | at most -36 dBc | -45.75 | -46.22 | -45.23 | -44.92 | -52.82 | -45.67 | -44.5 |
+| dr15 | noise.dr_db | at least 50 dB | 52.08 | 51.69 | 51.93 | 51.95 | 50.8 | 51.91 | 51.94 |
+| dr15_stretch (stretch) | noise.dr_db | at least 56 dB | **52.08 misses** | **51.69 misses** | **51.93 misses** | **51.95 misses** | **50.8 misses** | **51.91 misses** | **51.94 misses** |
+| wake0 | wakeup.t_wake_ns | at most 1000 ns | 287.6 | 238 | 273 | 267.6 | 202.8 | 250.7 | 287.4 |
+| pdown | pdown.i_pd_ua | at most 3 uA | 0.0002485 | 2.042 | 0.7072 | 0.7921 | 0.005715 | 2.042 | 0.1987 |
+| function_typical | lowpass.reject_db | at least 25 dB | 26.7 | 30.98 | 31.93 | 31.41 | **22.18 misses** | 32.34 | 30.87 |
+| function | lowpass.gain_db | 1.9 to 3.9 dB | 2.478 | 2.124 | 2.194 | 2.27 | 2.643 | 2.124 | 2.261 |
+| ugf15 | blk_int.ugf15_mhz | at least 24 MHz | 47.31 | 35.73 | 34.23 | 35.52 | 60.07 | 32.97 | 36.97 |
 
 | Block figure, worst code | Budget | x_ss_cold | x_ff_low | x_sf | x_fs | x_ff_cold | x_ff_wcs | x_ss_bcs |
 |---|---|---|---|---|---|---|---|---|
-| Integrator DC gain, m = 0 | at least 20 | 62.84 | 29.44 | 31.15 | 39.73 | 78.27 | 29.44 | 37 |
-| Integrator DC gain, m = 1/2 | at least 20 | 42.83 | **13.16 misses** | **19.9 misses** | **16.56 misses** | 51.25 | **13.16 misses** | 23.21 |
-| Cascode lower margin, m = 0 (mV) |  | 18.81 | -19.79 | -3.916 | -14.36 | 10.98 | -19.79 | -6.905 |
-| Cascode lower margin, m = 1/2 (mV) |  | -34.49 | -74.12 | -70.8 | -79.73 | -30.88 | -74.12 | -76.02 |
-| Cascode upper margin, m = 0 (mV) |  | 47.35 | -38.14 | -10.96 | -55.71 | 134.5 | -38.14 | -71.04 |
-| Cascode upper margin, m = 1/2 (mV) |  | 33.46 | -84.54 | -28.78 | -72.39 | 93.86 | -84.54 | -87.7 |
-| Replica headroom, m = 1/2 (mV) |  | 248.3 | 269.4 | 197.8 | 250.5 | 559.7 | 269.4 | 177.6 |
-| CMFF residual at the output pins (uA) |  | -9.015 | -10.19 | -10.07 | -12.56 | -5.934 | -10.19 | -12.59 |
+| Integrator DC gain, m = 0 | at least 20 | 62.04 | 29.22 | 30.99 | 39.44 | 77.41 | 29.22 | 36.67 |
+| Integrator DC gain, m = 1/2 | at least 20 | 42.58 | **13.16 misses** | **19.87 misses** | **16.57 misses** | 50.96 | **13.16 misses** | 23.19 |
+| Cascode lower margin, m = 0 (mV) |  | 18.79 | -12.91 | -1.863 | -11.85 | 14.72 | -12.91 | -7.024 |
+| Cascode lower margin, m = 1/2 (mV) |  | -34.44 | -74.06 | -70.73 | -79.71 | -30.84 | -74.06 | -76.01 |
+| Cascode upper margin, m = 0 (mV) |  | 46.79 | -22.01 | -11.68 | -56.43 | 144.8 | -22.01 | -71.75 |
+| Cascode upper margin, m = 1/2 (mV) |  | 32.96 | -84.39 | -29.43 | -73.02 | 93.97 | -84.39 | -88.31 |
+| Replica headroom, m = 1/2 (mV) |  | 250.1 | 271.5 | 199.9 | 252.6 | 561.8 | 271.5 | 179.7 |
+| CMFF residual at the output pins (uA) |  | -9.044 | -10.23 | -10.11 | -12.63 | -5.957 | -10.23 | -12.66 |
 
 Rows not run at the crossings: thd0_mismatch, power15, stability, model_fc.
 
