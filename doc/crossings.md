@@ -57,10 +57,12 @@ Run: `make crossings` on commit 9620691, netlist: schematic.
 
 Rows not run at the crossings: thd0_mismatch, power15, stability, model_fc.
 
-## Findings on commit a2754e5
+## Findings on commit 9620691
 
 - The run line's netlist is signoff's own mark in `values.csv`, which says schematic whenever any block is simulated from its schematic. In this run both integrators were the extracted netlist of hq_int, because `signoff/hibquad.toml` lists its layout, and hq_bias, hq_dynbias and hq_cmff were their schematics. blk_dynbias ran on the schematics throughout.
-- Every locked row that binds at all four sign-off corners holds at every crossing. The thinnest are dr15 at x_ff_cold (50.82 dB), fc15 at x_ff_wcs (32.33 MHz) and thd0 at x_ss_bcs (-39.78 dBc).
-- The rejection row, locked at tt only, reads 22.07 dB at x_ff_cold, where the cutoff at code 15 rises to 59.7 MHz. The row is the specification's main function at typical, so this is recorded and not a missed row.
-- The integrator's DC gain at m = 1/2 falls under 20 wherever the NMOS devices are fast at 105 C: 13.2 at x_ff_low and x_ff_wcs, 16.6 at x_fs and 19.9 at x_sf. It is the same case as int_dc_gain_half at ff_hot, which `signoff/pending` lists with its attempts, and these crossings are named in that row. The filter rows at those crossings hold.
+- Every locked row that binds at all four sign-off corners holds at every crossing. The thinnest are dr15 at x_ff_cold (50.8 dB), fc15 at x_ff_wcs (32.11 MHz), fc_ratio at x_sf (3.63) and thd0 at x_ss_bcs (-44.5 dBc).
+- The full-scale passband gain (lowpass `gain_db`) is 2.124 dB at its lowest, at x_ff_low and x_ff_wcs, so it stays at 2.0 dB or more at every crossing (finding G3 of the design review).
+- The rejection row, locked at tt only, reads 22.18 dB at x_ff_cold, where the cutoff at code 15 rises to 59.31 MHz. The row is the specification's main function at typical, so this is recorded and not a missed row.
+- The integrator's DC gain at m = 1/2 falls under 20 wherever the NMOS devices are fast at 105 C: 13.16 at x_ff_low and x_ff_wcs, 16.57 at x_fs and 19.87 at x_sf. It is the same case as int_dc_gain_half at ff_hot, which `signoff/pending` lists with its attempts, and these crossings are named in that row. The filter rows at those crossings hold.
 - The V_DSAT margins of the cascodes are negative at most of the hot crossings. They are printed for information, since saturation is judged by the DC gain.
+- The CMFF leaves -5.96 to -12.66 uA of common-mode current at the output pins at its worst code (blk_cmff), the figure that the datasheet gives as the output common-mode current (finding G2).
