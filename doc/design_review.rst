@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, and D1 to D4 from a review of the replica change, which had simulations of its own. Figures per corner are in the results table of the README.
+The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G3 from a review of the drawn core's runs and the model, and Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version. Figures per corner are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R4
      - At code 0, vbi and vbp charged by 5 to 10 uA take up to 1.3 us, so wake-up misses 1 us at ss_cold.
      - serious
-     - vbp diode at 8 x iref (96 uA). The replica carries 2 x I_B(code), 24 uA at code 0, in place of the first cut's separate 24 uA floor (F2). vbp carries about 23 pF of array gates (0.25 pF a unit, from an AC run of one 32u/1u device), over the 5 pF budget, and the wake-up bench is what covers it.
-     - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved.
+     - vbp diode at 8 x iref (96 uA). The replica carries 2 x I_B(code), 45 uA at code 0 since the code law became (2 + code) x 192/17 uA (G1), in place of the first cut's separate 24 uA floor (F2). vbp carries about 23 pF of array gates (0.25 pF a unit, from an AC run of one 32u/1u device), over the 5 pF budget, and the wake-up bench is what covers it.
+     - Existing: wakeup bench at every corner, with vbp, vbi and both input nodes saved: 212 to 314 ns on the extracted core (``signoff run`` on f956c94).
    * - R5
      - A macro that never wakes has a flat output that meets a 1% band at once.
      - moderate
@@ -60,8 +60,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R10
      - At code 0 the mirror devices are in weak inversion, where a few mV of threshold mismatch gives a signed loss and a DC offset.
      - serious
-     - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic. On the extracted core fc0 spreads by 4.3%, and THD under mismatch is -35.1 dBc in 1 of 8 samples, unmet after three recorded attempts (``doc/notes/thd-under-mismatch.md``).
-     - Existing: ``thd0_mismatch`` (8 samples at tt, unmet on the extracted core and listed) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), on the extracted core. Not run: the same at ss_cold. The model's spread record (``make record-mismatch``, 100 samples at tt on the extracted core, ``doc/records/mismatch.md``): fc0 sigma/mean 5.5% from the model, over the 5% budget, against 4.3% from 16 transistor samples, whose own model figure is 4.35%. Not run: the same at ss_cold.
+     - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic. On the extracted core fc0 spread by 4.3%, and THD under mismatch read -35.1 dBc in 1 of 8 samples after three recorded attempts. The fourth, the code law (2 + code) x 192/17 uA (G1), holds it: -37.87 dBc in the worst of 8 samples, fc0 sigma/mean 3.8% (``signoff run`` on f956c94, extracted core, ``doc/notes/thd-under-mismatch.md``).
+     - Existing: ``thd0_mismatch`` (8 samples at tt, met on the extracted core) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), on the extracted core. Not run: the same at ss_cold. The model's spread record (``make record-mismatch``, 100 samples at tt on the extracted core, ``doc/records/mismatch.md``): fc0 sigma/mean 5.5% from the model, over the 5% budget, against 4.3% from 16 transistor samples, whose own model figure is 4.35%. Not run: the same at ss_cold.
    * - R11
      - The ff_hot window at code 15 is narrow once V_DSAT comes from the real gm.
      - moderate
@@ -75,8 +75,8 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - R13
      - fc0 near 5.7 MHz, and the rejection row needs fc15 of 47 MHz or less at tt.
      - minor
-     - Budget set to 5 to 10 MHz at code 0 and at most 47 MHz at code 15.
-     - Existing: ac at tt (5.79 and 40.1 MHz).
+     - Budget set to 5 to 10 MHz at code 0 and at most 47 MHz at code 15. The code law of G1 doubled the code-0 current, so fc0 is now 11.46 MHz at tt; the code-0 budget gave way to the fc ratio's of 3.5 or more, and code 15 is where it was.
+     - Existing: ac at every corner (11.46 and 42.92 MHz at tt, fc ratio 3.64 to 3.74, ``signoff run`` on f956c94, extracted core).
    * - S1
      - Only a configuration of kind models judges the filter, so a drawn hq_int with an LVS error, or wiring that pulls fc15 under 24 MHz at ss_hot, would pass, and fc15 is met on the schematic although its row reads "after extraction".
      - serious
@@ -115,7 +115,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - P2
      - At ff_hot, code 0, the mirror's and cascode's V_DSAT margins add to about 0 at m = 0 and about -29 mV at m = 1/2 whatever V_BI is, so both margins cannot be held at 0 or more.
      - serious
-     - Saturation is judged by the integrator's DC gain, worst code, at m = 0 and m = 1/2 (at least 20, rows of our own in ``signoff/hq_int.toml``). At m = 0 it holds at every corner. At m = 1/2 it is 15.0 at ff_hot, code 15, under 20 from code 9 up, after seven recorded attempts (``signoff/pending``). The filter rows at ff_hot, which see this loss, all hold.
+     - Saturation is judged by the integrator's DC gain, worst code, at m = 0 and m = 1/2 (at least 20, rows of our own in ``signoff/hq_int.toml``). At m = 0 it holds at every corner. At m = 1/2 it is 14.96 at ff_hot, code 15, under 20 from code 9 up, after seven recorded attempts (``signoff/pending``). The filter rows at ff_hot, which see this loss, all hold.
      - Existing: ``int_dc_gain`` and ``int_dc_gain_half`` in ``signoff/hq_int.toml``, from blk_int at every corner on the extracted core, and the same figures at the crossings (``doc/crossings.md``).
    * - P3
      - The model's block deck saw no hq_cmff, no landing outputs, no wire loads and not the bench's 0.2 pF at A1. At tt on the schematic the ideal loop from blk_int's unity-gain frequency came out 1.3% (code 0) to 2.6% (code 15) above the ac bench, half of model_fc's 5%.
@@ -152,3 +152,43 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - moderate
      - The resize took L = 0.3 um for matching, and K was set after it. The cost is the DC gain at ff_hot, m = 1/2 of P2.
      - Existing: ``int_dc_gain_half`` at ff_hot, listed as unmet.
+   * - G1
+     - The differential output carried a DC offset at code 0 of 4.9 uA rms over the 8 samples of thd0_mismatch (-7.05 uA in sample 3) against 16.8 uA of bias in the output tap, and HD2 followed it: -36.5 dBc at 7.05 uA, -79 dBc at 0.51 uA. That was the thd0_mismatch miss (-35.09 dBc). No bench printed the offset, which a video user needs as a black level.
+     - serious
+     - An offset bench (``benches/offset.sp``, no input, mean of the last 1 us of a 3 us transient at codes 0 and 15), the per-source analysis of Q1, then the fix: the code law I_B = (2 + code) x 192/17 uA, which doubles the code-0 current and leaves code 15 where it was. thd0_mismatch now reads -37.87 dBc in the worst of 8 samples (sample 6, offset -10.3 uA). The offset itself rose with gm, to 7.75 uA sigma at code 0 against its 2.4 uA stretch budget, which stays open in ``signoff/pending``; at code 15 it is 28.98 uA against 38.4 uA.
+     - Existing: ``thd0_mismatch`` and the stretch rows ``offset0_sigma`` and ``offset15_sigma`` (16 samples at tt) in ``signoff run`` on f956c94, extracted core. ``make record-mismatch`` adds THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``).
+   * - G2
+     - The CMFF leaves about -10 uA of common-mode current at the output pins at code 15 (-9.0 to -12.6 uA at the crossings), while the README said that no DC flows out of the macro.
+     - moderate
+     - The offset bench also prints the common-mode current a pin at codes 0 and 15 (``icm0_ua``, ``icm15_ua``), the datasheet gives it in its section on the output offset, and the README sentence gives the measured figure: 0.20 uA at code 0 and 8.60 uA at code 15 into each pin at tt, 7.36 to 12.66 uA at code 15 over the four corners.
+     - Existing: ``signoff sim signoff/hibquad.toml offset --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` on f956c94 (extracted core), the 16 samples of the offset bench in ``signoff run``, and blk_cmff at the crossings (``doc/crossings.md``, 5.96 to 12.66 uA out of each pin at its worst code).
+   * - G3
+     - The integrator's DC gain at m = 1/2 is 15.0 at ff_hot and 13.2 at ff, 1.08 V, 105 C, where the full-scale passband gain read 2.13 dB against 2.92 dB small-signal, so any change that lowers node A has about 0.2 dB of margin there.
+     - moderate
+     - Any change that lowers node A keeps the full-scale passband gain at 2.0 dB or more at every corner and crossing. The code law of G1 leaves code 15 where it was: the passband gain reads 2.26 dB at its lowest corner (ss_hot) and 2.124 dB at its lowest crossings (x_ff_low and x_ff_wcs), and the DC gain at m = 1/2 is 14.96 at ff_hot and 13.16 at those crossings.
+     - Existing: lowpass ``gain_db`` at the four corners (``signoff run`` on f956c94) and at the crossings (``make crossings`` on 9620691, the same circuit).
+   * - Q1
+     - None of the plan's offset levers reaches 2.4 uA alone, and HD2 rose twice as fast as the offset between samples, so a second mechanism was at work.
+     - serious
+     - The HD2 mechanism was found first: DC currents and threshold offsets injected one device at a time at 1 sigma, on the schematic at tt (``doc/notes/code0-offset-sources.md``). Every offset that lands on node A1 or A2 is nulled by the loop, which pulls integrator 2's mirror halves apart, and near weak inversion the two halves then have different gm; a pure DC shift at the output makes no HD2. Cancelling the worst extracted sample's offset by an input DC took its HD2 from -36.5 to -53.8 dBc. THD is budgeted directly (worst of 8 at most -37.5 dBc), and the lever taken is the inversion level at code 0 (G1), not gate area. The offset sigma is printed against 2.4 uA as a stretch row.
+     - Existing: the per-source table (``benches/analysis/offset_sources.py`` on f8a60ae, with its tests), ``thd0_mismatch`` and the offset bench.
+   * - Q2
+     - The benches typed the code-0 bias in (6 uA peaks in thd.sp and wakeup.sp, the wake-up post step's expected output, ``ib=12u`` in step.sp, 12e-6 in the model), so a new code law would have run the THD bench at 53% of full scale and passed on the wrong case.
+     - moderate
+     - One parameter, ``ib0`` in ``benches/bias.sp``, from which every bench amplitude, the wake-up bench's expected output and the model's bias follow, changed with the circuit in one commit. The THD bench drives exactly half the code-0 bias.
+     - Existing: ``tests/test_bias_law.py`` (the law read from ``benches/bias.sp`` and by the model) and ``tests/test_decks.py`` (the thd, wakeup, lowpass and noise benches on stand-in blocks under another law, and the wake-up post step with a stale typed-in amplitude, which fails); ``thd0`` and ``wake0`` at every corner.
+   * - Q3
+     - The flat macro cannot pass LVS against ``ip/hibquad.sp`` as it is: the leaves' subcircuits and the wire loads have nothing to match, and the leaves' port labels survive flattening.
+     - serious
+     - The macro's LVS schematic holds the pure netlist and the four leaves, with no wire loads, and the leaf labels are kept from merging nets.
+     - To come: LVS of ``hibquad_macro.toml`` (``signoff/pending``, hibquad_macro).
+   * - Q4
+     - Top-level wire loads no lower than the flat net's capacitance count each leaf's own node-A wiring twice, which would take fc15 at ss_hot from 30.5 to about 29.5 MHz.
+     - moderate
+     - The top-level share is the flat net's capacitance less each leaf's extracted capacitance on that net, with pair coupling counted twice, and fc15 at ss_hot from hibquad.toml is compared with the macro's within 1%.
+     - To come: both configurations' fc15 at ss_hot, with the drawn macro (``signoff/pending``, hibquad_macro).
+   * - Q5
+     - Neither third-order tap assignment with today's core meets the rows: about 8 mW at tt, or a -3 dB point of 23.0 MHz at ss_hot with the biquad at 1.4 times full scale, or 15% step overshoot.
+     - serious
+     - The third-order version is planned with the model first (a core variant with a 1 : 1 tap pair or a third tap, and a current cut) before it is built.
+     - To come: the model study (``signoff/pending``, hibquad3).

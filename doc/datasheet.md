@@ -1,6 +1,6 @@
 # hibquad datasheet
 
-hibquad is a fully differential, second-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices and cap_cmim. Two cascode current-mirror integrators form a loop, and a static 4-bit code sets their bias current, and so their gm, through a binary-weighted PMOS array (current bootstrapping). A dynamic bias replica, built from the integrator's own devices and fed by the same code, moves the cascode gate V_BI with the code so that every mirror stays saturated at every code. A common-mode feedforward stage removes the bias current from every tap, so inputs and outputs carry no DC and two macros cascade directly.
+hibquad is a fully differential, second-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices and cap_cmim. Two cascode current-mirror integrators form a loop, and a static 4-bit code sets their bias current, and so their gm, through a binary-weighted PMOS array (current bootstrapping). A dynamic bias replica, built from the integrator's own devices and fed by the same code, moves the cascode gate V_BI with the code so that every mirror stays saturated at every code. A common-mode feedforward stage removes the bias current from every tap, so the inputs take the signal current alone, and the outputs carry the signal with the small offset and common-mode currents given under "Output offset and common-mode current".
 
 ## Pins
 
@@ -20,15 +20,15 @@ hibquad is a fully differential, second-order, current-mode low-pass filter for 
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
 | Reference current | 12 uA |
-| Bias per unit device | I_B = (1 + code) x 12 uA |
+| Bias per unit device | I_B = (2 + code) x 192/17 uA: 22.6 uA at code 0, 192 uA at code 15 |
 | Full scale | I_B/2 peak on each input pin, antiphase |
 | Output load | 250 Ohm with 0.5 pF to vdd/2 on each pin |
 
 ## Transfer function
 
-H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff, 3 dB below the gain at 100 kHz, is 1.010 w0/2pi. The integrators' own loss (a DC gain of 22 to 36 at code 15) takes 0.4 to 0.6 dB off H(0) and up to 0.02 off Q (model bench), which the results table shows as a passband gain of 2.3 to 2.5 dB.
+H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff, 3 dB below the gain at 100 kHz, is 1.010 w0/2pi. The integrators' own loss (a DC gain of 21.6 to 35.9 at code 15) takes 0.38 to 0.61 dB off H(0) and up to 0.021 off Q (model bench), which the results table shows as a passband gain of 2.26 to 2.51 dB. The cutoff at code 0 is 11.46 MHz at tt and 8.15 MHz at ss_hot (ac bench, extracted core).
 
-Figure `response.png` shows the response at all 16 codes at tt, and `fc_code.png` the cutoff against code at the four sign-off corners, from the ac bench (markers) and from the filter model (lines). Both come from `signoff run signoff/hibquad.toml` on commit 7807a16 with the extracted core in both integrators.
+Figure `response.png` shows the response at all 16 codes at tt, and `fc_code.png` the cutoff against code at the four sign-off corners, from the ac bench (markers) and from the filter model (lines). Both come from `signoff run signoff/hibquad.toml` on commit f956c94 with the extracted core in both integrators.
 
 ![response](response.png)
 
@@ -41,53 +41,57 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Cutoff at code 15, after extraction | at least 24 | 43.22 | 42.78 | 30.54 | 40.51 | ss_hot | +6.54 | MHz | extracted |
-| Cutoff at code 15, after extraction | at least 24 | 45.88 | 45.22 | 32.27 | 43.23 | ss_hot | +8.27 | MHz | schematic |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 43.22 | 42.78 | 30.54 | 40.51 | ss_hot | +0.541 | MHz | extracted |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.88 | 45.22 | 32.27 | 43.23 | ss_hot | +2.27 | MHz | schematic |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 5.972 | 5.843 | 5.974 | 5.763 | ff_hot | +2.76 |  | extracted |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 5.94 | 5.82 | 5.944 | 5.72 | ff_hot | +2.72 |  | schematic |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -42.72 | -40.15 | -38.43 | -45.66 | ss_hot | +2.43 | dBc | extracted |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -43.32 | -40.71 | -38.94 | -46.26 | ss_hot | +2.94 | dBc | schematic |
-| THD at code 0 under mismatch | at most -36 | -35.09 |  |  |  | tt | -0.908 | dBc | extracted |
-| THD at code 0 under mismatch | at most -36 | -39.96 |  |  |  | tt | +3.96 | dBc | schematic |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.5 | 52.31 | 52.41 | 51.07 | ff_hot | +1.07 | dB | extracted |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.35 | 52.18 | 52.27 | 50.91 | ff_hot | +0.907 | dB | schematic |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.5 | 52.31 | 52.41 | 51.07 | ff_hot | -4.93 | dB | extracted |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.35 | 52.18 | 52.27 | 50.91 | ff_hot | -5.09 | dB | schematic |
-| Supply power at code 15 | at most 7 | 5.713 |  |  |  | tt | +1.29 | mW | extracted |
-| Supply power at code 15 | at most 7 | 5.713 |  |  |  | tt | +1.29 | mW | schematic |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 350.2 | 400 | 435.9 | 289.6 | ss_hot | +564 | ns | extracted |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 333.8 | 382.8 | 415 | 269.4 | ss_hot | +585 | ns | schematic |
-| Supply current in power-down | at most 3 |  |  |  | 2.1 | ff_hot | +0.9 | uA | extracted |
-| Supply current in power-down | at most 3 |  |  |  | 2.102 | ff_hot | +0.898 | uA | schematic |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.68 |  |  |  | tt | +2.68 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.4 |  |  |  | tt | +1.4 | dB | schematic |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.514 | 2.481 | 2.264 | 2.305 | ss_hot | +0.364 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.514 | 2.481 | 2.264 | 2.305 | ss_hot | +0.364 | dB | schematic |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.655 | 4.808 | 4.371 | 4.273 | ss_cold | +5.19 | % | extracted |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.534 | 4.665 | 4.233 | 4.162 | ss_cold | +5.33 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 | 0.6649 | 0.6311 | 0.6078 | 0.6753 | ff_hot | +4.32 | % | model, extracted blocks |
-| Model against transistors, cutoff at every code | at most 5 | 0.2642 | 0.2566 | 0.2672 | 0.3448 | ff_hot | +4.66 | % | model, schematic blocks |
-| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04341 |  |  |  | tt | +0.00659 |  | extracted |
-| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.04824 |  |  |  | tt | +0.00176 |  | schematic |
-| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01296 |  |  |  | tt | +0.037 |  | extracted |
-| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01011 |  |  |  | tt | +0.0399 |  | schematic |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.5 | 43.04 | 30.73 | 40.79 | ss_hot | +6.73 | MHz | model, extracted blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 46 | 45.32 | 32.36 | 43.37 | ss_hot | +8.36 | MHz | model, schematic blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.546 | 2.51 | 2.319 | 2.419 | ss_hot | +0.419 | dB | model, extracted blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.546 | 2.51 | 2.319 | 2.419 | ss_hot | +0.419 | dB | model, schematic blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.52 | 52.33 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.35 | 52.18 | 52.27 | 50.93 | ff_hot | +0.926 | dB | model, schematic blocks |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 44.04 | 43.83 | 31.4 | 41.39 | ss_hot | +7.4 | MHz | extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.61 | 46.2 | 33.09 | 44.01 | ss_hot | +9.09 | MHz | schematic |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 56.66 | 62.84 | 37 | 33.96 | ff_hot | +14 |  | extracted |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 56.66 | 62.84 | 37 | 33.95 | ff_hot | +14 |  | schematic |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | extracted |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.83 | 42.83 | 23.21 | 14.97 | ff_hot | -5.03 |  | schematic |
+| Cutoff at code 15, after extraction | at least 24 | 42.92 | 42.54 | 30.33 | 40.18 | ss_hot | +6.33 | MHz | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 45.77 | 45.16 | 32.18 | 43.07 | ss_hot | +8.18 | MHz | schematic |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.92 | 42.54 | 30.33 | 40.18 | ss_hot | +0.333 | MHz | extracted |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.77 | 45.16 | 32.18 | 43.07 | ss_hot | +2.18 | MHz | schematic |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.744 | 3.71 | 3.721 | 3.635 | ff_hot | +0.635 |  | extracted |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.722 | 3.694 | 3.7 | 3.606 | ff_hot | +0.606 |  | schematic |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.55 | -45.01 | -42.99 | -48.96 | ss_hot | +6.99 | dBc | extracted |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.19 | -45.6 | -43.58 | -49.49 | ss_hot | +7.58 | dBc | schematic |
+| THD at code 0 under mismatch | at most -36 | -37.87 |  |  |  | tt | +1.87 | dBc | extracted |
+| THD at code 0 under mismatch | at most -36 | -43.91 |  |  |  | tt | +7.91 | dBc | schematic |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.48 | 52.29 | 52.39 | 51.06 | ff_hot | +1.06 | dB | extracted |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.32 | 52.15 | 52.24 | 50.88 | ff_hot | +0.879 | dB | schematic |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.48 | 52.29 | 52.39 | 51.06 | ff_hot | -4.94 | dB | extracted |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.32 | 52.15 | 52.24 | 50.88 | ff_hot | -5.12 | dB | schematic |
+| Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | extracted |
+| Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | schematic |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 255.9 | 297.1 | 314.3 | 212.4 | ss_hot | +686 | ns | extracted |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 245.6 | 286 | 300.7 | 199.6 | ss_hot | +699 | ns | schematic |
+| Supply current in power-down | at most 3 |  |  |  | 2.147 | ff_hot | +0.853 | uA | extracted |
+| Supply current in power-down | at most 3 |  |  |  | 2.149 | ff_hot | +0.851 | uA | schematic |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.79 |  |  |  | tt | +2.79 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.43 |  |  |  | tt | +1.43 | dB | schematic |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.512 | 2.478 | 2.261 | 2.302 | ss_hot | +0.361 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.512 | 2.478 | 2.261 | 2.302 | ss_hot | +0.361 | dB | schematic |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.663 | 4.799 | 4.441 | 4.26 | ss_cold | +5.2 | % | extracted |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.53 | 4.669 | 4.314 | 4.155 | ss_cold | +5.33 | % | schematic |
+| Model against transistors, cutoff at every code | at most 5 | 0.6822 | 0.6574 | 0.6369 | 0.6923 | ff_hot | +4.31 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2708 | 0.2433 | 0.2715 | 0.3498 | ff_hot | +4.65 | % | model, schematic blocks |
+| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.03815 |  |  |  | tt | +0.0118 |  | extracted |
+| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.02869 |  |  |  | tt | +0.0213 |  | schematic |
+| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01597 |  |  |  | tt | +0.034 |  | extracted |
+| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01066 |  |  |  | tt | +0.0393 |  | schematic |
+| Output offset at code 0, sigma of 16 samples (stretch) | at most 2.4 | 7.746 |  |  |  | tt | -5.35 | uA | extracted |
+| Output offset at code 0, sigma of 16 samples (stretch) | at most 2.4 | 6.319 |  |  |  | tt | -3.92 | uA | schematic |
+| Output offset at code 15, sigma of 16 samples (stretch) | at most 38.4 | 28.98 |  |  |  | tt | +9.42 | uA | extracted |
+| Output offset at code 15, sigma of 16 samples (stretch) | at most 38.4 | 23.4 |  |  |  | tt | +15 | uA | schematic |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.21 | 42.8 | 30.52 | 40.45 | ss_hot | +6.52 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.89 | 45.26 | 32.27 | 43.22 | ss_hot | +8.27 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.543 | 2.507 | 2.315 | 2.416 | ss_hot | +0.415 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.543 | 2.507 | 2.315 | 2.416 | ss_hot | +0.415 | dB | model, schematic blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.49 | 52.31 | 52.39 | 51.06 | ff_hot | +1.06 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.32 | 52.15 | 52.24 | 50.9 | ff_hot | +0.898 | dB | model, schematic blocks |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.74 | 43.58 | 31.19 | 41.05 | ss_hot | +7.19 | MHz | extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.5 | 46.13 | 33 | 43.85 | ss_hot | +9 | MHz | schematic |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.97 | 62.04 | 36.67 | 33.71 | ff_hot | +13.7 |  | extracted |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.97 | 62.04 | 36.67 | 33.71 | ff_hot | +13.7 |  | schematic |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | extracted |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | schematic |
 <!-- results: end -->
 
-Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit 7807a16. The verdicts are SIGNOFF OPEN for both configurations, so nothing is signed off yet: hibquad has thd0_mismatch open (missed on the extracted core in 1 of 8 samples, after three recorded attempts), and hq_int has int_dc_gain_half open (15.0 at ff_hot, after seven recorded attempts). Every other binding row holds at every corner on the extracted core, the model included, and of the stretch rows only the 56 dB dynamic range is missed.
+Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit f956c94. hibquad is SIGNOFF PASS: every row holds at every corner on the extracted core, THD at code 0 under mismatch included (-37.87 dBc in the worst of 8 samples), and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.96 at ff_hot, open after seven recorded attempts. Of the stretch rows, the 56 dB dynamic range and the code-0 output offset are missed, and the others are met. `signoff/pending` lists every open item.
 
 ## Cutoff over temperature, supply and process
 
@@ -103,15 +107,31 @@ Runs: `make test` (`signoff run signoff/hibquad.toml` and `signoff run signoff/h
 
 ## Noise
 
-Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. Node A2 carries the most, because its noise reaches the input with the weight (s + 1.4)/1, and the output tap the least. The total of the transistor noise bench is drawn over the model's total, and the two dynamic ranges agree within 0.02 dB at every corner (51.52 and 51.50 dB at tt, 51.08 and 51.07 dB at ff_hot). The bias blocks' noise reaches both halves alike, so it is common mode and under 0.01% of the output noise.
+Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. Node A2 carries the most, because its noise reaches the input with the weight (s + 1.4)/1, and the output tap the least. The total of the transistor noise bench is drawn over the model's total, and the two dynamic ranges agree within 0.02 dB at every corner (51.49 and 51.48 dB at tt, 51.06 and 51.06 dB at ff_hot, `signoff run` on f956c94, extracted core). The bias blocks' noise reaches both halves alike, so it is common mode and under 0.01% of the output noise.
 
 ![output noise at code 15](noise15.png)
+
+## Output offset and common-mode current
+
+With no input, the outputs carry what the CMFF and the loop leave over. The offset bench (`benches/offset.sp`) reads the mean of the differential output current (outp less outn) and of the common-mode current a pin, both positive into the macro, over the last 1 us of a 3 us transient at codes 0 and 15. The figures are from the extracted core in both integrators, the other blocks from their schematics.
+
+| Figure | Code 0 | Code 15 | Run |
+|---|---|---|---|
+| Differential offset, sigma of 16 mismatch samples at tt | 7.75 uA | 28.98 uA | `signoff run signoff/hibquad.toml`, f956c94 |
+| Differential offset, range of those samples | -19.5 to +10.6 uA | -76.8 to +43.3 uA | same |
+| Differential offset sigma against the full-scale differential output peak, 1.4 I_B (31.6 and 268.8 uA) | 25% | 11% | same |
+| Differential offset without mismatch, four corners | under 0.01 uA | under 0.01 uA | `signoff sim signoff/hibquad.toml offset --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, f956c94 |
+| Common-mode current a pin without mismatch, tt | 0.20 uA | 8.60 uA | same |
+| Common-mode current a pin without mismatch, four corners | -0.25 to 0.55 uA | 7.36 to 12.66 uA | same |
+| Common-mode current a pin, range of the 16 mismatch samples at tt | -1.51 to 3.19 uA | 2.35 to 19.87 uA | `signoff run signoff/hibquad.toml`, f956c94 |
+
+The offset's budget, a stretch row of our own, is 2.4 uA sigma at code 0 and 38.4 uA at code 15 (2.4 uA scaled from the 16.8 uA full-scale output of the earlier code law to the 269 uA of code 15). Code 15 holds and code 0 does not (`signoff/pending`): the offset comes from threshold mismatch in the NMOS mirror family of both integrators, which the loop turns into an imbalance of integrator 2's mirror halves (`doc/notes/code0-offset-sources.md`). A next stage that needs a black level finer than this takes it out itself. At the crossings the common-mode residue at its worst code runs from 5.96 to 12.66 uA into each pin (blk_cmff, `doc/crossings.md`, which prints the current out of the pin and so gives -5.96 to -12.66 uA).
 
 ## Power-down and wake-up
 
 With pd high the array currents, vbp and vbi are switched off, both integrators' nodes A are clamped to vss, iref is held near vss, and the array switches open. The reference current keeps flowing into iref and is not counted in the supply current. After pd falls, vbp and vbi settle and the filter output reaches 1% of its final value within the wake-up time above.
 
-Figure `wakeup0.png` shows the differential output current at code 0 with the full-scale DC input (6 uA a pin), pd released at 200 ns. The band is 1% of the final value, as the wakeup bench measures it.
+Figure `wakeup0.png` shows the differential output current at code 0 with the full-scale DC input (I_B(0)/2, 11.3 uA a pin), pd released at 200 ns. The band is 1% of the final value, as the wakeup bench measures it.
 
 ![wake-up at code 0](wakeup0.png)
 
@@ -121,18 +141,18 @@ Figure `wakeup0.png` shows the differential output current at code 0 with the fu
 
 | Parameter, code 15, extracted core | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| C_eff at A1 (pF) | 6.42 | 6.90 | 7.01 | 5.97 |
-| C_eff at A2 (pF) | 6.22 | 6.71 | 6.82 | 5.78 |
-| Integrator 1 DC gain, gm_u/g | 34.9 | 36.2 | 23.1 | 21.7 |
+| C_eff at A1 (pF) | 6.47 | 6.95 | 7.06 | 6.03 |
+| C_eff at A2 (pF) | 6.27 | 6.75 | 6.87 | 5.83 |
+| Integrator 1 DC gain, gm_u/g | 34.7 | 35.9 | 23.0 | 21.6 |
 | Tap-a pole (GHz) | 4.0 | 4.3 | 3.1 | 3.5 |
-| Q | 0.706 | 0.708 | 0.697 | 0.694 |
-| Cutoff, model against ac bench | +0.66% | +0.62% | +0.60% | +0.68% |
+| Q | 0.705 | 0.707 | 0.696 | 0.693 |
+| Cutoff, model against ac bench | +0.68% | +0.62% | +0.62% | +0.68% |
 
-The figures come from the model bench of the same `signoff run` on commit 7807a16 (`spec/model/CORNER/model.csv`). The model is high by 0.34 to 0.68% at every code and corner, well inside the 5% of model_fc.
+The figures come from the model bench of the same `signoff run` on commit f956c94 (`spec/model/CORNER/model.csv`). The model is high by 0.44 to 0.69% at every code and corner, well inside the 5% of model_fc.
 
 ## Layout
 
-The drawn core hq_int is one integrator with its current array, about 150 x 115 um, DRC clean and LVS matched by `signoff run signoff/hq_int.toml`. `doc/hq_int_layout.md` describes its floorplan and matching.
+The drawn core hq_int is one integrator with its current array, about 121 x 136 um, DRC clean and LVS matched by `signoff run signoff/hq_int.toml`. `doc/hq_int_layout.md` describes its floorplan and matching.
 
 ![hq_int layout](hq_int_layout.png)
 

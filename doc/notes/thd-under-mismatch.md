@@ -1,6 +1,6 @@
 # THD under mismatch at code 0
 
-The row now holds: the worst of the 8 extracted samples is -37.87 dBc after the code-0 current was raised (attempt 4 below). The history follows.
+The row now holds: the worst of the 8 extracted samples is -37.87 dBc (sample 6) after the code-0 current was raised (attempt 4 below), and the other seven read -42.2 to -46.7 dBc (`signoff run signoff/hibquad.toml` on f956c94, extracted core, SIGNOFF PASS). The history follows.
 
 Nominal THD at code 0 was -40.2 dBc at tt in the first cut, but `thd0_mismatch` read -34.2 dBc in the worst of its 8 mismatch samples, and 3 of the 8 exceeded -36 dBc (`signoff run signoff/hibquad.toml` on d2094a8, schematic). In the worst samples the output carried a DC offset of about 10 uA against a 16.5 uA signal.
 
@@ -46,6 +46,6 @@ Extracted core in both integrators. thd0_mismatch is the worst of the 8 locked s
 | Attempt | Change | thd0_mismatch, worst | Offset sigma, code 0 | thd0 at ss_hot | fc15 at ss_hot | dr15 at ff_hot | Run |
 |---|---|---|---|---|---|---|---|
 | before | I_B = (1 + code) x 12 uA | -35.09 dBc, sample 3 | 4.9 uA (rms of the 8 thd samples) | -38.43 dBc | 30.54 MHz | 51.07 dB | `signoff run`, 1263c5d |
-| 4 | I_B = (2 + code) x 192/17 uA: two fixed units a half, vbp diode of 34 fingers, replica floor of two units | -37.87 dBc, sample 6 | OFFSET_SIGMA | -42.99 dBc | 30.33 MHz | 51.06 dB | `signoff run`, RUN_COMMIT |
+| 4 | I_B = (2 + code) x 192/17 uA: two fixed units a half, vbp diode of 34 fingers, replica floor of two units | -37.87 dBc, sample 6 | 7.75 uA | -42.99 dBc | 30.33 MHz | 51.06 dB | `signoff run`, f956c94 |
 
-Attempt 4 meets the -37.5 dBc target with 0.37 dB to spare in sample 6, whose output offset is -10.3 uA, the largest of the 8. The offset itself stays over its 2.4 uA budget, a stretch row, because the new law raises gm at code 0 and with it the current error of every mismatched pair.
+Attempt 4 meets the -37.5 dBc target with 0.37 dB to spare in sample 6, whose output offset is -10.3 uA, the largest of the 8; its HD2 is -39.3 dBc and its HD3 -43.4 dBc. Without mismatch HD2 is under -115 dBc and THD is HD3 alone: -47.5 dBc at tt and -43.0 dBc at ss_hot. The offset itself stays over its 2.4 uA budget, a stretch row: 7.75 uA sigma over 16 samples at tt (-19.5 to +10.6 uA, mean -1.8 uA), because the new law raises gm at code 0 and with it the current error of every mismatched pair. It stands in `signoff/pending` with this note. Halving it takes about four times the gate area of M1, the cross devices and the taps (`code0-offset-sources.md`), which lowers node A at ff_hot, where the integrator's DC gain at m = 1/2 is already under its target.
