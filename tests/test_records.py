@@ -369,11 +369,17 @@ def test_a_distortion_record_needs_two_samples_for_its_statistics(tmp_path):
     assert "| thd and offset | correlation |" in failed
 
 
-def test_a_schematic_sim_names_its_cells_from_a_run(tmp_path):
+def cases_without_netlists(tmp_path, netlist):
+    """The distortion cases with no netlists folder, and signoff's netlist mark set to netlist."""
     cases = copy_cases(tmp_path)
     shutil.rmtree(cases / "mismatch-distortion" / "netlists")
     (cases / "mismatch-distortion" / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\nthd0,tt,-48.2,dBc,schematic\n")
+        f"row,where,value,unit,netlist\nthd0,tt,-48.2,dBc,{netlist}\n")
+    return cases
+
+
+def test_a_schematic_sim_names_its_cells_from_a_run(tmp_path):
+    cases = cases_without_netlists(tmp_path, "schematic")
     (distortion_run(cases, "thd", "tt_sample_1") / "cells.spice").write_text(
         "* The cells of bench thd\n* hq_bias\n.subckt hq_bias iref vdd vss\n.ends\n"
         "* hq_int\n.subckt hq_int ap an vdd vss\nx1 a b hq_leaf\n.ends\n")
@@ -383,10 +389,7 @@ def test_a_schematic_sim_names_its_cells_from_a_run(tmp_path):
 
 
 def test_a_sim_without_netlists_and_not_on_schematics_fails(tmp_path):
-    cases = copy_cases(tmp_path)
-    shutil.rmtree(cases / "mismatch-distortion" / "netlists")
-    (cases / "mismatch-distortion" / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\nthd0,tt,-48.2,dBc,extracted\n")
+    cases = cases_without_netlists(tmp_path, "extracted")
     status, _, text = distortion(tmp_path, cases)
     assert status == 1
     assert "| thd and offset | signoff sim | left no netlists folder |" in failed_rows(text)
