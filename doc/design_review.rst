@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - Uncascoded PMOS current on node A with a short L drops the integrator DC gain to about 7 at ss_hot.
      - serious
      - Array units 32u/1u, CMFF PMOS at L = 1 um.
-     - Existing: ``blk_int`` prints ``dc_gain`` per code (36.8 at ss_hot, code 15) and the lowpass bench reads the passband gain at every corner.
+     - Existing: ``blk_int`` prints ``dc_gain`` per code (36.7 at ss_hot, worst code, ``signoff run signoff/hq_int.toml`` on f956c94, extracted core) and the lowpass bench reads the passband gain at every corner.
    * - R7
      - Array headroom was budgeted at ss_cold only.
      - moderate

@@ -85,7 +85,7 @@ The filter is judged by `signoff run signoff/hibquad.toml`, which simulates ever
 | Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | schematic |
 <!-- results: end -->
 
-Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit f956c94. hibquad is SIGNOFF PASS: its 15 rows hold at every corner on the extracted core, and both of its planted faults are caught. THD at code 0 under mismatch reads -37.87 dBc in the worst of its 8 samples (sample 6; the other seven -42.2 to -46.7 dBc), after the code law was moved to (2 + code) x 192/17 uA (`doc/notes/thd-under-mismatch.md`). hq_int is SIGNOFF OPEN, so the core is not signed off: its own row int_dc_gain_half reads 14.96 at ff_hot, open after seven recorded attempts and listed in `signoff/pending`. Of the stretch rows, the 56 dB dynamic range and the code-0 output offset (7.75 uA sigma against 2.4 uA, also listed in `signoff/pending`) are missed, and the others are met.
+Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit f956c94. hibquad is SIGNOFF PASS: its 15 rows hold at every corner on the extracted core, and both of its planted faults are caught. THD at code 0 under mismatch reads -37.87 dBc in the worst of its 8 samples (sample 6; the other seven -42.2 to -46.7 dBc), after the code law was moved to (2 + code) x 192/17 uA (`doc/notes/thd-under-mismatch.md`). Over 32 samples of the same benches (`make record-mismatch` on f956c94, `doc/records/distortion.md`), 0 samples are over -36 dBc and 1 is over the -37.5 dBc design target: sample 12 at -36.07 dBc, with the largest code-0 offset of the 32 (-19.5 uA). hq_int is SIGNOFF OPEN, so the core is not signed off: its own row int_dc_gain_half reads 14.96 at ff_hot, open after seven recorded attempts and listed in `signoff/pending`. Of the stretch rows, the 56 dB dynamic range and the code-0 output offset (7.75 uA sigma against 2.4 uA, also listed in `signoff/pending`) are missed, and the others are met.
 
 The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 

@@ -95,7 +95,7 @@ Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signof
 
 ## Cutoff over temperature, supply and process
 
-`make record-temperature` runs the model from its own node runs at the 16 codes, from -40 to 105 C in 7 steps, at tt, ss and ff and at 1.08, 1.2 and 1.32 V (63 points, extracted core), with the ac bench at the four sign-off corners beside it. The record is `doc/records/temperature.md` and `.csv`, made on commit 7b03ae8. At code 15 the model's cutoff runs from 30.7 MHz (ss, 1.08 V, 105 C) to 60.2 MHz (ff, 1.32 V, -40 C), and at code 0 from 5.1 to 10.4 MHz at the same points. Figure `fc_temperature.png` shows codes 0, 3, 7, 11 and 15.
+`make record-temperature` runs the model from its own node runs at the 16 codes, from -40 to 105 C in 7 steps, at tt, ss and ff and at 1.08, 1.2 and 1.32 V (63 points, extracted core), with the ac bench at the four sign-off corners beside it. The record is `doc/records/temperature.md` and `.csv`, made on commit f956c94. At code 15 the model's cutoff runs from 30.52 MHz (ss, 1.08 V, 105 C) to 59.76 MHz (ff, 1.32 V, -40 C), and at code 0 from 8.19 to 16.15 MHz at the same points. At the three sign-off corners on its grid the model is 0.64 to 0.69% above the ac bench at its worst code. Figure `fc_temperature.png` shows codes 0, 3, 7, 11 and 15.
 
 ![cutoff against temperature](fc_temperature.png)
 
@@ -104,6 +104,10 @@ Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signof
 `make record-mismatch` runs 100 fixed-seed mismatch samples of the node runs at tt through the model, and 16 samples of the ac bench of the whole filter beside them (`doc/records/mismatch.md` and `.csv`, made on commit d9330cd, extracted core). Sigma/mean of the cutoff is 5.5% from the model and 4.3% from the transistors at code 0, and 1.7% and 1.3% at code 15. Over the 16 samples that both read, the model's sigma/mean is 4.35% at code 0 and 1.32% at code 15, and each sample's cutoff is within 0.85% of the ac bench's, so the wider model figure comes from its larger sample set. Figure `fc_mismatch.png` shows every code.
 
 ![cutoff spread under mismatch](fc_mismatch.png)
+
+## THD and output offset under mismatch
+
+`make record-mismatch` also runs the thd and offset benches of the whole filter on 32 fixed-seed mismatch samples at tt, extracted core (`doc/records/distortion.md` and `.csv`, made on commit f956c94). Samples 1 to 8 are the 8 samples of the thd0_mismatch row. THD at code 0 has a mean of -44.00 dBc and a sigma of 2.93 dB; its worst is -36.07 dBc in sample 12, whose code-0 offset, -19.5 uA, is the largest of the 32. 0 of the 32 samples are over the -36 dBc limit and 1 of 32 (sample 12) is over the -37.5 dBc design target. HD2 carries the spread: its worst is -36.60 dBc (sample 12), the worst HD3 is -42.77 dBc (sample 24), and |offset0| and HD2 correlate with r = +0.72. The output offset has a sigma of 6.98 uA at code 0 and 26.3 uA at code 15 over the 32 samples.
 
 ## Noise
 

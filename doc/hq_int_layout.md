@@ -26,7 +26,7 @@ Every device size is in the table `SIZES` at the top of `layout/hq_int.py`, keye
 
 ## Results
 
-From `signoff run signoff/hq_int.toml -j 5` on commit b8dc587 (in `make signoff`), which judges the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF OPEN: DRC, LVS and the planted layout fault pass, and int_dc_gain_half is missed at ff_hot and stands in `signoff/pending`. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
+From `signoff run signoff/hq_int.toml -j 4` on commit f956c94 (in `make signoff`; the run on b8dc587, the same circuit, gave the same figures), which judges the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF OPEN: DRC, LVS and the planted layout fault pass, and int_dc_gain_half is missed at ff_hot and stands in `signoff/pending`. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|

@@ -49,3 +49,5 @@ Extracted core in both integrators. thd0_mismatch is the worst of the 8 locked s
 | 4 | I_B = (2 + code) x 192/17 uA: two fixed units a half, vbp diode of 34 fingers, replica floor of two units | -37.87 dBc, sample 6 | 7.75 uA | -42.99 dBc | 30.33 MHz | 51.06 dB | `signoff run`, f956c94 |
 
 Attempt 4 meets the -37.5 dBc target with 0.37 dB to spare in sample 6, whose output offset is -10.3 uA, the largest of the 8; its HD2 is -39.3 dBc and its HD3 -43.4 dBc. Without mismatch HD2 is under -115 dBc and THD is HD3 alone: -47.5 dBc at tt and -43.0 dBc at ss_hot. The offset itself stays over its 2.4 uA budget, a stretch row: 7.75 uA sigma over 16 samples at tt (-19.5 to +10.6 uA, mean -1.8 uA), because the new law raises gm at code 0 and with it the current error of every mismatched pair. It stands in `signoff/pending` with this note. Halving it takes about four times the gate area of M1, the cross devices and the taps (`code0-offset-sources.md`), which lowers node A at ff_hot, where the integrator's DC gain at m = 1/2 is already under its target.
+
+The 32-sample record of `make record-mismatch` on f956c94 (`doc/records/distortion.md`, extracted core at tt, samples 1 to 8 being those of the row) has 0 samples over -36 dBc and 1 over -37.5 dBc: sample 12 at -36.07 dBc, HD2 -36.60 dBc, with a code-0 offset of -19.5 uA, the largest of the 32. THD has a mean of -44.00 dBc and a sigma of 2.93 dB, and |offset0| correlates with HD2 at r = +0.72. Before the fix, the thd bench with 32 samples on 1263c5d (extracted core) had 5 of 32 over -36 dBc, worst -33.3 dBc in sample 29. So the row holds in its 8 locked samples with 0.37 dB to spare, and a wider draw still finds a sample within 0.1 dB of the limit: the margin under mismatch is thin, and the offset, not HD3, sets it.
