@@ -107,7 +107,7 @@ Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signof
 
 ## THD and output offset under mismatch
 
-`make record-mismatch` also runs the thd and offset benches of the whole filter on 32 fixed-seed mismatch samples at tt, extracted core (`doc/records/distortion.md` and `.csv`, made on commit f956c94). Samples 1 to 8 are the 8 samples of the thd0_mismatch row. THD at code 0 has a mean of -44.00 dBc and a sigma of 2.93 dB; its worst is -36.07 dBc in sample 12, whose code-0 offset, -19.5 uA, is the largest of the 32. 0 of the 32 samples are over the -36 dBc limit and 1 of 32 (sample 12) is over the -37.5 dBc design target. HD2 carries the spread: its worst is -36.60 dBc (sample 12), the worst HD3 is -42.77 dBc (sample 24), and |offset0| and HD2 correlate with r = +0.72. The output offset has a sigma of 6.98 uA at code 0 and 26.3 uA at code 15 over the 32 samples.
+`make record-mismatch` also runs the thd and offset benches of the whole filter on 32 fixed-seed mismatch samples at tt, extracted core (`doc/records/distortion.md` and `.csv`, made on commit f956c94). For these records the target's three simulations were run by its own command lines, the ac and distortion runs in a second checkout of the same commit beside the model run, and `model/records.py` then wrote the pages with the target's arguments. Samples 1 to 8 are the 8 samples of the thd0_mismatch row. THD at code 0 has a mean of -44.00 dBc and a sigma of 2.93 dB; its worst is -36.07 dBc in sample 12, whose code-0 offset, -19.5 uA, is the largest of the 32. 0 of the 32 samples are over the -36 dBc limit and 1 of 32 (sample 12) is over the -37.5 dBc design target. HD2 carries the spread: its worst is -36.60 dBc (sample 12), the worst HD3 is -42.77 dBc (sample 24), and |offset0| and HD2 correlate with r = +0.72. The output offset has a sigma of 6.98 uA at code 0 and 26.3 uA at code 15 over the 32 samples.
 
 ## Noise
 
