@@ -101,7 +101,7 @@ Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signof
 
 ## Cutoff under mismatch
 
-`make record-mismatch` runs 100 fixed-seed mismatch samples of the node runs at tt through the model, and 16 samples of the ac bench of the whole filter beside them (`doc/records/mismatch.md` and `.csv`, made on commit d9330cd, extracted core). Sigma/mean of the cutoff is 5.5% from the model and 4.3% from the transistors at code 0, and 1.7% and 1.3% at code 15. Over the 16 samples that both read, the model's sigma/mean is 4.35% at code 0 and 1.32% at code 15, and each sample's cutoff is within 0.85% of the ac bench's, so the wider model figure comes from its larger sample set. Figure `fc_mismatch.png` shows every code.
+`make record-mismatch` runs 100 fixed-seed mismatch samples of the node runs at tt through the model, and 16 samples of the ac bench of the whole filter beside them (`doc/records/mismatch.md` and `.csv`, made on commit f956c94, extracted core). Sigma/mean of the cutoff is 3.93% from the model and 3.82% from the transistors at code 0, and 1.57% and 1.60% at code 15. Over the 16 samples that both read, the model's sigma/mean is 3.78% at code 0 and 1.62% at code 15, and each sample's cutoff is within 0.75% of the ac bench's. In the record on d9330cd, before the code law changed, the code-0 figures were 5.5% (model) and 4.3% (transistors); the doubled code-0 current raised the inversion level, which lowers the current error of each mismatched pair against its current. Figure `fc_mismatch.png` shows every code.
 
 ![cutoff spread under mismatch](fc_mismatch.png)
 
