@@ -20,6 +20,7 @@ DISTORTION_COLUMNS = ("sample",) + THD_FIGURES + OFFSET_FIGURES
 THD_LIMIT_DBC = -36.0          # thd0_mismatch
 THD_BUDGET_DBC = -37.5
 OFFSET_BUDGETS_UA = {0: 2.4, 15: 38.4}   # code: sigma
+DISTORTION_LABELS = ("thd and offset", "thd", "offset")   # the signoff sim, its thd runs, its offset runs
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -686,7 +687,7 @@ def distortion_markdown(sim, thd, offset, samples, commit):
         "Every sample's figures are in `distortion.csv` beside this page.",
         "",
     ]
-    lines += ran_block((sim,), "record-mismatch", commit, labels=("thd and offset",))
+    lines += ran_block((sim,), "record-mismatch", commit, labels=DISTORTION_LABELS[:1])
 
     extra = []
     lines += ["", "## THD at code 0", ""]
@@ -759,7 +760,7 @@ def distortion_markdown(sim, thd, offset, samples, commit):
             cells += [form.format(run.figures[name]) if run else "failed" for name in names]
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
 
-    lines += [""] + failure_block((sim, thd, offset), extra, labels=("thd and offset", "thd", "offset"))
+    lines += [""] + failure_block((sim, thd, offset), extra, labels=DISTORTION_LABELS)
     return "\n".join(lines) + "\n", extra
 
 
@@ -772,8 +773,8 @@ def record_distortion(args):
     write_csv(args.csv, DISTORTION_COLUMNS, distortion_rows(thd, offset))
     text, extra = distortion_markdown(sim, thd, offset, args.samples, args.commit)
     Path(args.md).write_text(text, encoding="ascii")
-    sources = (("thd and offset", sim), ("thd", thd), ("offset", offset))
-    failures = [(label, where, reason) for label, result in sources for where, reason in result.failures]
+    failures = [(label, where, reason) for label, result in zip(DISTORTION_LABELS, (sim, thd, offset))
+                for where, reason in result.failures]
     return [(f"{label}: {where}", reason) for label, where, reason in failures + extra]
 
 
