@@ -37,7 +37,7 @@ We moved the code law to I_B = (2 + code) I_u with I_u = 192/17 uA, so that I_B(
 | 2 | 22.6 uA | 3.73 | -48.2 dBc | -45.2 dBc | -48.7 dBc | -45.3 dBc | 3.3 uA |
 | 2.5 | 27.4 uA | 3.26 | -49.6 dBc | -47.4 dBc | -51.8 dBc | -46.8 dBc | 3.8 uA |
 
-These were `signoff sim signoff/hibquad.toml thd ac --corner tt --samples 0 --schematic` and `thd --samples 8 --schematic` on copies of f8a60ae with the fixed units, the vbp diode and benches/bias.sp edited, outside the repository. The offset in uA grows with the current, but less than the full scale does, and the curvature falls faster. k = 2 keeps the fc ratio above its 3.5 budget at every corner, and the two fixed units a half are whole array units, so the array keeps one unit cell and each half's fixed group sits on the array centre.
+These were `signoff sim signoff/hibquad.toml thd ac --corner tt --samples 0 --schematic` and `thd --samples 8 --schematic` on copies of f8a60ae with the fixed units, the vbp diode and benches/bias.sp edited, outside the repository. The offset in uA grows with the current, but less than the full scale does, and the curvature falls faster. k = 2 keeps the fc ratio above its 3.5 budget at every corner, and the two fixed units a half are whole array units, so the array keeps one unit cell and each half's fixed group sits on the array centre. The copies were not the committed circuit, so the table compares values of k and gives no figure of the design: on the committed circuit (f956c94, schematic) the same DC sigma of the 8 thd samples is 4.38 uA, and the offset bench gives 6.32 uA over 16 samples (`make schematic`).
 
 ## Attempts of the release work
 
