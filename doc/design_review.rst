@@ -175,7 +175,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
    * - Q2
      - The benches typed the code-0 bias in (6 uA peaks in thd.sp and wakeup.sp, the wake-up post step's expected output, ``ib=12u`` in step.sp, 12e-6 in the model), so a new code law would have run the THD bench at 53% of full scale and passed on the wrong case.
      - moderate
-     - One parameter, ``ib0`` in ``benches/bias.sp``, from which every bench amplitude, the wake-up bench's expected output and the model's bias follow, changed with the circuit in one commit. The THD bench drives exactly half the code-0 bias.
+     - One parameter, ``ib0`` in ``benches/bias.sp`` (f8a60ae), from which every bench amplitude, the wake-up bench's expected output and the model's bias follow, and which the code law changed together with the circuit in one commit (909ca8a). The THD bench drives exactly half the code-0 bias.
      - Existing: ``tests/test_bias_law.py`` (the law read from ``benches/bias.sp`` and by the model) and ``tests/test_decks.py`` (the thd, wakeup, lowpass and noise benches on stand-in blocks under another law, and the wake-up post step with a stale typed-in amplitude, which fails); ``thd0`` and ``wake0`` at every corner.
    * - Q3
      - The flat macro cannot pass LVS against ``ip/hibquad.sp`` as it is: the leaves' subcircuits and the wire loads have nothing to match, and the leaves' port labels survive flattening.
