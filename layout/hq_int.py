@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
-import tempfile
 
-import gdstk
+from primitives import (ACTIV, GATPOLY, METAL, NWELL, PSD, TRACK, VIA, WIRE, Drawing, contacts_along,
+                        contacts_up, make_devices, snap, strip_via, substrate_tap, um)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
@@ -73,114 +72,13 @@ ARRAY_TOP = [
     "p3 n3 p0 dd n3 p3",
 ]
 
-# LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-
-GRID = 0.005
-WIRE = 0.30          # M2 to M4 signal width
-TRACK = 0.60         # channel pitch
 CENTRE = 80.0        # symmetry axis of the core
 SWITCH_GAP = 0.6     # current source to its switch
 UNIT_GAP = 1.0       # switch to the next unit, room for the switch's gate contact
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def hwire(self, level, x0, x1, y, width=WIRE):
-        self.box(METAL[level], x0, y - width / 2, x1, y + width / 2)
-
-    def vwire(self, level, x, y0, y1, width=WIRE):
-        self.box(METAL[level], x - width / 2, y0, x + width / 2, y1)
-
-    def via(self, level, x, y):
-        """Via from metal level to level + 1, with square landing pads."""
-        if level == 5:
-            self.box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-            self.box(METAL[5], x - 0.36, y - 0.36, x + 0.36, y + 0.36)
-            self.box(METAL[6], x - 0.85, y - 0.85, x + 0.85, y + 0.85)
-            return
-        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        # upper pads flush with the signal wires: a wider pad leaves a notch between two vias on one line (M3.b)
-        for metal in (level, level + 1):
-            pad = 0.16 if metal == 1 else WIRE / 2
-            self.box(METAL[metal], x - pad, y - pad, x + pad, y + pad)
-
-    def contact(self, x, y):
-        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-    def label(self, level, text, x, y):
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[level][0], texttype=TEXT[level][1]))
-
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
-
-
-# KIT DEVICES
-class Device:
-    """One kit PCell with the features that the wiring lands on."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        shapes = {}
-        for polygon in cell.get_polygons():
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            shapes.setdefault((polygon.layer, polygon.datatype), set()).add(tuple(snap(v) for v in (x0, y0, x1, y1)))
-        self.active = bounding(shapes.get(ACTIV, []))
-        self.strips = sorted(shapes.get(METAL[1], []))
-        self.fingers = sorted(shapes.get(GATPOLY, []))
-        self.plate = bounding(shapes.get((36, 0), []))
-        self.bottom = bounding(shapes.get(METAL[5], []))
-        self.top = bounding(shapes.get(METAL[6], []))
-
-    @property
-    def width(self):
-        return self.active[2] - self.active[0]
-
-    @property
-    def height(self):
-        return self.active[3] - self.active[1]
-
-    def strip_x(self, index):
-        x0, _, x1, _ = self.strips[index]
-        return (x0 + x1) / 2
-
-    def finger_x(self, index):
-        x0, _, x1, _ = self.fingers[index]
-        return (x0 + x1) / 2
-
-
-def bounding(boxes):
-    if not boxes:
-        return None
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-            max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def make_devices(workdir):
-    """Generates every distinct PCell once, one at a time, and reads them back."""
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-    sys.path[:0] = [pdk, os.path.join(pdk, "pycell4klayout-api", "source", "python")]
-    import klayout.db as kdb
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-
+def wanted_devices():
+    """The PCell and parameters of every instance in SIZES."""
     wanted = {}
     for name, size in SIZES.items():
         if name.startswith("xc") and "ng" not in size:
@@ -193,30 +91,7 @@ def make_devices(workdir):
         else:
             # mirror family and clamps are split into single fingers for interdigitation
             wanted[name] = (kind, {"w": um(round(size["w"] / fingers, 4)), "l": um(size["l"]), "ng": "1"})
-
-    # static copies under unique names, since KLayout writes every variant as its PCell's name
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    names = {}
-    options = kdb.SaveLayoutOptions()
-    options.clear_cells()
-    for key in sorted(set((kind, tuple(sorted(p.items()))) for kind, p in wanted.values())):
-        pcell = layout.create_cell(key[0], "SG13_dev", dict(key[1]))
-        name = "hq_" + key[0] + "_" + "_".join(value.replace(".", "p") for _, value in key[1])
-        copy = layout.create_cell(name)
-        copy.copy_tree(pcell)
-        names[key] = name
-        options.add_cell(copy.cell_index())
-    path = os.path.join(workdir, "pcells.gds")
-    layout.write(path, options)
-
-    library = gdstk.read_gds(path)
-    cells = {cell.name: cell for cell in library.cells}
-    devices = {}
-    for name, (kind, parameters) in wanted.items():
-        cell = cells[names[(kind, tuple(sorted(parameters.items())))]]
-        devices[name] = Device(cell)
-    return devices
+    return wanted
 
 
 # NMOS MIRROR FAMILY
@@ -350,11 +225,7 @@ def draw_family(top, devices, y0):
     # substrate tap under the vss rail
     left = x_first - 0.5
     right = x_first + pitch * len(columns) + 0.5
-    top.box(ACTIV, left, rail[0], right, rail[1])
-    top.box(PSD, left - 0.18, rail[0] - 0.18, right + 0.18, rail[1] + 0.18)
-    contacts_along(top, left + 0.2, right - 0.2, (rail[0] + rail[1]) / 2)
-    top.box(METAL[1], left, rail[0], right, rail[1])
-    top.label(1, "vss", left + 0.3, (rail[0] + rail[1]) / 2)
+    substrate_tap(top, left, rail[0], right, rail[1], label="vss")
 
     for pair, xs in node_x.items():
         top.hwire(3, min(xs) - 0.15, max(xs) + 0.15, node_y[pair])
@@ -399,27 +270,6 @@ def cascode_gate(top, device, x, y0, gate_rail):
     top.box(GATPOLY, gx - half_width, finger_top - 0.01, gx + half_width, active_top + 0.51)
     top.contact(gx, (gate_rail[0] + gate_rail[1]) / 2)
     return gx
-
-
-def strip_via(top, x, y):
-    """Via1 on a PCell source or drain strip, widened to the via's enclosure."""
-    top.box(METAL[1], x - 0.105, y - 0.155, x + 0.105, y + 0.155)
-    top.box(VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    top.box(METAL[2], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def contacts_along(top, x0, x1, y, pitch=0.4):
-    count = int((x1 - x0 - 0.16) / pitch) + 1
-    start = (x0 + x1) / 2 - pitch * (count - 1) / 2
-    for i in range(count):
-        top.contact(start + pitch * i, y)
-
-
-def contacts_up(top, x, y0, y1, pitch=0.4):
-    count = int((y1 - y0 - 0.16) / pitch) + 1
-    start = (y0 + y1) / 2 - pitch * (count - 1) / 2
-    for i in range(count):
-        top.contact(x, start + pitch * i)
 
 
 # PMOS ARRAY
@@ -631,8 +481,7 @@ def draw_capacitors(top, devices, y0, trunk):
 
 # TOP LEVEL
 def build(out):
-    with tempfile.TemporaryDirectory() as workdir:
-        devices = make_devices(workdir)
+    devices = make_devices(wanted_devices(), "hq")
     top = Drawing("hq_int")
 
     family_y = 4.0
@@ -673,14 +522,7 @@ def build(out):
         top.vwire(4, x, y_low - 0.2, max(rows) + 0.2)
         top.label(4, net, x, max(rows))
 
-    (x0, y0), (x1, y1) = top.cell.bounding_box()
-    if x1 - x0 > 160 or y1 - y0 > 160:
-        sys.exit(f"hq_int is {x1 - x0:.2f} x {y1 - y0:.2f} um, larger than 160 x 160 um")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top.cell, *top.cell.dependencies(True))
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    library.write_gds(out)
-    print(f"hq_int: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")
+    top.write(out, limit=(160, 160))
     report_centroids(family["fingers"], array["centres"])
 
 

@@ -1,0 +1,182 @@
+import os
+import sys
+import tempfile
+
+import gdstk
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (36, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
+
+GRID = 0.005
+WIRE = 0.30          # M2 to M4 signal width
+TRACK = 0.60         # channel pitch
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def bounding(boxes):
+    if not boxes:
+        return None
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def hwire(self, level, x0, x1, y, width=WIRE):
+        self.box(METAL[level], x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, level, x, y0, y1, width=WIRE):
+        self.box(METAL[level], x - width / 2, y0, x + width / 2, y1)
+
+    def via(self, level, x, y):
+        """Via from metal level to level + 1, with square landing pads."""
+        if level == 5:
+            self.box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            self.box(METAL[5], x - 0.36, y - 0.36, x + 0.36, y + 0.36)
+            self.box(METAL[6], x - 0.85, y - 0.85, x + 0.85, y + 0.85)
+            return
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        # upper pads flush with the signal wires: a wider pad leaves a notch between two vias on one line (M3.b)
+        for metal in (level, level + 1):
+            pad = 0.16 if metal == 1 else WIRE / 2
+            self.box(METAL[metal], x - pad, y - pad, x + pad, y + pad)
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def label(self, level, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[level][0], texttype=TEXT[level][1]))
+
+    def place(self, device, x, y, rotation=0, x_reflection=False):
+        self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+
+    def write(self, out, limit=None):
+        """Writes the cell and everything under it, after checking its size against (width, height)."""
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        if limit and (x1 - x0 > limit[0] or y1 - y0 > limit[1]):
+            sys.exit(f"{self.cell.name} is {x1 - x0:.2f} x {y1 - y0:.2f} um, larger than {limit[0]:g} x {limit[1]:g} um")
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+        library.write_gds(out)
+        print(f"{self.cell.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, written to {out}")
+        return x1 - x0, y1 - y0
+
+
+# KIT DEVICES
+class Device:
+    """One kit PCell with the features that the wiring lands on."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        shapes = {}
+        for polygon in cell.get_polygons():
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            shapes.setdefault((polygon.layer, polygon.datatype), set()).add(tuple(snap(v) for v in (x0, y0, x1, y1)))
+        self.active = bounding(shapes.get(ACTIV, []))
+        self.strips = sorted(shapes.get(METAL[1], []))
+        self.fingers = sorted(shapes.get(GATPOLY, []))
+        self.plate = bounding(shapes.get(MIM, []))
+        self.bottom = bounding(shapes.get(METAL[5], []))
+        self.top = bounding(shapes.get(METAL[6], []))
+
+    @property
+    def width(self):
+        return self.active[2] - self.active[0]
+
+    @property
+    def height(self):
+        return self.active[3] - self.active[1]
+
+    def strip_x(self, index):
+        x0, _, x1, _ = self.strips[index]
+        return (x0 + x1) / 2
+
+    def finger_x(self, index):
+        x0, _, x1, _ = self.fingers[index]
+        return (x0 + x1) / 2
+
+
+def make_devices(wanted, prefix):
+    """Generates every distinct PCell once, one at a time, and reads them back.
+
+    wanted maps a device name to (PCell, parameters), for example ("nmos", {"w": "2u", "l": "0.3u", "ng": "1"}).
+    """
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path[:0] = [pdk, os.path.join(pdk, "pycell4klayout-api", "source", "python")]
+    import klayout.db as kdb
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # static copies under unique names, since KLayout writes every variant as its PCell's name
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    names = {}
+    options = kdb.SaveLayoutOptions()
+    options.clear_cells()
+    for key in sorted(set((kind, tuple(sorted(p.items()))) for kind, p in wanted.values())):
+        pcell = layout.create_cell(key[0], "SG13_dev", dict(key[1]))
+        name = prefix + "_" + key[0] + "_" + "_".join(value.replace(".", "p") for _, value in key[1])
+        copy = layout.create_cell(name)
+        copy.copy_tree(pcell)
+        names[key] = name
+        options.add_cell(copy.cell_index())
+    with tempfile.TemporaryDirectory() as workdir:
+        path = os.path.join(workdir, "pcells.gds")
+        layout.write(path, options)
+        library = gdstk.read_gds(path)
+    cells = {cell.name: cell for cell in library.cells}
+    return {name: Device(cells[names[(kind, tuple(sorted(parameters.items())))]])
+            for name, (kind, parameters) in wanted.items()}
+
+
+# WIRING ON DEVICES
+def strip_via(top, x, y):
+    """Via1 on a PCell source or drain strip, widened to the via's enclosure."""
+    top.box(METAL[1], x - 0.105, y - 0.155, x + 0.105, y + 0.155)
+    top.box(VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    top.box(METAL[2], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def contacts_along(top, x0, x1, y, pitch=0.4):
+    count = int((x1 - x0 - 0.16) / pitch) + 1
+    start = (x0 + x1) / 2 - pitch * (count - 1) / 2
+    for i in range(count):
+        top.contact(start + pitch * i, y)
+
+
+def contacts_up(top, x, y0, y1, pitch=0.4):
+    count = int((y1 - y0 - 0.16) / pitch) + 1
+    start = (y0 + y1) / 2 - pitch * (count - 1) / 2
+    for i in range(count):
+        top.contact(x, start + pitch * i)
+
+
+def substrate_tap(top, x0, y0, x1, y1, label=None):
+    """Activ in pSD with a row of contacts and Metal1 over it, tied to vss."""
+    top.box(ACTIV, x0, y0, x1, y1)
+    top.box(PSD, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if x1 - x0 >= y1 - y0:
+        contacts_along(top, x0 + 0.2, x1 - 0.2, (y0 + y1) / 2)
+    else:
+        contacts_up(top, (x0 + x1) / 2, y0 + 0.2, y1 - 0.2)
+    top.box(METAL[1], x0, y0, x1, y1)
+    if label:
+        top.label(1, label, x0 + 0.3, (y0 + y1) / 2)
