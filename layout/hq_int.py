@@ -2,8 +2,8 @@
 import argparse
 import sys
 
-from primitives import (ACTIV, GATPOLY, METAL, NWELL, PSD, TRACK, VIA, WIRE, Drawing, contacts_along,
-                        contacts_up, make_devices, snap, strip_via, substrate_tap, um)
+from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
+                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
@@ -247,31 +247,6 @@ def draw_family(top, devices, y0):
             "left": x_first, "right": x_first + pitch * len(columns), "fingers": fingers}
 
 
-def mirror_gate(top, device, x, y0, down_to):
-    """Poly pad and contact under a single finger, and the M2 drop to its bus."""
-    gx = x + device.finger_x(0)
-    finger_bottom = y0 + device.fingers[0][1]
-    top.box(GATPOLY, gx - 0.15, y0 - 0.51, gx + 0.15, finger_bottom + 0.01)
-    top.contact(gx, y0 - 0.36)
-    top.box(METAL[1], gx - 0.16, y0 - 0.52, gx + 0.16, y0 - 0.20)
-    top.via(1, gx, y0 - 0.36)
-    if down_to is not None:
-        top.vwire(2, gx, down_to, y0 - 0.36)
-        top.via(2, gx, down_to)
-    return gx
-
-
-def cascode_gate(top, device, x, y0, gate_rail):
-    """Poly pad and contact over a single finger, under the vbi rail."""
-    gx = x + device.finger_x(0)
-    finger_top = y0 + device.fingers[0][3]
-    active_top = y0 + device.height
-    half_width = max(0.15, (device.fingers[0][2] - device.fingers[0][0]) / 2)
-    top.box(GATPOLY, gx - half_width, finger_top - 0.01, gx + half_width, active_top + 0.51)
-    top.contact(gx, (gate_rail[0] + gate_rail[1]) / 2)
-    return gx
-
-
 # PMOS ARRAY
 def array_slots():
     """Instance pairs per slot of the active rows, bottom row first."""
@@ -412,34 +387,6 @@ def draw_array(top, devices, y0, trunks):
         "lines": {row: {net: line_y(row, net) for net in lines} for row in range(rows - 1)},
         "left": ntap[0][0] - 0.5, "right": ntap[1][1] + 0.5, "centres": centres,
     }
-
-
-def source_gate(top, device, x, y):
-    """Poly strap under the current source's fingers, contacted under each finger."""
-    xs = [x + device.finger_x(i) for i in range(len(device.fingers))]
-    first, last = device.fingers[0], device.fingers[-1]
-    top.box(GATPOLY, x + first[0], y - 0.52, x + last[2], y + first[1] + 0.01)
-    for gx in xs:
-        top.contact(gx, y - 0.36)
-    top.box(METAL[1], xs[0] - 0.13, y - 0.49, xs[-1] + 0.13, y - 0.23)
-    middle = len(xs) // 2
-    via_x = (xs[middle - 1] + xs[middle]) / 2 if len(xs) > 1 else xs[0]
-    top.box(VIA[1], via_x - 0.095, y - 0.455, via_x + 0.095, y - 0.265)
-    top.box(METAL[2], via_x - 0.15, y - 0.51, via_x + 0.15, y - 0.21)
-    return via_x
-
-
-def switch_gate(top, device, x, y):
-    """Poly strap over the switch's fingers, contacted right of its active."""
-    first = device.fingers[0]
-    finger_top = y + first[3]
-    gx = x + device.width + 0.30
-    y_top = y + device.height
-    top.box(GATPOLY, x + first[0], finger_top - 0.01, gx + 0.15, y_top + 0.51)
-    top.contact(gx, y_top + 0.36)
-    top.box(METAL[1], gx - 0.16, y_top + 0.20, gx + 0.16, y_top + 0.52)
-    top.via(1, gx, y_top + 0.36)
-    return gx
 
 
 # INTEGRATION CAPACITOR

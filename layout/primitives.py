@@ -169,6 +169,61 @@ def contacts_up(top, x, y0, y1, pitch=0.4):
         top.contact(x, start + pitch * i)
 
 
+# GATE CONTACTS
+# single-finger NMOS gates (mirror below, cascode above) and the strapped gates of a PMOS array unit
+def mirror_gate(top, device, x, y0, down_to):
+    """Poly pad and contact under a single finger, and the M2 drop to its bus."""
+    gx = x + device.finger_x(0)
+    finger_bottom = y0 + device.fingers[0][1]
+    top.box(GATPOLY, gx - 0.15, y0 - 0.51, gx + 0.15, finger_bottom + 0.01)
+    top.contact(gx, y0 - 0.36)
+    top.box(METAL[1], gx - 0.16, y0 - 0.52, gx + 0.16, y0 - 0.20)
+    top.via(1, gx, y0 - 0.36)
+    if down_to is not None:
+        top.vwire(2, gx, down_to, y0 - 0.36)
+        top.via(2, gx, down_to)
+    return gx
+
+
+def cascode_gate(top, device, x, y0, gate_rail):
+    """Poly pad and contact over a single finger, under the vbi rail."""
+    gx = x + device.finger_x(0)
+    finger_top = y0 + device.fingers[0][3]
+    active_top = y0 + device.height
+    half_width = max(0.15, (device.fingers[0][2] - device.fingers[0][0]) / 2)
+    top.box(GATPOLY, gx - half_width, finger_top - 0.01, gx + half_width, active_top + 0.51)
+    top.contact(gx, (gate_rail[0] + gate_rail[1]) / 2)
+    return gx
+
+
+def source_gate(top, device, x, y):
+    """Poly strap under the current source's fingers, contacted under each finger."""
+    xs = [x + device.finger_x(i) for i in range(len(device.fingers))]
+    first, last = device.fingers[0], device.fingers[-1]
+    top.box(GATPOLY, x + first[0], y - 0.52, x + last[2], y + first[1] + 0.01)
+    for gx in xs:
+        top.contact(gx, y - 0.36)
+    top.box(METAL[1], xs[0] - 0.13, y - 0.49, xs[-1] + 0.13, y - 0.23)
+    middle = len(xs) // 2
+    via_x = (xs[middle - 1] + xs[middle]) / 2 if len(xs) > 1 else xs[0]
+    top.box(VIA[1], via_x - 0.095, y - 0.455, via_x + 0.095, y - 0.265)
+    top.box(METAL[2], via_x - 0.15, y - 0.51, via_x + 0.15, y - 0.21)
+    return via_x
+
+
+def switch_gate(top, device, x, y):
+    """Poly strap over the switch's fingers, contacted right of its active."""
+    first = device.fingers[0]
+    finger_top = y + first[3]
+    gx = x + device.width + 0.30
+    y_top = y + device.height
+    top.box(GATPOLY, x + first[0], finger_top - 0.01, gx + 0.15, y_top + 0.51)
+    top.contact(gx, y_top + 0.36)
+    top.box(METAL[1], gx - 0.16, y_top + 0.20, gx + 0.16, y_top + 0.52)
+    top.via(1, gx, y_top + 0.36)
+    return gx
+
+
 def substrate_tap(top, x0, y0, x1, y1, label=None):
     """Activ in pSD with a row of contacts and Metal1 over it, tied to vss."""
     top.box(ACTIV, x0, y0, x1, y1)
