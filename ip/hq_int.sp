@@ -38,8 +38,10 @@ xsfp sp0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfp ap pd sp0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsfp2 sp0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfp2 ap pd sp0b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4        ; codeb0 in two half units, about the array centre
 xwp1 ap codeb0 sp1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsp1b sp1b vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xwp1b ap codeb0 sp1b vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwp2 ap codeb1 sp2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsp3 sp3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
@@ -74,8 +76,10 @@ xsfn sn0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfn an pd sn0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsfn2 sn0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfn2 an pd sn0b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn1 sn1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xsn1 sn1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xwn1 an codeb0 sn1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsn1b sn1b vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xwn1b an codeb0 sn1b vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsn2 sn2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwn2 an codeb1 sn2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsn3 sn3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8

@@ -3,7 +3,8 @@ import argparse
 import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
-                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um)
+                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um,
+                        via_stack)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
@@ -26,6 +27,10 @@ for half in "pn":
     for bit in range(1, 16):
         SIZES[f"xs{half}{bit}"] = dict(w=32, l=1, ng=8)
         SIZES[f"xw{half}{bit}"] = dict(w=8, l=0.13, ng=2)
+    # the codeb0 unit in two halves, each drawn as a full unit with half its fingers dummies
+    SIZES[f"xs{half}1"] = SIZES[f"xs{half}1b"] = dict(w=16, l=1, ng=4)
+    SIZES[f"xw{half}1b"] = dict(w=8, l=0.13, ng=2)
+HALF_UNITS = {"xsp1", "xsp1b", "xsn1", "xsn1b"}
 
 # CONNECTIONS
 # mirror, its cascode, the mirror's gate and the cascode's drain
@@ -48,7 +53,7 @@ SWITCH_GATE = {
     "xwn4": "codeb2", "xwn5": "codeb2", "xwn6": "codeb2", "xwn7": "codeb2",
     "xwn8": "codeb3", "xwn9": "codeb3", "xwn10": "codeb3", "xwn11": "codeb3",
     "xwn12": "codeb3", "xwn13": "codeb3", "xwn14": "codeb3", "xwn15": "codeb3",
-    "xwfp2": "pd", "xwfn2": "pd",
+    "xwfp2": "pd", "xwfn2": "pd", "xwp1b": "codeb0", "xwn1b": "codeb0",
 }
 
 
@@ -59,20 +64,25 @@ def array_units(half):
         weight = str(number.bit_length() - 1)
         switch = f"xw{half}{number}"
         units.setdefault(weight, []).append((f"xs{half}{number}", switch, SWITCH_GATE[switch]))
+    units["0"].append((f"xs{half}1b", f"xw{half}1b", SWITCH_GATE[f"xw{half}1b"]))
     return units
 
 
 # COMMON-CENTROID ARRAY
 # groups are (half, weight), dd a dummy; the three lower rows repeat the upper three
-# turned by 180 degrees, so every group of one half sits about the array centre except
-# the single LSB units, where the turn swaps the halves and the two face each other
+# turned by 180 degrees, so every group of each half sits about the array centre. The
+# codeb0 groups are half units, whose live fingers sit left in the upper rows and right
+# in the lower ones, so the turn carries their centroid too
 ARRAY_TOP = [
     "p3 n3 p2 n3 p3 n2",
     "n2 p1 nf pf n1 p2",
-    "p3 n3 p0 dd n3 p3",
+    "p3 n3 p0 n0 n3 p3",
 ]
 
 CENTRE = 80.0        # symmetry axis of the core
+TAP_PINS = ["oap", "obp", "oan", "obn"]
+TAP_REACH = 2.2      # tap lines past the family's ends, for their pin stubs
+POWER_PIN = 2.0      # width of the vdd and vss stubs
 SWITCH_GAP = 0.6     # current source to its switch
 UNIT_GAP = 1.0       # switch to the next unit, room for the switch's gate contact
 
@@ -86,7 +96,9 @@ def wanted_devices():
             continue
         kind = "pmos" if name.startswith(("xs", "xw")) else "nmos"
         fingers = size["ng"]
-        if name.startswith(("xs", "xw")):
+        if name in HALF_UNITS:
+            wanted[name] = (kind, {"w": um(2 * size["w"]), "l": um(size["l"]), "ng": str(2 * fingers)})
+        elif name.startswith(("xs", "xw")):
             wanted[name] = (kind, {"w": um(size["w"]), "l": um(size["l"]), "ng": str(fingers)})
         else:
             # mirror family and clamps are split into single fingers for interdigitation
@@ -225,26 +237,25 @@ def draw_family(top, devices, y0):
     # substrate tap under the vss rail
     left = x_first - 0.5
     right = x_first + pitch * len(columns) + 0.5
-    substrate_tap(top, left, rail[0], right, rail[1], label="vss")
+    substrate_tap(top, left, rail[0], right, rail[1])
 
     for pair, xs in node_x.items():
         top.hwire(3, min(xs) - 0.15, max(xs) + 0.15, node_y[pair])
 
     top.box(METAL[1], min(gate_span) - 0.16, gate_rail[0], max(gate_span) + 0.16, gate_rail[1])
-    top.label(1, "vbi", gate_span[0], (gate_rail[0] + gate_rail[1]) / 2)
 
     family_left = x_first + pitch * 2
     family_right = x_first + pitch * (len(columns) - 2)
     for net in ("ap", "an"):
         top.hwire(3, family_left - 1, family_right + 1, lower[net])
     for net, y in upper.items():
-        top.hwire(3, x_first - 1, x_first + pitch * len(columns) + 1, y)
-    for net in ("oap", "obp"):
-        top.label(3, net, x_first - 0.8, upper[net])
-    for net in ("oan", "obn"):
-        top.label(3, net, x_first + pitch * len(columns) + 0.8, upper[net])
+        top.hwire(3, x_first - 1 - TAP_REACH, x_first + pitch * len(columns) + 1 + TAP_REACH, y)
+    # vbi leaves between the first two live columns at each end, where no drain crosses the rail
+    drains = [x_first + pitch * i + offset + cascode_cells[0].strip_x(1) for i in (2, 3, len(columns) - 4, len(columns) - 3)]
     return {"lower": lower, "upper": upper, "top": upper["obn"] + 0.15,
-            "left": x_first, "right": x_first + pitch * len(columns), "fingers": fingers}
+            "left": x_first, "right": x_first + pitch * len(columns), "fingers": fingers,
+            "rail": rail, "gate_rail": gate_rail,
+            "vbi_x": [(drains[0] + drains[1]) / 2, (drains[2] + drains[3]) / 2]}
 
 
 # PMOS ARRAY
@@ -256,12 +267,7 @@ def array_slots():
     turned = []
     for row in top_rows:
         mirrored = []
-        for tag in reversed(row):
-            half, weight = tag[0], tag[1]
-            if weight == "0":
-                half = "n" if half == "p" else "p"
-            mirrored.append(half + weight)
-        turned.append(mirrored)
+        turned.append(list(reversed(row)))
     grid = turned + list(reversed(top_rows))
     slots = []
     for row in grid:
@@ -311,9 +317,9 @@ def draw_array(top, devices, y0, trunks):
             dummy = row in (0, rows - 1) or column in (0, columns - 1) or not slots[row - 1][column - 1]
             top.place(source, x, y)
             top.place(switch, sx, y)
-            gate_x = source_gate(top, source, x, y)
             switch_gx = switch_gate(top, switch, sx, y)
             if dummy:
+                gate_x = source_gate(top, source, x, y)
                 for strip in range(len(source.strips)):
                     strip_via(top, x + source.strip_x(strip), vdd_y)
                 for strip in range(len(switch.strips)):
@@ -322,13 +328,18 @@ def draw_array(top, devices, y0, trunks):
                 top.vwire(2, switch_gx, vdd_y, y + switch.height + 0.36)
                 continue
 
-            _, _, code, node, tag = slots[row - 1][column - 1]
-            centres.setdefault(tag, []).append((x + source.width / 2, y + source.height / 2))
-            for strip in range(0, len(source.strips), 2):
-                strip_via(top, x + source.strip_x(strip), vdd_y)
-            sp_x = []
-            for strip in range(1, len(source.strips), 2):
-                sp_x.append(x + source.strip_x(strip))
+            name, _, code, node, tag = slots[row - 1][column - 1]
+            live = list(range(len(source.fingers)))
+            if name in HALF_UNITS:
+                live = half_unit_fingers(top, source, x, y, upper=row - 1 >= len(slots) // 2)
+            gate_x = source_gate(top, source, x, y, live)
+            centres.setdefault(tag, []).append((x + sum(source.finger_x(i) for i in live) / len(live),
+                                                y + source.height / 2))
+            drains = [strip for strip in range(live[0] + 1, live[-1] + 1, 2)]
+            for strip in range(len(source.strips)):
+                if strip not in drains:
+                    strip_via(top, x + source.strip_x(strip), vdd_y)
+            sp_x = [x + source.strip_x(strip) for strip in drains]
             for strip in range(0, len(switch.strips), 2):
                 sp_x.append(sx + switch.strip_x(strip))
             for strip_x in sp_x:
@@ -380,12 +391,11 @@ def draw_array(top, devices, y0, trunks):
         contacts_along(top, ntap[0][1] + 0.4, ntap[1][0] - 0.4, y - 1.1)
         top.box(METAL[1], ntap[0][0], y - 1.3, ntap[1][1], y - 0.9)
     top.box(NWELL, ntap[0][0] - 0.5, bottom - 0.5, ntap[1][1] + 0.5, ceiling + 0.5)
-    top.label(1, "vdd", (ntap[1][0] + ntap[1][1]) / 2, bottom + 1)
 
     return {
         "bottom": bottom - 0.5, "top": ceiling + 0.5,
         "lines": {row: {net: line_y(row, net) for net in lines} for row in range(rows - 1)},
-        "left": ntap[0][0] - 0.5, "right": ntap[1][1] + 0.5, "centres": centres,
+        "left": ntap[0][0] - 0.5, "right": ntap[1][1] + 0.5, "centres": centres, "ntap": ntap,
     }
 
 
@@ -456,7 +466,6 @@ def build(out):
         for row in array["lines"]:
             if row > 0:
                 top.via(3, x, array["lines"][row][net])
-        top.label(4, net, x, caps["bottom"] + 1.0)
 
     # side trunks, pd down to the clamps
     for net, x in trunks.items():
@@ -467,10 +476,69 @@ def build(out):
             top.hwire(3, x - 0.15, family["right"], y_low)
             top.via(3, x, y_low)
         top.vwire(4, x, y_low - 0.2, max(rows) + 0.2)
-        top.label(4, net, x, max(rows))
 
+    draw_pins(top, family, array, trunk, trunks)
     top.write(out, limit=(160, 160))
     report_centroids(family["fingers"], array["centres"])
+
+
+# PINS
+# Every port leaves on a Metal4 stub that ends on the cell's bottom edge (y = 0), where the
+# macro's channel picks it up, and is labelled there. The tap outputs leave at both ends of
+# their lines, so either end can serve the macro, and vbi, vss and vdd at both sides or wide.
+def draw_pins(top, family, array, trunk, trunks):
+    labels = []
+    for net, x in trunk.items():
+        top.vwire(4, x, 0, family["lower"][net], width=0.4)
+        labels.append((net, x))
+    for net, x in trunks.items():
+        top.vwire(4, x, 0, family["lower"]["pd"] if net == "pd" else trunk_bottom(array, net))
+        labels.append((net, x))
+
+    for side, edge in ((-1, family["left"] - 1), (1, family["right"] + 1)):
+        for i, net in enumerate(TAP_PINS):
+            x = edge + side * (0.2 + TRACK * i)
+            top.via(3, x, family["upper"][net])
+            top.vwire(4, x, 0, family["upper"][net])
+            if side < 0:
+                labels.append((net, x))
+
+    rail_y = (family["gate_rail"][0] + family["gate_rail"][1]) / 2
+    for x in family["vbi_x"]:
+        for level in (1, 2, 3):
+            top.via(level, x, rail_y)
+        for level in (2, 3):
+            top.box(METAL[level], x - 0.15, rail_y - 0.3, x + 0.15, rail_y + 0.3)     # minimum area
+        top.vwire(4, x, 0, rail_y)
+    labels.append(("vbi", family["vbi_x"][0]))
+
+    # vss: the substrate rail carried out past the tap stubs, to a via stack at each side
+    rail = family["rail"]
+    for side, edge in ((-1, family["left"] - 1), (1, family["right"] + 1)):
+        inner = edge + side * (TAP_REACH + 0.6)
+        outer = inner + side * POWER_PIN
+        top.box(METAL[1], edge - side * 1.5, rail[0], outer, rail[1])
+        via_stack(top, inner, rail[0] - 0.8, outer, rail[1] + 0.8, 1, 4)
+        top.box(METAL[4], inner, 0, outer, rail[1] + 0.8)
+        if side < 0:
+            labels.append(("vss", (inner + outer) / 2))
+
+    # vdd: a stack under the right well tie, down the clear right side
+    tie = array["ntap"][1]
+    centre = (tie[0] + tie[1]) / 2
+    x0, x1 = centre - POWER_PIN / 2, centre + POWER_PIN / 2
+    y1 = array["bottom"] + 0.5
+    top.box(METAL[1], tie[0], y1 - 2.6, tie[1], y1)
+    via_stack(top, x0, y1 - 2.6, x1, y1 - 0.6, 1, 4)
+    top.box(METAL[4], x0, 0, x1, y1 - 0.6)
+    labels.append(("vdd", centre))
+
+    for net, x in labels:
+        top.label(4, net, x, 0.5)
+
+
+def trunk_bottom(array, net):
+    return min(array["lines"][row][net] for row in array["lines"] if net in array["lines"][row]) - 0.2
 
 
 def report_centroids(fingers, centres):
@@ -489,6 +557,23 @@ def report_centroids(fingers, centres):
         dy = sum(p[1] for p in points) / len(points) - middle[1]
         line.append(f"{tag} {dx:+.2f} {dy:+.2f}")
     print("  " + "  ".join(line))
+
+
+def half_unit_fingers(top, source, x, y, upper):
+    """Splits a unit's fingers into a live half and a dummy half whose gates are tied to the end strip (vdd).
+
+    The live half sits left in the upper rows and right in the lower ones, so that the 180-degree
+    turn of the pattern carries the half units' centroid onto the array centre as well."""
+    count = len(source.fingers)
+    live = list(range(count // 2)) if upper else list(range(count // 2, count))
+    dead = [i for i in range(count) if i not in live]
+    source_gate(top, source, x, y, dead, via=False)
+    end = 0 if dead[0] == 0 else len(source.strips) - 1
+    end_x = x + source.strip_x(end)
+    bar = (x + source.finger_x(dead[0]) - 0.13, x + source.finger_x(dead[-1]) + 0.13)
+    top.box(METAL[1], min(end_x - 0.08, bar[0]), y - 0.49, max(end_x + 0.08, bar[1]), y - 0.23)
+    top.box(METAL[1], end_x - 0.08, y - 0.49, end_x + 0.08, y + 0.1)
+    return live
 
 
 def array_pitch(source, switch):

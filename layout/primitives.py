@@ -81,6 +81,30 @@ class Drawing:
         return x1 - x0, y1 - y0
 
 
+# VIA STACKS
+# sizes, spacing and enclosure of Via1 to Via4 and of TopVia1
+VIA_RULES = {1: (0.19, 0.29, 0.1), 2: (0.19, 0.29, 0.1), 3: (0.19, 0.29, 0.1), 4: (0.19, 0.29, 0.1), 5: (0.42, 0.42, 0.42)}
+
+
+def via_stack(top, x0, y0, x1, y1, low, high):
+    """Metal pads over the box on every level from low to high, and arrays of vias between them."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    for level in range(low, high + 1):
+        top.box(METAL[level], x0, y0, x1, y1)
+    for level in range(low, high):
+        size, space, inset = VIA_RULES[level]
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - 2 * inset - size) / pitch) + 1)
+        ny = max(1, int((y1 - y0 - 2 * inset - size) / pitch) + 1)
+        cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x = cx + (i - (nx - 1) / 2) * pitch
+                y = cy + (j - (ny - 1) / 2) * pitch
+                top.box(VIA[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 # KIT DEVICES
 class Device:
     """One kit PCell with the features that the wiring lands on."""
@@ -196,18 +220,20 @@ def cascode_gate(top, device, x, y0, gate_rail):
     return gx
 
 
-def source_gate(top, device, x, y):
-    """Poly strap under the current source's fingers, contacted under each finger."""
-    xs = [x + device.finger_x(i) for i in range(len(device.fingers))]
-    first, last = device.fingers[0], device.fingers[-1]
+def source_gate(top, device, x, y, fingers=None, via=True):
+    """Poly strap under the current source's fingers (or the given run of them), contacted under each finger."""
+    fingers = list(range(len(device.fingers))) if fingers is None else list(fingers)
+    xs = [x + device.finger_x(i) for i in fingers]
+    first, last = device.fingers[fingers[0]], device.fingers[fingers[-1]]
     top.box(GATPOLY, x + first[0], y - 0.52, x + last[2], y + first[1] + 0.01)
     for gx in xs:
         top.contact(gx, y - 0.36)
     top.box(METAL[1], xs[0] - 0.13, y - 0.49, xs[-1] + 0.13, y - 0.23)
     middle = len(xs) // 2
     via_x = (xs[middle - 1] + xs[middle]) / 2 if len(xs) > 1 else xs[0]
-    top.box(VIA[1], via_x - 0.095, y - 0.455, via_x + 0.095, y - 0.265)
-    top.box(METAL[2], via_x - 0.15, y - 0.51, via_x + 0.15, y - 0.21)
+    if via:
+        top.box(VIA[1], via_x - 0.095, y - 0.455, via_x + 0.095, y - 0.265)
+        top.box(METAL[2], via_x - 0.15, y - 0.51, via_x + 0.15, y - 0.21)
     return via_x
 
 
