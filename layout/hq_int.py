@@ -500,8 +500,7 @@ def draw_pins(top, family, array, trunk, trunks):
             x = edge + side * (0.2 + TRACK * i)
             top.via(3, x, family["upper"][net])
             top.vwire(4, x, 0, family["upper"][net])
-            if side < 0:
-                labels.append((net, x))
+            labels.append((net, x))
 
     rail_y = (family["gate_rail"][0] + family["gate_rail"][1]) / 2
     for x in family["vbi_x"]:
