@@ -1,5 +1,8 @@
 hq_cmff residual common-mode current of the tap pairs at every code
 .include ip/hibquad.sp
+.include ip/hq_int.sp
+.include ip/hq_bias.sp
+.include ip/hq_dynbias.sp
 .include benches/fixture.sp
 .include benches/bias.sp
 
@@ -72,5 +75,11 @@ while code < 16
   print suma{$c}_ua sumb{$c}_ua icm{$c}_ua
   let code = code + 1
 end
+
+* larger magnitude of the two pair residuals at code 15
+let resida = abs(suma15_ua)
+let residb = abs(sumb15_ua)
+let resid15_ua = resida + (residb - resida)*(residb gt resida)
+print resid15_ua
 .endc
 .end
