@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings schematic results plots layout layout-plot record-temperature record-mismatch test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings schematic results plots layout macro layout-plot record-temperature record-mismatch test pytest signoff clean FORCE
 
 all: tables table
 
@@ -149,12 +149,17 @@ record-mismatch: layout
 	exit $$status
 
 # LAYOUT
-# the GDS is rebuilt every time, it takes about a second
+# every leaf's GDS is rebuilt every time, in a few seconds; the macro places them
+LEAVES := hq_int hq_cmff hq_dynbias hq_bias
 layout:
-	$(PYTHON) layout/hq_int.py --out build/gds/hq_int.gds
+	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py --out build/gds/$$leaf.gds || exit 1; done
 
-layout-plot: layout
-	$(PYTHON) layout/plot_hq_int.py build/gds/hq_int.gds --out doc/hq_int_layout.png
+macro: layout
+	$(PYTHON) layout/lvs_netlist.py --out build/lvs/hibquad.sp
+	$(PYTHON) layout/hibquad.py --gds-dir build/gds --out build/gds/hibquad.gds --lef build/lef/hibquad.lef
+
+layout-plot: macro
+	@for cell in $(LEAVES) hibquad; do $(PYTHON) layout/plot.py build/gds/$$cell.gds --out doc/$${cell}_layout.png || exit 1; done
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
@@ -163,7 +168,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration side by side, each printed whole when it ends
-signoff: layout
+signoff: macro
 	@$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=run-%)
 
 run-%: FORCE

@@ -28,9 +28,9 @@ LAYERS = [
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draws a picture of the hq_int layout.")
-    parser.add_argument("gds", nargs="?", default="build/gds/hq_int.gds")
-    parser.add_argument("--out", default="doc/hq_int_layout.png")
+    parser = argparse.ArgumentParser(description="Draws a picture of a layout from its GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--out", required=True)
     parser.add_argument("--size", type=int, default=900)
     args = parser.parse_args()
     if not os.path.isfile(args.gds):
