@@ -1,6 +1,7 @@
 hq_int integrator alone, tap-a current gain at every code
 .include ip/hq_bias.sp
 .include ip/hq_dynbias.sp
+.include ip/hq_int.sp
 .include benches/bias.sp
 
 .param b0=0 b1=0 b2=0 b3=0 code=0 half=0
