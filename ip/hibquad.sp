@@ -15,12 +15,14 @@ xint2 ap2 an2 inp inn outp outn vbp vbi codeb0 codeb1 codeb2 codeb3 pd vdd vss h
 xcm2 ap2 an2 vbi inp inn outp outn pdb vdd vss hq_cmff
 
 * WIRE LOADS
-xwvbp vbp vss cparasitic c=300f
-xwvbi vbi vss cparasitic c=150f
-xwap2 ap2 vss cparasitic c=60f
-xwan2 an2 vss cparasitic c=60f
-xwinp inp vss cparasitic c=60f
-xwinn inn vss cparasitic c=60f
-xwop outp vss cparasitic c=40f
-xwon outn vss cparasitic c=40f
+* the top-level routing share of each net, from the drawn macro: its flat extraction less the
+* leaves' own, with a pair's mutual capacitance counted twice (layout/wire_loads.py)
+xwvbp vbp vss cparasitic c=37f
+xwvbi vbi vss cparasitic c=45f
+xwap2 ap2 vss cparasitic c=66f
+xwan2 an2 vss cparasitic c=66f
+xwinp inp vss cparasitic c=70f
+xwinn inn vss cparasitic c=71f
+xwop outp vss cparasitic c=20f
+xwon outn vss cparasitic c=20f
 .ends hibquad

@@ -21,6 +21,8 @@ PIN_ROW = 3.0        # under hq_bias: the control pins and the pd jog
 PITCH = 1.0          # channel track pitch
 SUPPLY = 10.5        # Metal5 rail and TopMetal1 strap of each supply
 AREA_BUDGET = 80000.0
+TOP_SHIFT = 6.5      # rows off the centre, so that no two Metal4 stubs meet in the channel
+BOTTOM_SHIFT = 0.0
 
 # Channel tracks from the bottom. Each differential pair has a shield on both sides, and
 # vbp and vbi run between shields away from the tap outputs. inp and inn are the pins of
@@ -96,13 +98,12 @@ class Leaf:
             if (label.layer, label.texttype) != TEXT[4]:
                 continue
             lx, ly = label.origin
+            edge = "top" if y1 - ly < ly - y0 else "bottom"
             found = None
             for (sx0, sy0), (sx1, sy1) in stubs:
                 if sx0 - 1e-6 <= lx <= sx1 + 1e-6 and sy0 - 1e-6 <= ly <= sy1 + 1e-6:
-                    if abs(sy0 - y0) < 1e-4:
-                        found = ((sx0, sy0, sx1, sy1), "bottom")
-                    elif abs(sy1 - y1) < 1e-4:
-                        found = ((sx0, sy0, sx1, sy1), "top")
+                    if abs((sy1 if edge == "top" else sy0) - (y1 if edge == "top" else y0)) < 1e-4:
+                        found = ((sx0, sy0, sx1, sy1), edge)
             if not found:
                 sys.exit(f"{name}: the label {label.text} is on no Metal4 stub that reaches the cell's top or bottom edge")
             self.pins.setdefault(label.text, []).append(found)
@@ -179,11 +180,11 @@ def build(gds_dir, netlist_paths, out_gds, out_lef):
     height = channel1 + max(leaf(i).height for i in TOP_ROW)
 
     origin = {}
-    x = (width - top_width) / 2
+    x = (width - top_width) / 2 + TOP_SHIFT
     for instance in TOP_ROW:
         origin[instance] = (x, channel1)
         x += leaf(instance).width + GAP
-    x = (width - bottom_width) / 2
+    x = (width - bottom_width) / 2 + BOTTOM_SHIFT
     lane_x = None
     for instance in BOTTOM_ROW:
         if instances[instance][0] == "hq_bias":
@@ -262,7 +263,7 @@ def build(gds_dir, netlist_paths, out_gds, out_lef):
         high = max(macro.spans[net][1], macro.spans[partner][1])
         macro.spans[net] = macro.spans[partner] = (low, high)
     for net, (low, high) in macro.spans.items():
-        top.hwire(3, low - WIRE / 2, high + WIRE / 2, track_y[net])
+        top.hwire(3, max(0, low - WIRE / 2), min(width, high + WIRE / 2), track_y[net])
 
     # shields, tied at both ends by a Metal4 spine down to the vss rail
     left, right = MARGIN / 2 - PITCH, width - MARGIN / 2 - 2 * PITCH - 1.0
