@@ -53,14 +53,14 @@ vta2n inn ta2n 0
 
 * WIRE LOADS
 * the top level's, as in ip/hibquad.sp
-xwvbp vbp vss cparasitic c=300f
-xwvbi vbi vss cparasitic c=150f
-xwap2 ap2 vss cparasitic c=60f
-xwan2 an2 vss cparasitic c=60f
-xwinp inp vss cparasitic c=60f
-xwinn inn vss cparasitic c=60f
-xwop outp vss cparasitic c=40f
-xwon outn vss cparasitic c=40f
+xwvbp vbp vss cparasitic c=37f
+xwvbi vbi vss cparasitic c=45f
+xwap2 ap2 vss cparasitic c=66f
+xwan2 an2 vss cparasitic c=66f
+xwinp inp vss cparasitic c=70f
+xwinn inn vss cparasitic c=71f
+xwop outp vss cparasitic c=20f
+xwon outn vss cparasitic c=20f
 
 * INPUT SOURCE AT A1
 * the bench's source impedance, on node A1 in both runs
