@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings schematic results plots layout macro layout-plot record-temperature record-mismatch test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch test pytest signoff clean FORCE
 
 all: tables table
 
@@ -74,10 +74,15 @@ schematic:
 	@status=0; $(SIGNOFF) sim signoff/hq_int.toml blk_int --schematic -j $(JOBS) --out build/schematic-core \
 	  > build/schematic-core.log 2>&1 || status=$$?; tail -n 3 build/schematic-core.log; [ $$status -le 1 ]
 
+# the macro's row is its own line: the whole macro extracted flat, not the leaves apiece
 results:
 	$(PYTHON) doc/results.py --config signoff/hibquad.limits.toml --config $(CONFIG) \
+	  --config signoff/hibquad_macro.limits.toml \
 	  --config signoff/hq_int.limits.toml --config signoff/hq_int.toml \
+	  $(foreach leaf,hq_cmff hq_dynbias hq_bias,--config signoff/$(leaf).toml) \
 	  --source extracted build/signoff/hibquad/spec/values.csv --source extracted build/signoff/hq_int/spec/values.csv \
+	  $(foreach leaf,hq_cmff hq_dynbias hq_bias,--source extracted build/signoff/$(leaf)/spec/values.csv) \
+	  --source "whole macro extracted" build/signoff/hibquad_macro/spec/values.csv \
 	  --source schematic build/schematic/spec/values.csv --source schematic build/schematic-core/spec/values.csv \
 	  --into README.md --into doc/datasheet.md
 
@@ -116,6 +121,25 @@ RECORD_MISMATCH_AC = $(strip $(SIGNOFF) sim $(CONFIG) ac --corner tt --samples $
   $(RECORD_NETLIST) --out build/records/mismatch-ac)
 RECORD_MISMATCH_DISTORTION = $(strip $(SIGNOFF) sim $(CONFIG) thd offset --corner tt --samples $(RECORD_DISTORTION_SAMPLES) \
   -j $(RECORD_JOBS) $(RECORD_NETLIST) --out build/records/mismatch-distortion)
+
+# SPREAD UNDER MISMATCH
+# the stretch rows that read a sigma over 16 samples at tt, out of CI for its CPU budget;
+# signoff sim exits 1 when one misses (offset0_sigma does), which is a result here
+SPREAD := benches/spread.toml
+RECORD_SPREAD = $(strip $(SIGNOFF) sim $(SPREAD) ac offset --corner tt --samples 16 -j $(RECORD_JOBS) \
+  $(RECORD_NETLIST) --out build/records/spread)
+
+record-spread: macro
+	@mkdir -p build/records
+	@start=$$(date +%s); status=0; $(RECORD_SPREAD) > build/records/spread.log 2>&1 || status=$$?; \
+	  wall=$$(( $$(date +%s) - start )); [ $$status -le 1 ] && [ -s build/records/spread/spec/table.md ] \
+	  || { tail -n 20 build/records/spread.log; exit 1; }; \
+	  { echo "# Spread under mismatch"; echo; \
+	    echo "The stretch rows that read a sigma over 16 fixed-seed mismatch samples at tt (the cutoff at codes 0 and 15, and the output offset at codes 0 and 15) are no longer in CI: they took 32 of the filter's runs, and CI must fit its CPU budget on a machine with two cores. They gate nothing, so \`make record-spread\` runs them from \`benches/spread.toml\` and writes this page. Every leaf is simulated from its extracted layout."; echo; \
+	    echo "Written by \`make record-spread\` on commit $$(git describe --always --dirty), which ran (exit status $$status, $$(( wall / 60 )) min wall):"; echo; \
+	    echo '```'; echo "$(RECORD_SPREAD)"; echo '```'; echo; \
+	    cat build/records/spread/spec/table.md; } > doc/records/spread.md
+	@cat doc/records/spread.md
 
 record-temperature: layout
 	@mkdir -p build/records; rm -f build/records/temperature-*.status

@@ -19,10 +19,10 @@ isn2 0 inn sin(0 {-ib15/8} 200meg)
 
 .control
 save vmp#branch vmn#branch
-* 100 steps a period of the 200 MHz tone: reject_db within 0.02 dB of 25 ps steps at tt.
-* The loop settles in well under 0.5 us, so one 1 MHz period from there gives the figures of
-* the 1 us settle to 0.001 dB at tt and ss_hot, in three quarters of the time.
-tran 50p 1.5u 0 50p
+* 70 steps a period of the 200 MHz tone: reject_db 0.025 dB over 50 ps steps at the four
+* corners (schematic), which were within 0.02 dB of 25 ps steps at tt. The loop settles in well
+* under 0.1 us, so one 1 MHz period from there gives the figures of a 0.5 us settle to 0.001 dB.
+tran 70p 1.1u 0 70p
 let iout = -(vmp#branch - vmn#branch)
 wrdata lowpass.dat iout
 .endc
