@@ -300,7 +300,7 @@ def build(gds_dir, netlist_paths, out_gds, out_lef):
         sys.exit(f"hibquad is {width:.2f} x {height:.2f} um, {area:.0f} um2, over its {AREA_BUDGET:.0f} um2")
 
     top.write(out_gds)
-    write_lef(out_lef, width, height, macro.pins, top.cell)
+    write_lef(out_lef, width, height, sorted(macro.pins, key=lambda pin: pin_order.index(pin[0])), top.cell)
     print(f"hibquad: {width:.2f} x {height:.2f} um, {area / 1e6:.4f} mm2, written to {out_gds} and {out_lef}")
     for instance, (x, y) in origin.items():
         print(f"  {instance:6s} {instances[instance][0]:11s} at ({x:7.2f}, {y:7.2f}), {leaf(instance).width:6.2f} x {leaf(instance).height:6.2f} um")
@@ -318,7 +318,7 @@ def write_lef(path, width, height, pins, cell):
             if any((p.layer, p.datatype) == layer for p in cell.get_polygons())}
     lines = ["VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
              "MACRO hibquad", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN hibquad 0 0 ;",
-             f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+             f"  SIZE {width:.3f} BY {height:.3f} ;"]
     names = []
     for net, *_ in pins:
         if net not in names:
