@@ -156,9 +156,35 @@ The figures come from the model bench of the same `signoff run` on commit f956c9
 
 ## Layout
 
-The drawn core hq_int is one integrator with its current array, about 121 x 136 um, DRC clean and LVS matched by `signoff run signoff/hq_int.toml`. `doc/hq_int_layout.md` describes its floorplan and matching.
+hibquad is handed over as a hard macro of 319.70 x 210.54 um (0.0673 mm2). The two integrators sit side by side along the top, integrator 1 on the input side, over a routing channel. Under the channel one row holds the CMFF stage of integrator 1, hq_bias, hq_dynbias and the CMFF stage of integrator 2, with hq_bias on the bottom edge, where the control pins are. The differential pairs run as pairs between vss shields, and vbp and vbi between shields of their own. vdd and vss run as 10.5 um TopMetal1 straps over the channel, pinned at both side edges. The inputs and outputs are on opposite edges at the same heights, so two macros cascade by abutment, and their supply straps then meet too. `doc/hibquad_layout.md` describes the floorplan, and each leaf has a page of its own (`doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md`, `doc/hq_bias_layout.md`).
 
-![hq_int layout](hq_int_layout.png)
+![hibquad layout](hibquad_layout.png)
+
+Positions are the pin's centre in um from the macro's lower left corner.
+
+| Pin | Edge | Position | Metal | Width (um) |
+|---|---|---|---|---|
+| inp | left | y = 70.42 | Metal3 | 0.3 |
+| inn | left | y = 71.42 | Metal3 | 0.3 |
+| outp | right | y = 70.42 | Metal3 | 0.3 |
+| outn | right | y = 71.42 | Metal3 | 0.3 |
+| iref | bottom | x = 99.57 | Metal4 | 0.5 |
+| pd | bottom | x = 134.89 | Metal4 | 0.5 |
+| code0 to code3 | bottom | x = 140.89, 142.89, 144.89, 146.89 | Metal4 | 0.5 |
+| vdd | left and right | y = 63.42 to 73.92 | TopMetal1 | 10.5 |
+| vss | left and right | y = 50.92 to 61.42 | TopMetal1 | 10.5 |
+
+The views handed over are these:
+
+| View | Made by |
+|---|---|
+| GDS, `build/gds/hibquad.gds` | `make macro`, from `layout/hibquad.py` and the leaves' scripts |
+| LEF, `build/lef/hibquad.lef` (CLASS BLOCK, a PORT for every pin, OBS over the rest) | `make macro`, from the same geometry |
+| SPICE netlists, `ip/` (and `build/lvs/hibquad.sp` for LVS, with no wire loads) | written by hand; the LVS netlist by `make macro` |
+| Model, `model/` | the filter model and its bench |
+| This datasheet | |
+
+The macro is DRC clean, its flat layout matches the LVS netlist, and its LEF passes its check (`signoff run signoff/hibquad_macro.toml` in `make signoff` on d0b7ae3, SIGNOFF PASS). Each leaf is DRC clean and LVS matched in its own configuration in the same run.
 
 ## Plots
 
@@ -172,4 +198,4 @@ The drawn core hq_int is one integrator with its current array, about 121 x 136 
 | fc_mismatch.png | sigma/mean of the cutoff at each code under mismatch, model and transistors | doc/records/mismatch.csv |
 | noise15.png | output noise at code 15, tt, model groups and transistor total | RUN/model/tt/noise15.csv, RUN/noise/tt/noise_spectrum.dat |
 | wakeup0.png | wake-up at code 0, tt | RUN/wakeup/tt/wakeup.dat and post.log |
-| hq_int_layout.png | the drawn core (`make layout-plot`) | build/gds/hq_int.gds |
+| hibquad_layout.png and one LEAF_layout.png a leaf | the macro and its leaves (`make layout-plot`, `layout/plot.py`) | build/gds/hibquad.gds and build/gds/LEAF.gds |

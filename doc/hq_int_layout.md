@@ -4,17 +4,17 @@ The drawn core is one integrator with its current array, about 121 x 136 um. The
 
 ![hq_int layout](hq_int_layout.png)
 
-The picture is generated. `make layout` runs `layout/hq_int.py`, which builds every device from the kit's PCells and writes `build/gds/hq_int.gds`, and `make layout-plot` draws this PNG from that GDS with `layout/plot_hq_int.py`.
+The picture is generated. `make layout` runs `layout/hq_int.py`, which builds every device from the kit's PCells and writes `build/gds/hq_int.gds`, and `make layout-plot` draws this PNG from that GDS with `layout/plot.py`.
 
 ## Floorplan
 
-- Array: 34 units of current source (vbp) and switch and two dummy units in 6 rows of 6, ringed by dummy units with every terminal on vdd. Each row has its own channel of Metal3 lines above it (codeb0, ap, an, codeb1 to codeb3, pd, and vbp for the row above). The code lines, pd and vbp leave on Metal4 trunks at the left edge.
+- Array: 32 units and 4 half units of current source (vbp) and switch in 6 rows of 6, ringed by dummy units with every terminal on vdd. Each row has its own channel of Metal3 lines above it (codeb0, ap, an, codeb1 to codeb3, pd, and vbp for the row above). The code lines, pd and vbp leave on Metal4 trunks at the left edge.
 - MIMs: xc1 (top plate on ap) on the left and xc2 (top plate on an) on the right, mirror images of each other. Each top plate leaves on TopMetal1 towards the axis and each bottom plate on Metal5, so both nodes see one top and one bottom plate.
 - Mirror family: one row of single-finger mirror devices with the cascode of the same pair directly above each finger, a dummy column at each end and the power-down clamps outside the dummies. A substrate-tap rail (vss) runs between the two rows, vbi runs over the cascodes, the gate lines (ap, an, pd) run under the mirrors and the outputs (oap, oan, obp, obn) over the cascodes.
 
 ## Matching
 
-The array follows one common-centroid pattern. The upper three rows are written in the script, and the lower three repeat them turned by 180 degrees, so every group of each half has its centroid on the array centre: the two fixed units, which alone carry the code-0 current, and the binary groups of weight 2, 4 and 8. The codeb0 unit is single in each half, so the turn swaps the halves for it, and half P's sits 7.1 um left of and 5.3 um above the centre with half N's mirrored below. A gradient across the array therefore moves codes with bit 0 set by a small offset, and code 0 not at all. The script prints every group's centroid offset when it runs.
+The array follows one common-centroid pattern. The upper three rows are written in the script, and the lower three repeat them turned by 180 degrees, so every group of each half has its centroid on the array centre: the two fixed units, which alone carry the code-0 current, the codeb0 units and the binary groups of weight 2, 4 and 8. The codeb0 unit of each half is split into two half units (16u/1u of 4 fingers each, with the full unit's 8u switch), so that it too has two places about the centre. A half unit is drawn as a full unit whose other four fingers are dummies, gates tied to the end source strip, so every slot looks the same. Its live fingers sit on the left in the upper rows and on the right in the lower ones, which the 180-degree turn carries onto each other. The four half units fill the centre of the array, P at upper left and lower right, N at upper right and lower left, where the two single codeb0 units and two dummy slots were before. The script prints every group's centroid offset when it runs, and every group is now within 0.005 um of the centre in both x and y.
 
 The mirror family is interdigitated about the row's axis. Fingers of P and N alternate, the right half repeats the left with P and N exchanged, and the odd finger of each device sits next to the axis. The script prints the centroid offsets when it runs. For the sizes drawn now every mirror device is within 0.6 um of the axis.
 
@@ -24,15 +24,19 @@ Wiring is kept symmetric between the halves. In every channel ap and an run side
 
 Every device size is in the table `SIZES` at the top of `layout/hq_int.py`, keyed by the instance names of `ip/hq_int.sp`. Placement is derived from the PCells' active areas, strips and fingers, so a new size is drawn by editing that table. The mirror family needs the same finger count for a mirror and its cascode, since each cascode finger sits over its mirror finger, and every array unit must have the same size. A slot tagged dd in the pattern holds a dummy unit.
 
+## Pins
+
+Every port leaves on a Metal4 stub that ends on the bottom edge (y = 0), where the macro's channel picks it up, and is labelled 0.5 um above that edge. The tap outputs oap, obp, oan and obn have a stub at both ends of their lines, so the macro can take a pair from the end that faces its destination. vbi leaves the cascode gate rail through a via stack at each end of the family row, vss through a via array at each end of the substrate rail, and vdd through a via array under the right well tie, the supply stubs 2 um wide.
+
 ## Results
 
-From `signoff run signoff/hq_int.toml -j 4` on commit f956c94 (in `make signoff`; the run on b8dc587, the same circuit, gave the same figures), which judges the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF OPEN: DRC, LVS and the planted layout fault pass, and int_dc_gain_half is missed at ff_hot and stands in `signoff/pending`. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
+From `signoff run signoff/hq_int.toml` in `make signoff` on commit d0b7ae3, which judges the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF OPEN: DRC, LVS and the planted layout fault pass, and int_dc_gain_half is missed at ff_hot and stands in `signoff/pending`. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| ugf15 (limit at least 24) | 43.74 | 43.58 | 31.19 | 41.05 | MHz |
-| Node-B pole at code 15 | 2100 | 2258 | 1685 | 1833 | MHz |
-| DC gain at code 15, m = 0 | 56.0 | 62.0 | 36.7 | 33.7 | |
-| DC gain, worst code, m = 1/2 | 36.7 | 42.6 | 23.2 | 15.0 | |
+| ugf15 (limit at least 24) | 43.63 | 43.49 | 31.11 | 40.93 | MHz |
+| Node-B pole at code 15 | 2090 | 2246 | 1676 | 1824 | MHz |
+| DC gain at code 15, m = 0 | 55.5 | 61.5 | 36.4 | 33.6 | |
+| DC gain, worst code, m = 1/2 | 36.6 | 42.4 | 23.1 | 14.9 | |
 
-DRC reports no error in the kit's deck (density rules are not run on this block), LVS matches `ip/hq_int.sp`, and the planted fault `tests/faults/hq_int_unit_on_codeb1.patch` fails LVS. The core is 16,493 um2 and carries 1,502 fF of extracted wiring capacitance in all, 271 fF of it on ap and 276 fF on an, and 23 fF on each of bp and bn.
+DRC reports no error in the kit's deck (density rules are not run on this block), LVS matches `ip/hq_int.sp`, and the planted fault `tests/faults/hq_int_unit_on_codeb1.patch` fails LVS. The core is 16,617 um2 and carries 1,593 fF of extracted wiring capacitance in all, 275 fF of it on ap and 279 fF on an, and 23 fF on each of bp and bn. The core of f956c94 carried 1,502 fF, before the pin stubs and the split codeb0 units were drawn.

@@ -51,3 +51,9 @@ Extracted core in both integrators. thd0_mismatch is the worst of the 8 locked s
 Attempt 4 meets the -37.5 dBc target with 0.37 dB to spare in sample 6, whose output offset is -10.3 uA, the largest of the 8; its HD2 is -39.3 dBc and its HD3 -43.4 dBc. Without mismatch HD2 is under -115 dBc and THD is HD3 alone: -47.5 dBc at tt and -43.0 dBc at ss_hot. The offset itself stays over its 2.4 uA budget, a stretch row: 7.75 uA sigma over 16 samples at tt (-19.5 to +10.6 uA, mean -1.8 uA), because the new law raises gm at code 0 and with it the current error of every mismatched pair. It stands in `signoff/pending` with this note. Halving it takes about four times the gate area of M1, the cross devices and the taps (`code0-offset-sources.md`), which lowers node A at ff_hot, where the integrator's DC gain at m = 1/2 is already under its target.
 
 The 32-sample record of `make record-mismatch` on f956c94 (`doc/records/distortion.md`, extracted core at tt, samples 1 to 8 being those of the row) has 0 samples over -36 dBc and 1 over -37.5 dBc: sample 12 at -36.07 dBc, HD2 -36.60 dBc, with a code-0 offset of -19.5 uA, the largest of the 32. THD has a mean of -44.00 dBc and a sigma of 2.93 dB, and |offset0| correlates with HD2 at r = +0.72. Before the fix, the thd bench with 32 samples on 1263c5d (extracted core) had 5 of 32 over -36 dBc, worst -33.3 dBc in sample 29. So the row holds in its 8 locked samples with 0.37 dB to spare, and a wider draw still finds a sample within 0.1 dB of the limit: the margin under mismatch is thin, and the offset, not HD3, sets it.
+
+## At ss_hot, with every leaf drawn
+
+The locked row now runs its 8 samples at tt and at ss_hot, where THD at code 0 is weakest. On f956c94 (the core extracted, the other blocks from their schematics) the 8 seeds at ss_hot gave -35.90 dBc in sample 6, a miss. On d0b7ae3, with all four leaves extracted and the codeb0 units split about the array centre, `signoff run signoff/hibquad.toml` (in `make signoff`) gives the worst of 8 at -40.81 dBc at tt and -37.97 dBc at ss_hot, both in sample 6, so the row holds at both corners and left `signoff/pending`.
+
+This is no design change that lowers the distortion. The mismatch draws are made device by device, and the extracted leaves add about 370 devices (every finger its own), so a sample of the same number is another draw of the die than it was on f956c94. The ss_hot margin is 0.47 dB inside the -37.5 dBc target and 1.97 dB inside the limit, and a wider draw at ss_hot has not been run. The mechanism of the sections above (the code-0 offset pulling integrator 2's halves apart) is untouched, so the 32-sample record at ss_hot is the run that would show how thin the margin there is.
