@@ -3,7 +3,7 @@ import argparse
 import sys
 
 from primitives import (ACTIV, GATPOLY, METAL, NWELL, VIA, Drawing, cascode_gate, contacts_along, make_devices,
-                        mirror_gate, snap, strip_via, substrate_tap, um)
+                        mirror_gate, snap, strip_via, substrate_tap, um, dummy_pair)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_cmff.sp, w and l in um
@@ -85,18 +85,7 @@ def draw_sense(top, devices, centre, y0):
         top.place(sense_cell, x, y0)
         top.place(cascode_cell, cx, cascode_y)
         if column == "dummy":
-            gx = mirror_gate(top, sense_cell, x, y0, down_to=None)
-            top.vwire(2, gx, y0 - 0.36, (rail[0] + rail[1]) / 2)
-            top.via(1, gx, (rail[0] + rail[1]) / 2)
-            for strip in range(len(sense_cell.strips)):
-                top.vwire(1, x + sense_cell.strip_x(strip), sense_top, rail[0], width=0.16)
-            for strip in range(len(cascode_cell.strips)):
-                top.vwire(1, cx + cascode_cell.strip_x(strip), rail[1], cascode_y, width=0.16)
-            gx = cascode_gate(top, cascode_cell, cx, cascode_y, gate_rail)
-            top.box(METAL[1], gx - 0.16, gate_rail[0], gx + 0.16, gate_rail[1])
-            top.via(1, gx, (gate_rail[0] + gate_rail[1]) / 2)
-            top.vwire(2, gx, (rail[0] + rail[1]) / 2, (gate_rail[0] + gate_rail[1]) / 2)
-            top.via(1, gx, (rail[0] + rail[1]) / 2)
+            dummy_pair(top, sense_cell, cascode_cell, x, cx, y0, cascode_y, rail, gate_rail)
             continue
 
         sense, cascode, gate_net, node = SENSE[column]

@@ -3,7 +3,7 @@ import argparse
 import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
-                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um)
+                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um, dummy_pair)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_dynbias.sp, w and l in um
@@ -234,18 +234,7 @@ def draw_stack(top, devices, x_first, y0):
         top.place(mirror, x, y0)
         top.place(cascode, cx, cascode_y)
         if column == "dummy":
-            gx = mirror_gate(top, mirror, x, y0, down_to=None)
-            top.vwire(2, gx, y0 - 0.36, (rail[0] + rail[1]) / 2)
-            top.via(1, gx, (rail[0] + rail[1]) / 2)
-            for strip in range(len(mirror.strips)):
-                top.vwire(1, x + mirror.strip_x(strip), y0 + mirror.height, rail[0], width=0.16)
-            for strip in range(len(cascode.strips)):
-                top.vwire(1, cx + cascode.strip_x(strip), rail[1], cascode_y, width=0.16)
-            gx = cascode_gate(top, cascode, cx, cascode_y, gate_rail)
-            top.box(METAL[1], gx - 0.16, gate_rail[0], gx + 0.16, gate_rail[1])
-            top.via(1, gx, (gate_rail[0] + gate_rail[1]) / 2)
-            top.vwire(2, gx, (rail[0] + rail[1]) / 2, (gate_rail[0] + gate_rail[1]) / 2)
-            top.via(1, gx, (rail[0] + rail[1]) / 2)
+            dummy_pair(top, mirror, cascode, x, cx, y0, cascode_y, rail, gate_rail)
             continue
 
         gate_x.append(mirror_gate(top, mirror, x, y0, down_to=lower["vbi"]))

@@ -4,7 +4,7 @@ import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
                         make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um,
-                        via_stack)
+                        via_stack, dummy_pair)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
@@ -197,18 +197,7 @@ def draw_family(top, devices, y0):
             cx = x + offset
             top.place(dummy_m, x, y0)
             top.place(dummy_c, cx, cascode_y)
-            gx = mirror_gate(top, dummy_m, x, y0, down_to=None)
-            top.vwire(2, gx, y0 - 0.36, (rail[0] + rail[1]) / 2)
-            top.via(1, gx, (rail[0] + rail[1]) / 2)
-            for strip in range(len(dummy_m.strips)):
-                top.vwire(1, x + dummy_m.strip_x(strip), y0 + dummy_m.height, rail[0], width=0.16)
-            for strip in range(len(dummy_c.strips)):
-                top.vwire(1, cx + dummy_c.strip_x(strip), rail[1], cascode_y, width=0.16)
-            gx = cascode_gate(top, dummy_c, cx, cascode_y, gate_rail)
-            top.box(METAL[1], gx - 0.16, gate_rail[0], gx + 0.16, gate_rail[1])
-            top.via(1, gx, (gate_rail[0] + gate_rail[1]) / 2)
-            top.vwire(2, gx, (rail[0] + rail[1]) / 2, (gate_rail[0] + gate_rail[1]) / 2)
-            top.via(1, gx, (rail[0] + rail[1]) / 2)
+            dummy_pair(top, dummy_m, dummy_c, x, cx, y0, cascode_y, rail, gate_rail)
             continue
 
         half, k, _ = column
@@ -264,10 +253,7 @@ def array_slots():
     groups = {half: array_units(half) for half in "pn"}
     top_rows = [row.split() for row in ARRAY_TOP]
     width = len(top_rows[0])
-    turned = []
-    for row in top_rows:
-        mirrored = []
-        turned.append(list(reversed(row)))
+    turned = [list(reversed(row)) for row in top_rows]
     grid = turned + list(reversed(top_rows))
     slots = []
     for row in grid:

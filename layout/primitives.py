@@ -250,6 +250,23 @@ def switch_gate(top, device, x, y):
     return gx
 
 
+def dummy_pair(top, mirror, cascode, x, cx, y0, cascode_y, rail, gate_rail):
+    """Every terminal of a placed single-finger mirror and its cascode tied to the vss rail between them."""
+    rail_y = (rail[0] + rail[1]) / 2
+    gx = mirror_gate(top, mirror, x, y0, down_to=None)
+    top.vwire(2, gx, y0 - 0.36, rail_y)
+    top.via(1, gx, rail_y)
+    for strip in range(len(mirror.strips)):
+        top.vwire(1, x + mirror.strip_x(strip), y0 + mirror.height, rail[0], width=0.16)
+    for strip in range(len(cascode.strips)):
+        top.vwire(1, cx + cascode.strip_x(strip), rail[1], cascode_y, width=0.16)
+    gx = cascode_gate(top, cascode, cx, cascode_y, gate_rail)
+    top.box(METAL[1], gx - 0.16, gate_rail[0], gx + 0.16, gate_rail[1])
+    top.via(1, gx, (gate_rail[0] + gate_rail[1]) / 2)
+    top.vwire(2, gx, rail_y, (gate_rail[0] + gate_rail[1]) / 2)
+    top.via(1, gx, rail_y)
+
+
 def substrate_tap(top, x0, y0, x1, y1, label=None):
     """Activ in pSD with a row of contacts and Metal1 over it, tied to vss."""
     top.box(ACTIV, x0, y0, x1, y1)
