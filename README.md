@@ -87,7 +87,7 @@ The filter is judged by `signoff run signoff/hibquad.toml`, which simulates ever
 
 Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit f956c94. hibquad is SIGNOFF PASS: its 15 rows hold at every corner on the extracted core, and both of its planted faults are caught. THD at code 0 under mismatch reads -37.87 dBc in the worst of its 8 samples (sample 6; the other seven -42.2 to -46.7 dBc), after the code law was moved to (2 + code) x 192/17 uA (`doc/notes/thd-under-mismatch.md`). Over 32 samples of the same benches (`make record-mismatch` on f956c94, `doc/records/distortion.md`), 0 samples are over -36 dBc and 1 is over the -37.5 dBc design target: sample 12 at -36.07 dBc, with the largest code-0 offset of the 32 (-19.5 uA). hq_int is SIGNOFF OPEN, so the core is not signed off: its own row int_dc_gain_half reads 14.96 at ff_hot, open after seven recorded attempts and listed in `signoff/pending`. Of the stretch rows, the 56 dB dynamic range and the code-0 output offset (7.75 uA sigma against 2.4 uA, also listed in `signoff/pending`) are missed, and the others are met.
 
-The drawn core is also signed off alone by `signoff run signoff/hq_int.toml` (DRC, LVS, and the integrator's unity-gain frequency at code 15 on its extracted netlist), whose figures are in `doc/hq_int_layout.md`. The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
+Every leaf is drawn, and each is also signed off alone by its own configuration (DRC, LVS and one row of its own on its extracted netlist): `signoff/hq_int.toml` (the integrator's unity-gain frequency at code 15 and its DC gain), `signoff/hq_cmff.toml` (the tap pairs' common-mode residual at code 15), `signoff/hq_dynbias.toml` (the integrator's DC gain on the extracted replica's vbi) and `signoff/hq_bias.toml` (the settling of vbp after power-down release). Their figures are in `doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md` and `doc/hq_bias_layout.md`. The macro is assembled from them and signed off whole by `signoff/hibquad_macro.toml`: DRC, LVS of the flat macro, its LEF, and the cutoff at code 15 on the flat extracted macro (`doc/hibquad_layout.md`). The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
 ## Filter model
 
@@ -101,7 +101,7 @@ The long records use the model, each from its own block runs: `make record-tempe
 
 - `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side on the schematics (78 s on 8 cores). `make TABLE_NETLIST=` runs it on the extracted core, which takes about ten minutes.
 - `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`, side by side, with the wall time of each.
-- `make layout` draws the integrator core into `build/gds/hq_int.gds` from `layout/hq_int.py`, and `make layout-plot` redraws `doc/hq_int_layout.png` from it (see `doc/hq_int_layout.md`). `make test` draws it first.
+- `make layout` draws the four leaves into `build/gds/` from their scripts in `layout/`, and `make macro` places them into the macro, `build/gds/hibquad.gds` and `build/lef/hibquad.lef`, with its LVS schematic `build/lvs/hibquad.sp`. `make layout-plot` redraws the layout pictures in `doc/` from those GDS files. `make test` draws everything first. The views handed over are the GDS and LEF from `make macro`, the SPICE netlists in `ip/`, the model in `model/` and the datasheet.
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
 - `make record-temperature` runs the model over temperature, supply and process at every code, and `make record-mismatch` the cutoff spread under mismatch from the model and from the whole filter, with THD at code 0 and the output offset over 32 samples of the whole filter. Both are too long for CI and write `doc/records/`.
 - `make plots` draws the datasheet's plots into `doc/` with `doc/plots.py`, from the last `signoff run` (`RUN=` takes another spec folder) and the records in `doc/records`. It fails, naming the file, for every plot whose input is missing.
@@ -119,7 +119,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 | benches/ | ngspice decks of the locked rows, `blocks/` for block benches, `model/` for the model's node runs, `post/` for waveform measurements |
 | sizing/ | gm/ID sweeps and tables |
 | model/ | the filter model, its bench and its long records |
-| layout/ | the gdstk script of the drawn core and the script of its picture |
-| signoff/ | sign-off configurations of the filter and the core, the copied limits, the pending list |
+| layout/ | one gdstk script a leaf, their shared drawing primitives, the macro's assembly and LEF, the macro's LVS netlist and routing-share readers, the script of the pictures |
+| signoff/ | sign-off configurations of the filter, each leaf and the macro, the copied limits, the pending list |
 | tests/ | tests of the measurement, sizing and table code, planted faults |
-| doc/ | datasheet and its plots, design review, design notes, crossings, layout page, `records/` of the model |
+| doc/ | datasheet and its plots, design review, design notes, crossings, a layout page a drawn cell, `records/` of the model |
