@@ -1,0 +1,36 @@
+# CI time with every leaf drawn
+
+With all four leaves extracted in every filter bench, `make signoff` on d0b7ae3 took 318 CPU-minutes (315.4 user and 2.9 sys), over the 200 CPU-minutes that CI can spend if a later machine has two cores. Two things added to the 185 CPU-minutes of the release: the extracted leaves bring about 370 devices into every filter bench (1,922 against about 1,550, every finger and every dummy a device), and the locked THD-under-mismatch row now runs its 8 samples at ss_hot too.
+
+## Where it went
+
+Each figure is one run at tt on the extracted netlists, `signoff sim signoff/hibquad.toml BENCH --corner tt --samples 0 -j 1` (the shortened decks through a scratch configuration that included `signoff/hibquad.toml`), user plus sys.
+
+| Bench | Runs in CI | Before (CPU-min a run) | After (CPU-min a run) | Change |
+|---|---|---|---|---|
+| lowpass | 4 | 15.0 (1.5 us, 50 ps steps) | 8.3 (1.1 us, 70 ps steps) | shorter and coarser |
+| step | 4 | 10.6 (two runs of 1.5 us) | 3.8 (two runs of 0.5 us) | shorter |
+| wakeup | 4, and 4 more for the planted fault | 5.4 (1 ns steps) | 0.81 (at most 5 ns steps) | coarser after the edge |
+| ac (timed on the flat macro, `signoff/hibquad_macro.toml`) | 4, and 16 samples for two stretch rows | 1.6 | 1.6 | the samples left CI |
+| offset | 4, and 16 samples for two stretch rows | 1.6 | 1.6 | the samples left CI |
+| model | 4, and 4 more for the planted fault | 6.0 | 6.0 | none |
+| thd | 4, and 16 locked samples | 1.5 | 1.5 | none |
+| noise | 4 | 2.2 | 2.2 | none |
+
+hq_int's own bench (blk_int on the extracted core, `signoff/hq_int.toml`) takes 2.7 CPU-minutes a corner.
+
+## How each shortened deck was checked
+
+Each short deck was run beside its longer one at the four corners on the schematics (`signoff sim` of a scratch configuration with both, `--schematic --samples 0`), and once at tt on the extracted netlists.
+
+- lowpass, 0.1 us of settling instead of 0.5 us: gain_db and reject_db equal to the last printed digit (0.001 dB) at all four corners. Steps of 70 ps instead of 50 ps: gain_db equal, reject_db 0.025 dB higher at every corner (26.508 against 26.483 dB at tt), and 27.859 against 27.834 dB extracted at tt. The 50 ps deck had been within 0.02 dB of 25 ps steps.
+- step, the step at 0.1 us and 0.2 us of final window in a 0.5 us run instead of 0.5 us and 0.5 us in 1.5 us: overshoot within 0.003% at every corner (4.3252 against 4.3223% at ss_hot), and 4.7651 against 4.7658% extracted at tt.
+- wakeup, steps of at most 5 ns instead of 1 ns: t_wake 1.9 to 5.0 ns later at the four corners (the safe side) and 1.6 ns later extracted at tt; the final value is unchanged. At most 10 ns gave up to 6.6 ns and was not taken.
+
+## Rows that left CI
+
+The four stretch rows that read a sigma over 16 samples at tt (fc0_mismatch, fc15_mismatch, offset0_sigma, offset15_sigma) took 32 runs, about 51 CPU-minutes. They gate nothing, so they moved to `benches/spread.toml` and `make record-spread`, which writes `doc/records/spread.md`. No locked row left CI and no locked sample count changed.
+
+## The next lever
+
+The largest costs left are the lowpass bench, the locked THD samples and the model bench with its planted fault. Every one of them simulates 560 dummy devices in the two cores (the ring of 28 dummy units of 10 fingers round each array), 29% of the devices of a filter bench, and the array's 640 fingers of 4 um. Fewer, wider fingers and a lighter ring, judged by the centroids and a mismatch run, are the lever for hibquad3.
