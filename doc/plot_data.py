@@ -133,7 +133,7 @@ def run_folder(run, bench, corner):
 
 
 def netlist(folder):
-    """'schematic', 'extracted core' or the extracted cells, from the cells that signoff wrote for a run."""
+    """'schematic', 'extracted core', 'every leaf extracted' or the extracted cells, from the cells that signoff wrote for a run."""
     path = Path(folder) / "cells.spice"
     lines = read_lines(path)
 
@@ -149,6 +149,8 @@ def netlist(folder):
         return "schematic"
     if extracted == ["hq_int"]:
         return "extracted core"
+    if len(extracted) == len(cells):
+        return "every leaf extracted"
     return "extracted " + ", ".join(extracted)
 
 

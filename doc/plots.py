@@ -24,6 +24,7 @@ class Inputs:
         self.benches = dict(args.bench)
         self.records = args.records
         self.config = args.config
+        self.spread = args.spread
         self.limits = args.limits
         self.records_netlist = args.records_netlist
         self.note = args.note
@@ -171,7 +172,7 @@ def fc_temperature(inputs):
 def fc_mismatch(inputs):
     path = Path(inputs.records) / "mismatch.csv"
     spread = data.mismatch_spread(path)
-    budgets = [(code, 100 * data.row_limit(inputs.config, f"fc{code}_mismatch", "max")) for code in (0, 15)]
+    budgets = [(code, 100 * data.row_limit(inputs.spread, f"fc{code}_mismatch", "max")) for code in (0, 15)]
     netlist = inputs.transistor_netlist()
 
     def draw(out):
@@ -301,6 +302,8 @@ def main(argv=None):
     parser.add_argument("--records-netlist", default="", help="netlist of the records' transistor rows")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--config", type=Path, default=Path("signoff/hibquad.toml"))
+    parser.add_argument("--spread", type=Path, default=Path("benches/spread.toml"),
+                        help="the configuration of the mismatch-spread rows, whose budgets the spread plot draws")
     parser.add_argument("--limits", type=Path, default=Path("signoff/hibquad.limits.toml"))
     parser.add_argument("--note", default="", help="added to every caption, e.g. the commit of the runs")
     parser.add_argument("--only", choices=list(PLOTS), action="append", help="draw only these plots")

@@ -70,6 +70,8 @@ def test_column_reader_rejects(tmp_path, text, message):
 @pytest.mark.parametrize("case, expected", [
     ("cells_schematic.spice", "schematic"),
     ("cells_extracted.spice", "extracted core"),
+    ("cells_two_leaves.spice", "extracted hq_cmff, hq_int"),
+    ("cells_every_leaf.spice", "every leaf extracted"),
 ])
 def test_netlist_of_a_run(tmp_path, case, expected):
     shutil.copy(CASES / case, tmp_path / "cells.spice")
