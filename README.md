@@ -28,7 +28,7 @@ Tap a has weight 1 (5 fingers) and tap b weight 1.4 (7 fingers of the same devic
 
 ## Results
 
-The filter is judged by `signoff run signoff/hibquad.toml`, which simulates every row at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) and runs the mismatch rows with 8 or 16 fixed-seed samples at tt. In that run both integrators are the extracted netlist of the drawn core hq_int (capacitance extracted by signoff from `build/gds/hq_int.gds`), and the other blocks are simulated from their schematics with estimated wire loads. The lines marked "schematic" come from `signoff sim` of the same benches with `--schematic`, where hq_int is its SPICE netlist with no wire load of its own. Lines marked "model" are figures of the filter model (below), whose parameters come from node runs of the blocks on that same netlist.
+The filter is judged by `signoff run signoff/hibquad.toml`, which simulates every row at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) and runs THD under mismatch with 8 fixed-seed samples at tt and ss_hot. In that run every leaf is the extracted netlist of its layout (capacitance extracted by signoff from `build/gds/`), hq_int and hq_cmff in both integrators, and the top level adds only the routing share of each net's wiring, measured on the drawn macro (`doc/notes/macro-first-cut.md`). The line marked "whole macro extracted" is the ac bench on the flat extraction of the macro itself (`signoff/hibquad_macro.toml`). The lines marked "schematic" come from `signoff sim` of the same benches with `--schematic`, where every leaf is its SPICE netlist with no wire load of its own. Lines marked "model" are figures of the filter model (below), whose parameters come from node runs of the blocks on that same netlist.
 
 "Worst" is the corner or sample with the least margin, and the margin is the distance inside the nearer limit, negative where the row is missed. The table is written by `make results` (`doc/results.py`) from the `spec/values.csv` of those runs and of the core's own configuration, whose rows close the table.
 

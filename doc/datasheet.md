@@ -36,7 +36,7 @@ Figure `response.png` shows the response at all 16 codes at tt, and `fc_code.png
 
 ## Performance
 
-Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer, and mismatch rows use fixed-seed samples at tt. "extracted" lines come from `signoff run signoff/hibquad.toml`, where both integrators are the extracted netlist of the drawn core hq_int and the other blocks their schematics. "schematic" lines come from the same benches run with `--schematic`. Lines marked "model" are figures of the filter model, read from node runs of the blocks on that netlist. The margin is the distance of the worst figure inside the nearer limit, negative where it is missed.
+Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer, and THD under mismatch uses 8 fixed-seed samples at tt and ss_hot. "extracted" lines come from `signoff run signoff/hibquad.toml`, where every leaf is the extracted netlist of its layout and the top level adds the routing share of each net, and the "whole macro extracted" line from the flat extraction of the macro (`signoff run signoff/hibquad_macro.toml`). "schematic" lines come from the same benches run with `--schematic`. Lines marked "model" are figures of the filter model, read from node runs of the blocks on that netlist. The margin is the distance of the worst figure inside the nearer limit, negative where it is missed.
 
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |

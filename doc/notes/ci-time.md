@@ -29,7 +29,7 @@ Each short deck was run beside its longer one at the four corners on the schemat
 
 ## Rows that left CI
 
-The four stretch rows that read a sigma over 16 samples at tt (fc0_mismatch, fc15_mismatch, offset0_sigma, offset15_sigma) took 32 runs, about 51 CPU-minutes. They gate nothing, so they moved to `benches/spread.toml` and `make record-spread`, which writes `doc/records/spread.md`. No locked row left CI and no locked sample count changed.
+The four stretch rows that read a sigma over 16 samples at tt (fc0_mismatch, fc15_mismatch, offset0_sigma, offset15_sigma) took 32 runs, about 60 CPU-minutes (`make record-spread` spent 64 CPU-minutes on those and the two unsampled runs at tt). They gate nothing, so they moved to `benches/spread.toml` and `make record-spread`, which writes `doc/records/spread.md`. No locked row left CI and no locked sample count changed.
 
 ## The next lever
 
