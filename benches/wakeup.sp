@@ -16,9 +16,10 @@ isn 0 inn {-ib0/2}
 
 .control
 save vmp#branch vmn#branch xdut.vbp xdut.vbi inp inn
-* steps of at most 5 ns once the release edge has passed: t_wake reads 2 to 5 ns later than
-* with 1 ns steps at the four corners (schematic), on the safe side, in a fraction of the time
-tran 1n 5.2u 0 5n
+* 2 us after release: the output is settled long before its final window of 1.5 to 2 us, and
+* t_wake reads as in a 5 us run (checked at the four corners). Steps stay at 1 ns, because
+* longer ones stall the extracted filter at ss_cold
+tran 1n 2.2u
 let iout = -(vmp#branch - vmn#branch)
 wrdata wakeup.dat iout
 .endc

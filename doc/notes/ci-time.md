@@ -10,7 +10,7 @@ Each figure is one run at tt on the extracted netlists, `signoff sim signoff/hib
 |---|---|---|---|---|
 | lowpass | 4 | 15.0 (1.5 us, 50 ps steps) | 8.3 (1.1 us, 70 ps steps) | shorter and coarser |
 | step | 4 | 10.6 (two runs of 1.5 us) | 3.8 (two runs of 0.5 us) | shorter |
-| wakeup | 4, and 4 more for the planted fault | 5.4 (1 ns steps) | 0.81 (at most 5 ns steps) | coarser after the edge |
+| wakeup | 4, and 4 more for the planted fault | 5.4 (5.2 us) | 3.7 (2.2 us; the mean of one run at ss_cold and one at tt) | shorter |
 | ac (timed on the flat macro, `signoff/hibquad_macro.toml`) | 4, and 16 samples for two stretch rows | 1.6 | 1.6 | the samples left CI |
 | offset | 4, and 16 samples for two stretch rows | 1.6 | 1.6 | the samples left CI |
 | model | 4, and 4 more for the planted fault | 6.0 | 6.0 | none |
@@ -25,7 +25,7 @@ Each short deck was run beside its longer one at the four corners on the schemat
 
 - lowpass, 0.1 us of settling instead of 0.5 us: gain_db and reject_db equal to the last printed digit (0.001 dB) at all four corners. Steps of 70 ps instead of 50 ps: gain_db equal, reject_db 0.025 dB higher at every corner (26.508 against 26.483 dB at tt), and 27.859 against 27.834 dB extracted at tt. The 50 ps deck had been within 0.02 dB of 25 ps steps.
 - step, the step at 0.1 us and 0.2 us of final window in a 0.5 us run instead of 0.5 us and 0.5 us in 1.5 us: overshoot within 0.003% at every corner (4.3252 against 4.3223% at ss_hot), and 4.7651 against 4.7658% extracted at tt.
-- wakeup, steps of at most 5 ns instead of 1 ns: t_wake 1.9 to 5.0 ns later at the four corners (the safe side) and 1.6 ns later extracted at tt; the final value is unchanged. At most 10 ns gave up to 6.6 ns and was not taken.
+- wakeup, a 2.2 us run instead of 5.2 us, so that the final window is 1.5 to 2.0 us after release: t_wake and the final value equal to the last printed digit at all four corners, and 302.08 and 259.87 ns extracted at ss_cold and tt, as the 5.2 us deck gives. Coarser steps were tried first and failed (below).
 
 ## Rows that left CI
 
@@ -34,3 +34,8 @@ The four stretch rows that read a sigma over 16 samples at tt (fc0_mismatch, fc1
 ## The next lever
 
 The largest costs left are the lowpass bench, the locked THD samples and the model bench with its planted fault. Every one of them simulates 560 dummy devices in the two cores (the ring of 28 dummy units of 10 fingers round each array), 29% of the devices of a filter bench, and the array's 640 fingers of 4 um. Fewer, wider fingers and a lighter ring, judged by the centroids and a mismatch run, are the lever for hibquad3.
+
+## What failed
+
+The first cut of the wakeup lever kept the 5.2 us run and let the steps grow to 5 ns once the release edge had passed. On the schematics t_wake read 1.9 to 5.0 ns late, and extracted at tt 1.6 ns late in 0.81 CPU-minutes instead of 5.4. In the first `.ci/run` on a clean clone (12a71f2) the same deck at ss_cold, extracted, was still running after 17 CPU-minutes, and so was a 2 ns deck beside it after 7, while the 1 ns deck finishes there in 5.2. The larger steps let the extracted filter at ss_cold fall into a long run of rejected steps. That CI run was stopped, and the lever is now the shorter run at 1 ns steps.
+
