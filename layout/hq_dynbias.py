@@ -3,7 +3,8 @@ import argparse
 import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
-                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um, dummy_pair)
+                        make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um, dummy_pair,
+                        side_dummy)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_dynbias.sp, w and l in um
@@ -22,8 +23,9 @@ for switch in SWITCH_GATE:
     SIZES[switch] = dict(w=8, l=0.13, ng=2)
 
 # ARRAY ROWS
-# bottom row first, current sources by their instance names; every row gets a dummy
-# unit at each end, and the short top row leaves room for the replica stack beside it
+# bottom row first, current sources by their instance names; every row gets a dummy at
+# each end (what a live unit sees of a dummy unit: its switch on the left, a source finger
+# on the right), and the short top row leaves room for the replica stack beside it
 ROWS = [
     ["xs8", "xs9", "xs10", "xs11"],
     ["xs12", "xs13", "xs14", "xs15"],
@@ -32,6 +34,7 @@ ROWS = [
     ["xs1"],
 ]
 
+EDGE_FINGER = "xsedge"   # the one source finger that stands for the dummy unit at a row's right end
 SWITCH_GAP = 0.6     # current source to its switch, as in hq_int
 UNIT_GAP = 1.0       # switch to the next unit, as in hq_int
 TIE = 1.6            # active edge to the outer edge of the side well tie
@@ -42,7 +45,7 @@ PINS = ["codeb3", "codeb2", "codeb1", "codeb0", "pd", "vbp", "vdd", "vbi", "vss"
 
 
 def wanted_devices():
-    wanted = {}
+    wanted = {EDGE_FINGER: ("pmos", {"w": um(SIZES["xs1"]["w"] / SIZES["xs1"]["ng"]), "l": um(SIZES["xs1"]["l"]), "ng": "1"})}
     for name, size in SIZES.items():
         if name.startswith(("xs", "xw")):
             wanted[name] = ("pmos", {"w": um(size["w"]), "l": um(size["l"]), "ng": str(size["ng"])})
@@ -107,18 +110,13 @@ def draw_array(top, devices, x_first, y_first):
         for column in range(columns):
             x = x_first + column * pitch
             sx = x + source.width + SWITCH_GAP
+            if column in (0, columns - 1):
+                side_dummy(top, devices[EDGE_FINGER], switch, x, sx, y, vdd_y, left=column == 0)
+                continue
             top.place(source, x, y)
             top.place(switch, sx, y)
             gate_x = source_gate(top, source, x, y)
             switch_gx = switch_gate(top, switch, sx, y)
-            if column in (0, columns - 1):
-                for strip in range(len(source.strips)):
-                    strip_via(top, x + source.strip_x(strip), vdd_y)
-                for strip in range(len(switch.strips)):
-                    strip_via(top, sx + switch.strip_x(strip), vdd_y)
-                top.vwire(2, gate_x, y - 0.36, vdd_y)
-                top.vwire(2, switch_gx, vdd_y, y + switch.height + 0.36)
-                continue
 
             name = names[column - 1]
             code = SWITCH_GATE["xw" + name[2:]]

@@ -4,7 +4,7 @@ import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
                         make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um,
-                        via_stack, dummy_pair)
+                        via_stack, dummy_pair, side_dummy)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
@@ -31,6 +31,7 @@ for half in "pn":
     SIZES[f"xs{half}1"] = SIZES[f"xs{half}1b"] = dict(w=16, l=1, ng=4)
     SIZES[f"xw{half}1b"] = dict(w=8, l=0.13, ng=2)
 HALF_UNITS = {"xsp1", "xsp1b", "xsn1", "xsn1b"}
+EDGE_FINGER = "xsedge"   # the one source finger that stands for a side dummy unit next to a live one
 
 # CONNECTIONS
 # mirror, its cascode, the mirror's gate and the cascode's drain
@@ -89,7 +90,7 @@ UNIT_GAP = 1.0       # switch to the next unit, room for the switch's gate conta
 
 def wanted_devices():
     """The PCell and parameters of every instance in SIZES."""
-    wanted = {}
+    wanted = {EDGE_FINGER: ("pmos", {"w": um(SIZES["xsp2"]["w"] / SIZES["xsp2"]["ng"]), "l": um(SIZES["xsp2"]["l"]), "ng": "1"})}
     for name, size in SIZES.items():
         if name.startswith("xc") and "ng" not in size:
             wanted[name] = ("cmim", {"w": um(size["w"]), "l": um(size["l"])})
@@ -301,6 +302,9 @@ def draw_array(top, devices, y0, trunks):
             x = x_first + column * unit_pitch
             sx = x + source.width + SWITCH_GAP
             dummy = row in (0, rows - 1) or column in (0, columns - 1) or not slots[row - 1][column - 1]
+            if dummy and 0 < row < rows - 1 and column in (0, columns - 1):
+                side_dummy(top, devices[EDGE_FINGER], switch, x, sx, y, vdd_y, left=column == 0)
+                continue
             top.place(source, x, y)
             top.place(switch, sx, y)
             switch_gx = switch_gate(top, switch, sx, y)

@@ -267,6 +267,24 @@ def dummy_pair(top, mirror, cascode, x, cx, y0, cascode_y, rail, gate_rail):
     top.via(1, gx, rail_y)
 
 
+def side_dummy(top, finger, switch, x, sx, y, vdd_y, left):
+    """What a live unit sees of the dummy beside it: the dummy's switch on the left side, its
+    first source finger on the right, each with every terminal on vdd."""
+    if left:
+        top.place(switch, sx, y)
+        gate_x = switch_gate(top, switch, sx, y)
+        for strip in range(len(switch.strips)):
+            strip_via(top, sx + switch.strip_x(strip), vdd_y)
+        top.vwire(2, gate_x, vdd_y, y + switch.height + 0.36)
+        return
+    top.place(finger, x, y)
+    gate_x = source_gate(top, finger, x, y)
+    top.box(METAL[1], gate_x - 0.16, y - 0.52, gate_x + 0.16, y - 0.20)     # a lone finger's bar is under M1.d
+    for strip in range(len(finger.strips)):
+        strip_via(top, x + finger.strip_x(strip), vdd_y)
+    top.vwire(2, gate_x, y - 0.36, vdd_y)
+
+
 def substrate_tap(top, x0, y0, x1, y1, label=None):
     """Activ in pSD with a row of contacts and Metal1 over it, tied to vss."""
     top.box(ACTIV, x0, y0, x1, y1)

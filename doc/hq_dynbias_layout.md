@@ -1,6 +1,6 @@
 # hq_dynbias layout
 
-The replica is drawn in 88.76 x 47.92 um. Its 17 array units use hq_int's unit cell in hq_int's orientation (a 32u/1u source of 8 fingers and an 8u/0.13u switch of 2 fingers beside it), in five rows of 4, 4, 4, 4 and 1 units with a dummy unit at both ends of every row. Each channel carries only the switch gates and vbi of the row under it and vbp for the row over it, so the row pitch is 7.55 or 8.15 um. The replica stack sits beside the short top row, drawn as M1 and M3 are in hq_int: every M4 finger (8u/0.5u) directly over its M2 finger (2u/0.3u), a dummy pair at each end and a vss substrate tap between the rows. Every port leaves on a Metal4 stub that ends on the top edge.
+The replica is drawn in 88.76 x 47.92 um. Its 17 array units use hq_int's unit cell in hq_int's orientation (a 32u/1u source of 8 fingers and an 8u/0.13u switch of 2 fingers beside it), in five rows of 4, 4, 4, 4 and 1 units with a dummy at both ends of every row. As in hq_int, a row-end dummy is what a live unit sees of a dummy unit: its switch at the left end and its first source finger at the right end. Each channel carries only the switch gates and vbi of the row under it and vbp for the row over it, so the row pitch is 7.55 or 8.15 um. The replica stack sits beside the short top row, drawn as M1 and M3 are in hq_int: every M4 finger (8u/0.5u) directly over its M2 finger (2u/0.3u), a dummy pair at each end and a vss substrate tap between the rows. Every port leaves on a Metal4 stub that ends on the top edge.
 
 ![hq_dynbias layout](hq_dynbias_layout.png)
 

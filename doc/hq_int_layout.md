@@ -8,7 +8,7 @@ The picture is generated. `make layout` runs `layout/hq_int.py`, which builds ev
 
 ## Floorplan
 
-- Array: 32 units and 4 half units of current source (vbp) and switch in 6 rows of 6, ringed by dummy units with every terminal on vdd. Each row has its own channel of Metal3 lines above it (codeb0, ap, an, codeb1 to codeb3, pd, and vbp for the row above). The code lines, pd and vbp leave on Metal4 trunks at the left edge.
+- Array: 32 units and 4 half units of current source (vbp) and switch in 6 rows of 6, with a row of dummy units above and below and a dummy at both ends of every row, every terminal of a dummy on vdd. A row-end dummy is what a live unit sees of a dummy unit beside it: its switch at the left end and its first source finger at the right end, at the positions a whole dummy unit would have them. Each row has its own channel of Metal3 lines above it (codeb0, ap, an, codeb1 to codeb3, pd, and vbp for the row above). The code lines, pd and vbp leave on Metal4 trunks at the left edge.
 - MIMs: xc1 (top plate on ap) on the left and xc2 (top plate on an) on the right, mirror images of each other. Each top plate leaves on TopMetal1 towards the axis and each bottom plate on Metal5, so both nodes see one top and one bottom plate.
 - Mirror family: one row of single-finger mirror devices with the cascode of the same pair directly above each finger, a dummy column at each end and the power-down clamps outside the dummies. A substrate-tap rail (vss) runs between the two rows, vbi runs over the cascodes, the gate lines (ap, an, pd) run under the mirrors and the outputs (oap, oan, obp, obn) over the cascodes.
 
@@ -17,6 +17,8 @@ The picture is generated. `make layout` runs `layout/hq_int.py`, which builds ev
 The array follows one common-centroid pattern. The upper three rows are written in the script, and the lower three repeat them turned by 180 degrees, so every group of each half has its centroid on the array centre: the two fixed units, which alone carry the code-0 current, the codeb0 units and the binary groups of weight 2, 4 and 8. The codeb0 unit of each half is split into two half units (16u/1u of 4 fingers each, with the full unit's 8u switch), so that it too has two places about the centre. A half unit is drawn as a full unit whose other four fingers are dummies, gates tied to the end source strip, so every slot looks the same. Its live fingers sit on the left in the upper rows and on the right in the lower ones, which the 180-degree turn carries onto each other. The four half units fill the centre of the array, P at upper left and lower right, N at upper right and lower left, where the two single codeb0 units and two dummy slots were before. The script prints every group's centroid offset when it runs, and every group is now within 0.005 um of the centre in both x and y.
 
 The mirror family is interdigitated about the row's axis. Fingers of P and N alternate, the right half repeats the left with P and N exchanged, and the odd finger of each device sits next to the axis. The script prints the centroid offsets when it runs. For the sizes drawn now every mirror device is within 0.6 um of the axis.
+
+The row-end dummies keep each end unit's nearest neighbour exactly as a whole dummy unit would give it (the same switch or source finger at the same spacing, and the well tie where it was), and the dummy rows above and below stay whole. The rest of a whole row-end dummy unit lay 2 um or more from any live device and was dropped, which takes 102 devices out of the extracted core (634 against 736) and out of every filter bench that simulates it. Neither the centroids nor the schematic change.
 
 Wiring is kept symmetric between the halves. In every channel ap and an run side by side, each with a static line on its other side, and the node-B lines over the cascodes are ordered so that each half's line has the same neighbours as its twin.
 
