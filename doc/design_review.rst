@@ -61,7 +61,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - At code 0 the mirror devices are in weak inversion, where a few mV of threshold mismatch gives a signed loss and a DC offset.
      - serious
      - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic. On the extracted core fc0 spread by 4.3%, and THD under mismatch read -35.1 dBc in 1 of 8 samples after three recorded attempts. The fourth, the code law (2 + code) x 192/17 uA (G1), holds it: -37.87 dBc in the worst of 8 samples, fc0 sigma/mean 3.8% (``signoff run`` on f956c94, extracted core, ``doc/notes/thd-under-mismatch.md``).
-     - Existing: ``thd0_mismatch`` (8 samples at tt, met on the extracted core) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), on the extracted core. Not run: the same at ss_cold. The model's spread record (``make record-mismatch``, 100 samples at tt on the extracted core, ``doc/records/mismatch.md``): fc0 sigma/mean 3.93% from the model against 3.82% from 16 transistor samples, whose own model figure is 3.78% (on f956c94; 5.5% and 4.3% under the earlier law on d9330cd). ``make record-mismatch`` also gives THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``): 0 of 32 over -36 dBc, worst -36.07 dBc. Not run: the same at ss_cold.
+     - Existing: ``thd0_mismatch`` (8 samples at tt and ss_hot, met with every leaf extracted) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), which left CI for its CPU budget and run in ``make record-spread`` (``doc/records/spread.md``: 3.86% and 1.50% with every leaf extracted). Not run: the same at ss_cold. The model's spread record (``make record-mismatch``, 100 samples at tt on the extracted core, ``doc/records/mismatch.md``): fc0 sigma/mean 3.93% from the model against 3.82% from 16 transistor samples, whose own model figure is 3.78% (on f956c94; 5.5% and 4.3% under the earlier law on d9330cd). ``make record-mismatch`` also gives THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``): 0 of 32 over -36 dBc, worst -36.07 dBc. Not run: the same at ss_cold.
    * - R11
      - The ff_hot window at code 15 is narrow once V_DSAT comes from the real gm.
      - moderate
@@ -86,7 +86,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - At code 0 each mirror device of the first cut carried 12 uA in 10u/0.13u, deep in weak inversion, where the kit's 2 nm length spread alone moved the threshold by 2.3 mV. Measured: thd0_mismatch -34.2 dBc (3 of 8 samples over -36), fc0 sigma/mean 12% over 16 samples at tt, passband gain 1.8 to 4.1 dB, and dr15 49.57 dB at ff_hot from the short devices' flicker noise.
      - serious
      - Mirror family, taps and CMFF sense devices on 2u/0.3u fingers (the length term falls to 0.5 mV), C cut to 2 x 29.5u x 29.5u to hold fc15, CMFF PMOS mirror on 14u/1.4u fingers for its thermal noise. On the schematic: thd0_mismatch -40.0 dBc, fc0 sigma/mean 4.8%, dr15 50.9 dB at ff_hot. On the extracted core fc0 spreads by 4.3% and dr15 holds at every corner, but thd0_mismatch reads -35.1 dBc in 1 of 8 samples, which stays open (R10). The note ``doc/notes/resized-mirror-family.md`` gives the reasoning and what was tried.
-     - Existing: ``thd0_mismatch`` (unmet, listed), ``fc0_mismatch`` and ``fc15_mismatch`` (stretch, 16 samples at tt) and ``dr15`` at every corner, on the extracted core.
+     - Existing: ``thd0_mismatch`` and ``dr15`` at every corner in ``signoff run``, and ``fc0_mismatch`` and ``fc15_mismatch`` (stretch, 16 samples at tt) in ``make record-spread``, every leaf extracted.
    * - F2
      - The replica's 24 uA floor added to its code-weighted current, so its M2 ran at five times the mirror's current density at code 0 and 1.9 times at code 15. Upper margin -74 mV and DC gain 21 at ff_hot, code 0. Lower margin at m = 1/2 of -9.6 mV at ss_hot and -21 mV at ff_hot, code 15.
      - serious
@@ -156,7 +156,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - The differential output carried a DC offset at code 0 of 4.9 uA rms over the 8 samples of thd0_mismatch (-7.05 uA in sample 3) against 16.8 uA of bias in the output tap, and HD2 followed it: -36.5 dBc at 7.05 uA, -79 dBc at 0.51 uA. That was the thd0_mismatch miss (-35.09 dBc). No bench printed the offset, which a video user needs as a black level.
      - serious
      - An offset bench (``benches/offset.sp``, no input, mean of the last 1 us of a 3 us transient at codes 0 and 15), the per-source analysis of Q1, then the fix: the code law I_B = (2 + code) x 192/17 uA, which doubles the code-0 current and leaves code 15 where it was. thd0_mismatch now reads -37.87 dBc in the worst of 8 samples (sample 6, offset -10.3 uA). The offset itself rose with gm, to 7.75 uA sigma at code 0 against its 2.4 uA stretch budget, which stays open in ``signoff/pending``; at code 15 it is 28.98 uA against 38.4 uA.
-     - Existing: ``thd0_mismatch`` and the stretch rows ``offset0_sigma`` and ``offset15_sigma`` (16 samples at tt) in ``signoff run`` on f956c94, extracted core. ``make record-mismatch`` adds THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``).
+     - Existing: ``thd0_mismatch`` in ``signoff run``, and the stretch rows ``offset0_sigma`` and ``offset15_sigma`` (16 samples at tt) in ``signoff run`` on f956c94 (core extracted) and since in ``make record-spread`` (every leaf extracted: 6.85 uA and 27.03 uA). ``make record-mismatch`` adds THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``).
    * - G2
      - The CMFF leaves about -10 uA of common-mode current at the output pins at code 15 (-9.0 to -12.6 uA at the crossings), while the README said that no DC flows out of the macro.
      - moderate

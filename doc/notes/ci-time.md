@@ -10,7 +10,7 @@ Each figure is one run at tt on the extracted netlists, `signoff sim signoff/hib
 |---|---|---|---|---|
 | lowpass | 4 | 15.0 (1.5 us, 50 ps steps) | 8.3 (1.1 us, 70 ps steps) | shorter and coarser |
 | step | 4 | 10.6 (two runs of 1.5 us) | 3.8 (two runs of 0.5 us) | shorter |
-| wakeup | 4, and 4 more for the planted fault | 5.4 (5.2 us) | 3.7 (2.2 us; the mean of one run at ss_cold and one at tt) | shorter |
+| wakeup | 4, and 4 more for the planted fault | 5.4 (5.2 us) | 1.6 (2.05 us, released at 50 ns; the mean of one run at tt and one at ss_cold, with the row-end dummies of below) | shorter |
 | ac (timed on the flat macro, `signoff/hibquad_macro.toml`) | 4, and 16 samples for two stretch rows | 1.6 | 1.6 | the samples left CI |
 | offset | 4, and 16 samples for two stretch rows | 1.6 | 1.6 | the samples left CI |
 | model | 4, and 4 more for the planted fault | 6.0 | 6.0 | none |
@@ -19,13 +19,17 @@ Each figure is one run at tt on the extracted netlists, `signoff sim signoff/hib
 
 hq_int's own bench (blk_int on the extracted core, `signoff/hq_int.toml`) takes 2.7 CPU-minutes a corner.
 
+## Fewer dummy devices
+
+The first `.ci/run` with the levers above (on e1d8066) took 203 CPU-minutes and 34 minutes of wall time, so we also took out the dummy devices that no live unit sees. At each end of an array row, hq_int and hq_dynbias now draw only what a live unit sees of a dummy unit: its switch at the left end and its first source finger at the right end, at the positions of a whole dummy unit. The rest of a whole dummy unit lay 2 um or more from any live device. The dummy rows above and below hq_int's array stay whole, and neither the centroids nor a schematic change. The extracted hq_int has 634 devices instead of 736 and hq_dynbias 200 instead of 285, so a filter bench simulates 1,633 instead of 1,922. Both leaves are DRC clean and LVS matched again, the macro matches, and the routing shares of every top-level net are unchanged to 0.1 fF.
+
 ## How each shortened deck was checked
 
 Each short deck was run beside its longer one at the four corners on the schematics (`signoff sim` of a scratch configuration with both, `--schematic --samples 0`), and once at tt on the extracted netlists.
 
 - lowpass, 0.1 us of settling instead of 0.5 us: gain_db and reject_db equal to the last printed digit (0.001 dB) at all four corners. Steps of 70 ps instead of 50 ps: gain_db equal, reject_db 0.025 dB higher at every corner (26.508 against 26.483 dB at tt), and 27.859 against 27.834 dB extracted at tt. The 50 ps deck had been within 0.02 dB of 25 ps steps.
 - step, the step at 0.1 us and 0.2 us of final window in a 0.5 us run instead of 0.5 us and 0.5 us in 1.5 us: overshoot within 0.003% at every corner (4.3252 against 4.3223% at ss_hot), and 4.7651 against 4.7658% extracted at tt.
-- wakeup, a 2.2 us run instead of 5.2 us, so that the final window is 1.5 to 2.0 us after release: t_wake and the final value equal to the last printed digit at all four corners, and 302.08 and 259.87 ns extracted at ss_cold and tt, as the 5.2 us deck gives. Coarser steps were tried first and failed (below).
+- wakeup, pd released at 50 ns instead of 200 ns and the run ended 2 us after release instead of 5 us, so that the final window is 1.5 to 2.0 us after release: t_wake and the final value equal to the last printed digit at all four corners on the schematics, and 259.87 ns at tt extracted in both decks. Coarser steps were tried first and failed (below).
 
 ## Rows that left CI
 
@@ -38,4 +42,6 @@ The largest costs left are the lowpass bench, the locked THD samples and the mod
 ## What failed
 
 The first cut of the wakeup lever kept the 5.2 us run and let the steps grow to 5 ns once the release edge had passed. On the schematics t_wake read 1.9 to 5.0 ns late, and extracted at tt 1.6 ns late in 0.81 CPU-minutes instead of 5.4. In the first `.ci/run` on a clean clone (12a71f2) the same deck at ss_cold, extracted, was still running after 17 CPU-minutes, and so was a 2 ns deck beside it after 7, while the 1 ns deck finishes there in 5.2. The larger steps let the extracted filter at ss_cold fall into a long run of rejected steps. That CI run was stopped, and the lever is now the shorter run at 1 ns steps.
+
+The planted fault that holds vbi low (`tests/faults/dynbias_pd_from_pdb.patch`) reruns wake0 at every corner, and its run at ss_cold set the wall time of that first CI run: 652 s, against about 70 s at the other corners. Most of it went in the 200 ns before release, where the faulted filter in power-down took 1,364 time points with many rejected steps. With pd released at 50 ns the same faulted run took 243 s and still fails wake0 (no t_wake, the output dead).
 
