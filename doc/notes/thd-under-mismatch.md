@@ -56,4 +56,6 @@ The 32-sample record of `make record-mismatch` on f956c94 (`doc/records/distorti
 
 The locked row now runs its 8 samples at tt and at ss_hot, where THD at code 0 is weakest. On f956c94 (the core extracted, the other blocks from their schematics) the 8 seeds at ss_hot gave -35.90 dBc in sample 6, a miss. On d0b7ae3, with all four leaves extracted and the codeb0 units split about the array centre, `signoff run signoff/hibquad.toml` (in `make signoff`) gives the worst of 8 at -40.81 dBc at tt and -37.97 dBc at ss_hot, both in sample 6, so the row holds at both corners and left `signoff/pending`.
 
-This is no design change that lowers the distortion. The mismatch draws are made device by device, and the extracted leaves add about 370 devices (every finger its own), so a sample of the same number is another draw of the die than it was on f956c94. The ss_hot margin is 0.47 dB inside the -37.5 dBc target and 1.97 dB inside the limit, and a wider draw at ss_hot has not been run. The mechanism of the sections above (the code-0 offset pulling integrator 2's halves apart) is untouched, so the 32-sample record at ss_hot is the run that would show how thin the margin there is.
+On 3231c99, after the row-end dummies of hq_int and hq_dynbias were drawn lighter (289 extracted devices fewer, no live device and no schematic changed), the same row read -33.29 dBc at ss_hot and -35.33 dBc at tt, again in sample 6, and it is back in `signoff/pending` (the other seven samples: -36.84 to -43.07 dBc at ss_hot). The run was `signoff run signoff/hibquad.toml` in `.ci/run` on a clean clone, stopped after the thd samples were in.
+
+The pass on d0b7ae3 was therefore no design change that lowers the distortion. The mismatch draws are made device by device, and every change of the extracted device list (the leaves extracted, about 370 devices more, every finger its own; the lighter row-end dummies, 289 fewer) makes a sample of the same number another draw of the die. Its ss_hot margin was 0.47 dB inside the -37.5 dBc target, and the draws on either side of it put one sample in eight near or over the limit. The mechanism of the sections above (the code-0 offset pulling integrator 2's halves apart) is untouched. A 32-sample record at ss_hot has not been run.
