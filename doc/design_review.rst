@@ -171,12 +171,12 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - The array was common-centroid only for the binary groups of weight 2, 4 and 8. The codeb0 unit was single in each half, so half P's sat above the array centre and half N's below it (7.1 um and 5.3 um off), and a linear gradient across the array became an offset on every code with bit 0 set that no mismatch sample shows. The fixed units already had two places about the centre each since the code law moved.
      - moderate
      - The codeb0 unit of each half is split into two half units (16u/1u of 4 fingers each, drawn as full units with four dummy fingers, so that every slot looks the same) at the four centre slots, P at upper left and lower right, N at upper right and lower left. The fixed units stay two full units a half, already about the centre. Every group of each half now has its centroid on the array centre, within 0.005 um.
-     - Existing: the centroid offsets that ``layout/hq_int.py`` prints for every group when ``make layout`` runs, and LVS of ``hq_int.toml`` in ``make signoff`` on d0b7ae3.
+     - Existing: the centroid offsets that ``layout/hq_int.py`` prints for every group when ``make layout`` runs, and LVS of ``hq_int.toml`` in ``.ci/run`` on a fresh clone of 79655b7.
    * - G5
      - ``doc/hq_int_layout.md`` gave SIGNOFF PASS for the core's run while ``signoff run signoff/hq_int.toml`` on the same design was SIGNOFF OPEN, with int_dc_gain_half missed.
      - minor
      - Every layout page gives the verdict of the run that its figures come from and names that run: hq_int, hq_cmff, hq_dynbias, hq_bias and the macro each have a page with its results table.
-     - Existing: reading ``doc/hq_int_layout.md``, ``doc/hq_cmff_layout.md``, ``doc/hq_dynbias_layout.md``, ``doc/hq_bias_layout.md`` and ``doc/hibquad_layout.md`` against ``make signoff`` on d0b7ae3.
+     - Existing: reading ``doc/hq_int_layout.md``, ``doc/hq_cmff_layout.md``, ``doc/hq_dynbias_layout.md``, ``doc/hq_bias_layout.md`` and ``doc/hibquad_layout.md`` against ``.ci/run`` on a fresh clone of 79655b7.
    * - Q1
      - None of the plan's offset levers reaches 2.4 uA alone, and HD2 rose twice as fast as the offset between samples, so a second mechanism was at work.
      - serious
@@ -191,12 +191,12 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - The flat macro cannot pass LVS against ``ip/hibquad.sp`` as it is: the leaves' subcircuits and the wire loads have nothing to match, and the leaves' port labels survive flattening, so hq_int's "ap" would join inp to ap2.
      - serious
      - The macro's LVS schematic, ``build/lvs/hibquad.sp``, is written by ``layout/lvs_netlist.py`` (``make macro``) from the top level of ``ip/hibquad.sp`` with no wire loads, followed by the four leaves. ``layout/hibquad.py`` places copies of the leaves that carry no text, and labels only the macro's own pins. ``signoff extract signoff/hibquad_macro.toml hibquad`` was read before the configuration landed: every top-level net has its schematic name and every inner net its instance's (xint1_bp), and no leaf label names a net.
-     - Existing: LVS of ``hibquad_macro.toml`` in ``make signoff`` on d0b7ae3 (SIGNOFF PASS).
+     - Existing: LVS of ``hibquad_macro.toml`` in ``.ci/run`` on a fresh clone of 79655b7 (SIGNOFF PASS).
    * - Q4
      - Top-level wire loads no lower than the flat net's capacitance count each leaf's own node-A wiring twice, which would take fc15 at ss_hot from 30.5 to about 29.5 MHz.
      - moderate
      - The wire loads of ``ip/hibquad.sp`` are each net's routing share, the flat macro's capacitance less what the leaves' own extractions hold on it, with a pair's mutual capacitance counted twice (``layout/wire_loads.py``, with its tests; the table is in ``doc/notes/macro-first-cut.md``). fc15 at ss_hot reads 29.99 MHz from ``hibquad.toml`` with all four leaves extracted and 30.02 MHz from the flat macro, 0.09% apart.
-     - Existing: fc15 at ss_hot of both configurations in ``make signoff`` on d0b7ae3.
+     - Existing: fc15 at ss_hot of both configurations in ``.ci/run`` on a fresh clone of 79655b7 (29.99 and 30.02 MHz).
    * - Q5
      - Neither third-order tap assignment with today's core meets the rows: about 8 mW at tt, or a -3 dB point of 23.0 MHz at ss_hot with the biquad at 1.4 times full scale, or 15% step overshoot.
      - serious

@@ -184,7 +184,7 @@ The views handed over are these:
 | Model, `model/` | the filter model and its bench |
 | This datasheet | |
 
-The macro is DRC clean, its flat layout matches the LVS netlist, and its LEF passes its check (`signoff run signoff/hibquad_macro.toml` in `make signoff` on d0b7ae3, SIGNOFF PASS). Each leaf is DRC clean and LVS matched in its own configuration in the same run.
+The macro is DRC clean, its flat layout matches the LVS netlist, and its LEF passes its check (`signoff run signoff/hibquad_macro.toml` in `.ci/run` on a fresh clone of 79655b7, SIGNOFF PASS). Each leaf is DRC clean and LVS matched in its own configuration in the same run.
 
 ## Plots
 

@@ -34,7 +34,7 @@ The LEF has CLASS BLOCK, the macro's size, a PORT for every pin on its metal and
 
 ## Results
 
-From `signoff run signoff/hibquad_macro.toml` in `make signoff` on commit d0b7ae3, verdict SIGNOFF PASS: DRC finds no error in the kit's deck, the flat macro matches `build/lvs/hibquad.sp`, the LEF passes its check, and fc15_macro holds at every corner. fc15_macro is the ac bench's cutoff at code 15 on the flat extracted macro, every leaf and every top-level wire extracted together.
+From `signoff run signoff/hibquad_macro.toml` in `.ci/run` on a fresh clone of 79655b7 (`make signoff` on d0b7ae3 gave the same figures), verdict SIGNOFF PASS: DRC finds no error in the kit's deck, the flat macro matches `build/lvs/hibquad.sp`, the LEF passes its check, and fc15_macro holds at every corner. fc15_macro is the ac bench's cutoff at code 15 on the flat extracted macro, every leaf and every top-level wire extracted together.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|

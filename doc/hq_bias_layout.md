@@ -21,7 +21,7 @@ The bias block is drawn in 70.42 x 18.56 um. The vbp diode runs along the top in
 
 ## Results
 
-From `signoff run signoff/hq_bias.toml` in `make signoff` on commit d0b7ae3, verdict SIGNOFF PASS: DRC finds no error, LVS matches `ip/hq_bias.sp` (23 devices, 14 ports), and the row of our own holds at every corner. vbp_settle is the time from power-down release at code 0 until vbp stays within 1% of its final value, in the whole filter with the extracted hq_bias and the other blocks from their schematics (blk_bias). Its budget is under a third of the filter's 700 ns wake-up budget.
+From `signoff run signoff/hq_bias.toml` in `.ci/run` on a fresh clone of 79655b7 (`make signoff` on d0b7ae3 gave the same figures), verdict SIGNOFF PASS: DRC finds no error, LVS matches `ip/hq_bias.sp` (23 devices, 14 ports), and the row of our own holds at every corner. vbp_settle is the time from power-down release at code 0 until vbp stays within 1% of its final value, in the whole filter with the extracted hq_bias and the other blocks from their schematics (blk_bias). Its budget is under a third of the filter's 700 ns wake-up budget.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|

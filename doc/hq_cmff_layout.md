@@ -32,7 +32,7 @@ The four output lines run in the order obp, oap, oan, obn at 0.8 um, so that eac
 
 ## Results
 
-From `signoff run signoff/hq_cmff.toml` in `make signoff` on commit d0b7ae3, verdict SIGNOFF PASS: DRC finds no error in the kit's deck, LVS matches `ip/hq_cmff.sp`, and the row of our own holds at every corner on the extracted stage. cmff_resid15 is the larger magnitude of the two tap pairs' residual common-mode currents at code 15 (blk_cmff), with the integrator, hq_bias and hq_dynbias from their schematics.
+From `signoff run signoff/hq_cmff.toml` in `.ci/run` on a fresh clone of 79655b7 (`make signoff` on d0b7ae3 gave the same figures), verdict SIGNOFF PASS: DRC finds no error in the kit's deck, LVS matches `ip/hq_cmff.sp`, and the row of our own holds at every corner on the extracted stage. cmff_resid15 is the larger magnitude of the two tap pairs' residual common-mode currents at code 15 (blk_cmff), with the integrator, hq_bias and hq_dynbias from their schematics.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|

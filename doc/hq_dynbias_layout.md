@@ -23,7 +23,7 @@ Every unit sums into vbi, so the array needs no common centroid, only the surrou
 
 ## Results
 
-From `signoff run signoff/hq_dynbias.toml` in `make signoff` on commit d0b7ae3, verdict SIGNOFF PASS: DRC finds no error, LVS matches `ip/hq_dynbias.sp`, and the row of our own holds at every corner. dynbias_dc_gain is the integrator's DC gain at m = 0, worst code, with the extracted replica setting vbi for the schematic integrator (blk_int).
+From `signoff run signoff/hq_dynbias.toml` in `.ci/run` on a fresh clone of 79655b7 (`make signoff` on d0b7ae3 gave the same figures), verdict SIGNOFF PASS: DRC finds no error, LVS matches `ip/hq_dynbias.sp`, and the row of our own holds at every corner. dynbias_dc_gain is the integrator's DC gain at m = 0, worst code, with the extracted replica setting vbi for the schematic integrator (blk_int).
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|

@@ -32,7 +32,7 @@ Every port leaves on a Metal4 stub that ends on the bottom edge (y = 0), where t
 
 ## Results
 
-From `signoff run signoff/hq_int.toml` in `make signoff` on commit d0b7ae3, which judges the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF OPEN: DRC, LVS and the planted layout fault pass, and int_dc_gain_half is missed at ff_hot and stands in `signoff/pending`. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
+From `signoff run signoff/hq_int.toml` in `.ci/run` on a fresh clone of 79655b7 (`make signoff` on d0b7ae3 gave the same figures), which judges the extracted core alone (kind analog, capacitance extracted by Magic), verdict SIGNOFF OPEN: DRC, LVS and the planted layout fault pass, and int_dc_gain_half is missed at ff_hot and stands in `signoff/pending`. The integrator figures come from the blk_int bench on that extracted netlist. The DC gain at m = 1/2 is the worst over the 16 codes.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
