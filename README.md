@@ -35,57 +35,53 @@ The filter is judged by `signoff run signoff/hibquad.toml`, which simulates ever
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Cutoff at code 15, after extraction | at least 24 | 42.92 | 42.54 | 30.33 | 40.18 | ss_hot | +6.33 | MHz | extracted |
-| Cutoff at code 15, after extraction | at least 24 | 45.77 | 45.16 | 32.18 | 43.07 | ss_hot | +8.18 | MHz | schematic |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.92 | 42.54 | 30.33 | 40.18 | ss_hot | +0.333 | MHz | extracted |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.77 | 45.16 | 32.18 | 43.07 | ss_hot | +2.18 | MHz | schematic |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.744 | 3.71 | 3.721 | 3.635 | ff_hot | +0.635 |  | extracted |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.722 | 3.694 | 3.7 | 3.606 | ff_hot | +0.606 |  | schematic |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.55 | -45.01 | -42.99 | -48.96 | ss_hot | +6.99 | dBc | extracted |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.19 | -45.6 | -43.58 | -49.49 | ss_hot | +7.58 | dBc | schematic |
-| THD at code 0 under mismatch | at most -36 | -37.87 |  |  |  | tt | +1.87 | dBc | extracted |
-| THD at code 0 under mismatch | at most -36 | -43.91 |  |  |  | tt | +7.91 | dBc | schematic |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.48 | 52.29 | 52.39 | 51.06 | ff_hot | +1.06 | dB | extracted |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.32 | 52.15 | 52.24 | 50.88 | ff_hot | +0.879 | dB | schematic |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.48 | 52.29 | 52.39 | 51.06 | ff_hot | -4.94 | dB | extracted |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.32 | 52.15 | 52.24 | 50.88 | ff_hot | -5.12 | dB | schematic |
+| Cutoff at code 15, after extraction | at least 24 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | +5.99 | MHz | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +8.07 | MHz | schematic |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | -0.00972 | MHz | extracted |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +2.07 | MHz | schematic |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.74 | 3.706 | 3.717 | 3.63 | ff_hot | +0.63 |  | extracted |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.717 | 3.69 | 3.694 | 3.597 | ff_hot | +0.597 |  | schematic |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.42 | -44.9 | -42.87 | -48.88 | ss_hot | +6.87 | dBc | extracted |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.17 | -45.58 | -43.57 | -49.5 | ss_hot | +7.57 | dBc | schematic |
+| THD at code 0 under mismatch | at most -36 | -35.33 |  | -33.29 |  | ss_hot | -2.71 | dBc | extracted |
+| THD at code 0 under mismatch | at most -36 | -42.06 |  | -39.68 |  | ss_hot | +3.68 | dBc | schematic |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | extracted |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | +0.888 | dB | schematic |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | -4.92 | dB | extracted |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | -5.11 | dB | schematic |
 | Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | extracted |
 | Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | schematic |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 255.9 | 297.1 | 314.3 | 212.4 | ss_hot | +686 | ns | extracted |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 245.6 | 286 | 300.7 | 199.6 | ss_hot | +699 | ns | schematic |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 259.9 | 302.1 | 319.2 | 215.9 | ss_hot | +681 | ns | extracted |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 244.5 | 284.1 | 299.3 | 198.9 | ss_hot | +701 | ns | schematic |
 | Supply current in power-down | at most 3 |  |  |  | 2.147 | ff_hot | +0.853 | uA | extracted |
-| Supply current in power-down | at most 3 |  |  |  | 2.149 | ff_hot | +0.851 | uA | schematic |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.79 |  |  |  | tt | +2.79 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.43 |  |  |  | tt | +1.43 | dB | schematic |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.512 | 2.478 | 2.261 | 2.302 | ss_hot | +0.361 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.512 | 2.478 | 2.261 | 2.302 | ss_hot | +0.361 | dB | schematic |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.663 | 4.799 | 4.441 | 4.26 | ss_cold | +5.2 | % | extracted |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.53 | 4.669 | 4.314 | 4.155 | ss_cold | +5.33 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 | 0.6822 | 0.6574 | 0.6369 | 0.6923 | ff_hot | +4.31 | % | model, extracted blocks |
-| Model against transistors, cutoff at every code | at most 5 | 0.2708 | 0.2433 | 0.2715 | 0.3498 | ff_hot | +4.65 | % | model, schematic blocks |
-| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.03815 |  |  |  | tt | +0.0118 |  | extracted |
-| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.02869 |  |  |  | tt | +0.0213 |  | schematic |
-| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01597 |  |  |  | tt | +0.034 |  | extracted |
-| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01066 |  |  |  | tt | +0.0393 |  | schematic |
-| Output offset at code 0, sigma of 16 samples (stretch) | at most 2.4 | 7.746 |  |  |  | tt | -5.35 | uA | extracted |
-| Output offset at code 0, sigma of 16 samples (stretch) | at most 2.4 | 6.319 |  |  |  | tt | -3.92 | uA | schematic |
-| Output offset at code 15, sigma of 16 samples (stretch) | at most 38.4 | 28.98 |  |  |  | tt | +9.42 | uA | extracted |
-| Output offset at code 15, sigma of 16 samples (stretch) | at most 38.4 | 23.4 |  |  |  | tt | +15 | uA | schematic |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.21 | 42.8 | 30.52 | 40.45 | ss_hot | +6.52 | MHz | model, extracted blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.89 | 45.26 | 32.27 | 43.22 | ss_hot | +8.27 | MHz | model, schematic blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.543 | 2.507 | 2.315 | 2.416 | ss_hot | +0.415 | dB | model, extracted blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.543 | 2.507 | 2.315 | 2.416 | ss_hot | +0.415 | dB | model, schematic blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.49 | 52.31 | 52.39 | 51.06 | ff_hot | +1.06 | dB | model, extracted blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.32 | 52.15 | 52.24 | 50.9 | ff_hot | +0.898 | dB | model, schematic blocks |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.74 | 43.58 | 31.19 | 41.05 | ss_hot | +7.19 | MHz | extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.5 | 46.13 | 33 | 43.85 | ss_hot | +9 | MHz | schematic |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.97 | 62.04 | 36.67 | 33.71 | ff_hot | +13.7 |  | extracted |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.97 | 62.04 | 36.67 | 33.71 | ff_hot | +13.7 |  | schematic |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | extracted |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | schematic |
+| Supply current in power-down | at most 3 |  |  |  | 2.153 | ff_hot | +0.847 | uA | schematic |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.86 |  |  |  | tt | +2.86 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.51 |  |  |  | tt | +1.51 | dB | schematic |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | schematic |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.765 | 4.897 | 4.551 | 4.339 | ss_cold | +5.1 | % | extracted |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.539 | 4.678 | 4.325 | 4.159 | ss_cold | +5.32 | % | schematic |
+| Model against transistors, cutoff at every code | at most 5 | 0.6469 | 0.619 | 0.6133 | 0.6722 | ff_hot | +4.33 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2687 | 0.2431 | 0.2671 | 0.346 | ff_hot | +4.65 | % | model, schematic blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 42.66 | 42.31 | 30.16 | 39.91 | ss_hot | +6.16 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.73 | 45.13 | 32.16 | 43.06 | ss_hot | +8.16 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, schematic blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.33 | 52.15 | 52.25 | 50.91 | ff_hot | +0.907 | dB | model, schematic blocks |
+| Cutoff at code 15, the whole macro extracted | at least 24 | 42.4 | 42.11 | 30.02 | 39.61 | ss_hot | +6.02 | MHz | whole macro extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.63 | 43.49 | 31.11 | 40.93 | ss_hot | +7.11 | MHz | extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.38 | 46.04 | 32.92 | 43.73 | ss_hot | +8.92 | MHz | schematic |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | extracted |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | schematic |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | extracted |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | schematic |
+| Residual common-mode current of the worse tap pair at code 15, extracted | at most 40 | 15.14 | 22.8 | 29.32 | 5.763 | ss_hot | +10.7 | uA | extracted |
+| Integrator DC gain on the extracted replica's vbi, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 | A/A | extracted |
+| vbp within 1% of its final value after power-down release, code 0 | at most 200 | 105.5 | 109.2 | 124.2 | 101.1 | ss_hot | +75.8 | ns | extracted |
 <!-- results: end -->
 
-Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit f956c94. hibquad is SIGNOFF PASS: its 15 rows hold at every corner on the extracted core, and both of its planted faults are caught. THD at code 0 under mismatch reads -37.87 dBc in the worst of its 8 samples (sample 6; the other seven -42.2 to -46.7 dBc), after the code law was moved to (2 + code) x 192/17 uA (`doc/notes/thd-under-mismatch.md`). Over 32 samples of the same benches (`make record-mismatch` on f956c94, `doc/records/distortion.md`), 0 samples are over -36 dBc and 1 is over the -37.5 dBc design target: sample 12 at -36.07 dBc, with the largest code-0 offset of the 32 (-19.5 uA). hq_int is SIGNOFF OPEN, so the core is not signed off: its own row int_dc_gain_half reads 14.96 at ff_hot, open after seven recorded attempts and listed in `signoff/pending`. Of the stretch rows, the 56 dB dynamic range and the code-0 output offset (7.75 uA sigma against 2.4 uA, also listed in `signoff/pending`) are missed, and the others are met.
+Runs: `.ci/run` on a fresh clone of 79655b7 (`make signoff`, every configuration in `signoff/` side by side; 24 min wall and 164 CPU-minutes on 8 cores) and `make schematic` on 79655b7. hibquad is SIGNOFF OPEN, so the filter is not signed off: 14 of its 15 rows hold at every corner with every leaf extracted, and both planted faults are caught. THD at code 0 under mismatch misses in sample 6 of its 8 samples, -35.33 dBc at tt and -33.29 dBc at ss_hot (the other seven read -39.35 to -47.06 dBc at tt and -36.84 to -43.07 dBc at ss_hot), and stands in `signoff/pending`. The mismatch draws are made device by device, so every change of the extracted device list draws other dies: the same row met its limit on d0b7ae3 (-37.97 dBc at ss_hot) and missed on f956c94 (-35.90 dBc), and it sits on its limit in about one sample of eight (`doc/notes/thd-under-mismatch.md`). hq_int is SIGNOFF OPEN too: its own row int_dc_gain_half reads 14.95 at ff_hot, open after seven recorded attempts. hq_cmff, hq_dynbias, hq_bias and hibquad_macro are SIGNOFF PASS. The cutoff at code 15 on the flat extracted macro, 30.02 MHz at ss_hot, is within 0.09% of the 29.99 MHz of `signoff/hibquad.toml`. Of the stretch rows, the 30 MHz cutoff (29.99 MHz at ss_hot) and the 56 dB dynamic range are missed. The spread rows under mismatch are recorded by `make record-spread` (`doc/records/spread.md`), where the code-0 output offset misses its 2.4 uA and the others are met.
 
 Every leaf is drawn, and each is also signed off alone by its own configuration (DRC, LVS and one row of its own on its extracted netlist): `signoff/hq_int.toml` (the integrator's unity-gain frequency at code 15 and its DC gain), `signoff/hq_cmff.toml` (the tap pairs' common-mode residual at code 15), `signoff/hq_dynbias.toml` (the integrator's DC gain on the extracted replica's vbi) and `signoff/hq_bias.toml` (the settling of vbp after power-down release). Their figures are in `doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md` and `doc/hq_bias_layout.md`. The macro is assembled from them and signed off whole by `signoff/hibquad_macro.toml`: DRC, LVS of the flat macro, its LEF, and the cutoff at code 15 on the flat extracted macro (`doc/hibquad_layout.md`). The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 

@@ -28,7 +28,7 @@ hibquad is a fully differential, second-order, current-mode low-pass filter for 
 
 H(s) = 1.4 w0^2 / (s^2 + 1.4 w0 s + w0^2), with w0 = gm_u/C_eff of one integrator, so H(0) = +1.4 (+2.92 dB) and Q = 0.714. The cutoff, 3 dB below the gain at 100 kHz, is 1.010 w0/2pi. The integrators' own loss (a DC gain of 21.6 to 35.9 at code 15) takes 0.38 to 0.61 dB off H(0) and up to 0.021 off Q (model bench), which the results table shows as a passband gain of 2.26 to 2.51 dB. The cutoff at code 0 is 11.46 MHz at tt and 8.15 MHz at ss_hot (ac bench, extracted core).
 
-Figure `response.png` shows the response at all 16 codes at tt, and `fc_code.png` the cutoff against code at the four sign-off corners, from the ac bench (markers) and from the filter model (lines). Both come from `signoff run signoff/hibquad.toml` on commit f956c94 with the extracted core in both integrators.
+Figure `response.png` shows the response at all 16 codes at tt, and `fc_code.png` the cutoff against code at the four sign-off corners, from the ac bench (markers) and from the filter model (lines). Both come from `signoff run signoff/hibquad.toml` in `.ci/run` on a fresh clone of 79655b7, with every leaf extracted.
 
 ![response](response.png)
 
@@ -41,57 +41,53 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Cutoff at code 15, after extraction | at least 24 | 42.92 | 42.54 | 30.33 | 40.18 | ss_hot | +6.33 | MHz | extracted |
-| Cutoff at code 15, after extraction | at least 24 | 45.77 | 45.16 | 32.18 | 43.07 | ss_hot | +8.18 | MHz | schematic |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.92 | 42.54 | 30.33 | 40.18 | ss_hot | +0.333 | MHz | extracted |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.77 | 45.16 | 32.18 | 43.07 | ss_hot | +2.18 | MHz | schematic |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.744 | 3.71 | 3.721 | 3.635 | ff_hot | +0.635 |  | extracted |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.722 | 3.694 | 3.7 | 3.606 | ff_hot | +0.606 |  | schematic |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.55 | -45.01 | -42.99 | -48.96 | ss_hot | +6.99 | dBc | extracted |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.19 | -45.6 | -43.58 | -49.49 | ss_hot | +7.58 | dBc | schematic |
-| THD at code 0 under mismatch | at most -36 | -37.87 |  |  |  | tt | +1.87 | dBc | extracted |
-| THD at code 0 under mismatch | at most -36 | -43.91 |  |  |  | tt | +7.91 | dBc | schematic |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.48 | 52.29 | 52.39 | 51.06 | ff_hot | +1.06 | dB | extracted |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.32 | 52.15 | 52.24 | 50.88 | ff_hot | +0.879 | dB | schematic |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.48 | 52.29 | 52.39 | 51.06 | ff_hot | -4.94 | dB | extracted |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.32 | 52.15 | 52.24 | 50.88 | ff_hot | -5.12 | dB | schematic |
+| Cutoff at code 15, after extraction | at least 24 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | +5.99 | MHz | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +8.07 | MHz | schematic |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | -0.00972 | MHz | extracted |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +2.07 | MHz | schematic |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.74 | 3.706 | 3.717 | 3.63 | ff_hot | +0.63 |  | extracted |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.717 | 3.69 | 3.694 | 3.597 | ff_hot | +0.597 |  | schematic |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.42 | -44.9 | -42.87 | -48.88 | ss_hot | +6.87 | dBc | extracted |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.17 | -45.58 | -43.57 | -49.5 | ss_hot | +7.57 | dBc | schematic |
+| THD at code 0 under mismatch | at most -36 | -35.33 |  | -33.29 |  | ss_hot | -2.71 | dBc | extracted |
+| THD at code 0 under mismatch | at most -36 | -42.06 |  | -39.68 |  | ss_hot | +3.68 | dBc | schematic |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | extracted |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | +0.888 | dB | schematic |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | -4.92 | dB | extracted |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | -5.11 | dB | schematic |
 | Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | extracted |
 | Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | schematic |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 255.9 | 297.1 | 314.3 | 212.4 | ss_hot | +686 | ns | extracted |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 245.6 | 286 | 300.7 | 199.6 | ss_hot | +699 | ns | schematic |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 259.9 | 302.1 | 319.2 | 215.9 | ss_hot | +681 | ns | extracted |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 244.5 | 284.1 | 299.3 | 198.9 | ss_hot | +701 | ns | schematic |
 | Supply current in power-down | at most 3 |  |  |  | 2.147 | ff_hot | +0.853 | uA | extracted |
-| Supply current in power-down | at most 3 |  |  |  | 2.149 | ff_hot | +0.851 | uA | schematic |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.79 |  |  |  | tt | +2.79 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.43 |  |  |  | tt | +1.43 | dB | schematic |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.512 | 2.478 | 2.261 | 2.302 | ss_hot | +0.361 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.512 | 2.478 | 2.261 | 2.302 | ss_hot | +0.361 | dB | schematic |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.663 | 4.799 | 4.441 | 4.26 | ss_cold | +5.2 | % | extracted |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.53 | 4.669 | 4.314 | 4.155 | ss_cold | +5.33 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 | 0.6822 | 0.6574 | 0.6369 | 0.6923 | ff_hot | +4.31 | % | model, extracted blocks |
-| Model against transistors, cutoff at every code | at most 5 | 0.2708 | 0.2433 | 0.2715 | 0.3498 | ff_hot | +4.65 | % | model, schematic blocks |
-| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.03815 |  |  |  | tt | +0.0118 |  | extracted |
-| Cutoff at code 0 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.02869 |  |  |  | tt | +0.0213 |  | schematic |
-| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01597 |  |  |  | tt | +0.034 |  | extracted |
-| Cutoff at code 15 under mismatch, sigma over mean of 16 samples (stretch) | at most 0.05 | 0.01066 |  |  |  | tt | +0.0393 |  | schematic |
-| Output offset at code 0, sigma of 16 samples (stretch) | at most 2.4 | 7.746 |  |  |  | tt | -5.35 | uA | extracted |
-| Output offset at code 0, sigma of 16 samples (stretch) | at most 2.4 | 6.319 |  |  |  | tt | -3.92 | uA | schematic |
-| Output offset at code 15, sigma of 16 samples (stretch) | at most 38.4 | 28.98 |  |  |  | tt | +9.42 | uA | extracted |
-| Output offset at code 15, sigma of 16 samples (stretch) | at most 38.4 | 23.4 |  |  |  | tt | +15 | uA | schematic |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.21 | 42.8 | 30.52 | 40.45 | ss_hot | +6.52 | MHz | model, extracted blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.89 | 45.26 | 32.27 | 43.22 | ss_hot | +8.27 | MHz | model, schematic blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.543 | 2.507 | 2.315 | 2.416 | ss_hot | +0.415 | dB | model, extracted blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.543 | 2.507 | 2.315 | 2.416 | ss_hot | +0.415 | dB | model, schematic blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.49 | 52.31 | 52.39 | 51.06 | ff_hot | +1.06 | dB | model, extracted blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.32 | 52.15 | 52.24 | 50.9 | ff_hot | +0.898 | dB | model, schematic blocks |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.74 | 43.58 | 31.19 | 41.05 | ss_hot | +7.19 | MHz | extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.5 | 46.13 | 33 | 43.85 | ss_hot | +9 | MHz | schematic |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.97 | 62.04 | 36.67 | 33.71 | ff_hot | +13.7 |  | extracted |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.97 | 62.04 | 36.67 | 33.71 | ff_hot | +13.7 |  | schematic |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | extracted |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.67 | 42.58 | 23.19 | 14.96 | ff_hot | -5.04 |  | schematic |
+| Supply current in power-down | at most 3 |  |  |  | 2.153 | ff_hot | +0.847 | uA | schematic |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.86 |  |  |  | tt | +2.86 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.51 |  |  |  | tt | +1.51 | dB | schematic |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | schematic |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.765 | 4.897 | 4.551 | 4.339 | ss_cold | +5.1 | % | extracted |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.539 | 4.678 | 4.325 | 4.159 | ss_cold | +5.32 | % | schematic |
+| Model against transistors, cutoff at every code | at most 5 | 0.6469 | 0.619 | 0.6133 | 0.6722 | ff_hot | +4.33 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2687 | 0.2431 | 0.2671 | 0.346 | ff_hot | +4.65 | % | model, schematic blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 42.66 | 42.31 | 30.16 | 39.91 | ss_hot | +6.16 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.73 | 45.13 | 32.16 | 43.06 | ss_hot | +8.16 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, schematic blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.33 | 52.15 | 52.25 | 50.91 | ff_hot | +0.907 | dB | model, schematic blocks |
+| Cutoff at code 15, the whole macro extracted | at least 24 | 42.4 | 42.11 | 30.02 | 39.61 | ss_hot | +6.02 | MHz | whole macro extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.63 | 43.49 | 31.11 | 40.93 | ss_hot | +7.11 | MHz | extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.38 | 46.04 | 32.92 | 43.73 | ss_hot | +8.92 | MHz | schematic |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | extracted |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | schematic |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | extracted |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | schematic |
+| Residual common-mode current of the worse tap pair at code 15, extracted | at most 40 | 15.14 | 22.8 | 29.32 | 5.763 | ss_hot | +10.7 | uA | extracted |
+| Integrator DC gain on the extracted replica's vbi, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 | A/A | extracted |
+| vbp within 1% of its final value after power-down release, code 0 | at most 200 | 105.5 | 109.2 | 124.2 | 101.1 | ss_hot | +75.8 | ns | extracted |
 <!-- results: end -->
 
-Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signoff/hq_int.toml`) and `make schematic`, both on commit f956c94. hibquad is SIGNOFF PASS: every row holds at every corner on the extracted core, THD at code 0 under mismatch included (-37.87 dBc in the worst of 8 samples), and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.96 at ff_hot, open after seven recorded attempts. Of the stretch rows, the 56 dB dynamic range and the code-0 output offset are missed, and the others are met. `signoff/pending` lists every open item.
+Runs: `.ci/run` on a fresh clone of 79655b7 (`make signoff`) and `make schematic` on 79655b7. hibquad is SIGNOFF OPEN: every row holds at every corner with every leaf extracted except THD at code 0 under mismatch, which misses in 1 of its 8 samples (-35.33 dBc at tt, -33.29 dBc at ss_hot) and stands in `signoff/pending`, and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.95 at ff_hot, open after seven recorded attempts. The other leaves and the macro are SIGNOFF PASS. Of the stretch rows, the 30 MHz cutoff and the 56 dB dynamic range are missed, and the spread rows are in `doc/records/spread.md`. `signoff/pending` lists every open item.
 
 ## Cutoff over temperature, supply and process
 
@@ -111,7 +107,7 @@ Runs: `make signoff` (`signoff run signoff/hibquad.toml` and `signoff run signof
 
 ## Noise
 
-Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. Node A2 carries the most, because its noise reaches the input with the weight (s + 1.4)/1, and the output tap the least. The total of the transistor noise bench is drawn over the model's total, and the two dynamic ranges agree within 0.02 dB at every corner (51.49 and 51.48 dB at tt, 51.06 and 51.06 dB at ff_hot, `signoff run` on f956c94, extracted core). The bias blocks' noise reaches both halves alike, so it is common mode and under 0.01% of the output noise.
+Figure `noise15.png` shows the output current noise at code 15 and tt. The filter model splits it by the node where each source enters: A1 (which includes the input source's resistors), A2 and the output, with the bias blocks' noise at all three nodes collected into one bias curve. Node A2 carries the most, because its noise reaches the input with the weight (s + 1.4)/1, and the output tap the least. The total of the transistor noise bench is drawn over the model's total, and the two dynamic ranges agree within 0.01 dB at every corner (51.50 and 51.50 dB at tt, 51.08 and 51.08 dB at ff_hot, `signoff run` in `.ci/run` on 79655b7, every leaf extracted). The bias blocks' noise reaches both halves alike, so it is common mode and under 0.01% of the output noise.
 
 ![output noise at code 15](noise15.png)
 
@@ -143,16 +139,16 @@ Figure `wakeup0.png` shows the differential output current at code 0 with the fu
 
 `model/hibquad.py` states each integrator by its node-A admittance (a signed loss conductance g and C_eff), its taps (gm, node-B pole and zero) and the noise current that each group of devices (mirror family, array, CMFF, bias, passives, the bench's source) puts into its node, and closes the two into H(s) = G_b2 G_a1 / ((Y1 + G_b1) Y2 + G_a1 G_a2). Every parameter is read at the same corner from the node runs of `benches/model/nodes.sp`: the whole filter, one node A driven and the other held at zero differential AC voltage by 1 F, which is open at DC. Each node so sees its own CMFF stage, every output that lands on it, the top-level wire loads and, at A1, the bench's source.
 
-| Parameter, code 15, extracted core | tt | ss_cold | ss_hot | ff_hot |
+| Parameter, code 15, every leaf extracted | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| C_eff at A1 (pF) | 6.47 | 6.95 | 7.06 | 6.03 |
-| C_eff at A2 (pF) | 6.27 | 6.75 | 6.87 | 5.83 |
-| Integrator 1 DC gain, gm_u/g | 34.7 | 35.9 | 23.0 | 21.6 |
-| Tap-a pole (GHz) | 4.0 | 4.3 | 3.1 | 3.5 |
-| Q | 0.705 | 0.707 | 0.696 | 0.693 |
-| Cutoff, model against ac bench | +0.68% | +0.62% | +0.62% | +0.68% |
+| C_eff at A1 (pF) | 6.55 | 7.03 | 7.15 | 6.11 |
+| C_eff at A2 (pF) | 6.35 | 6.83 | 6.95 | 5.91 |
+| Integrator 1 DC gain, gm_u/g | 34.5 | 35.8 | 22.9 | 21.6 |
+| Tap-a pole (GHz) | 4.4 | 4.7 | 3.5 | 3.9 |
+| Q | 0.706 | 0.707 | 0.697 | 0.694 |
+| Cutoff, model against ac bench | +0.61% | +0.57% | +0.57% | +0.65% |
 
-The figures come from the model bench of the same `signoff run` on commit f956c94 (`spec/model/CORNER/model.csv`). The model is high by 0.44 to 0.69% at every code and corner, well inside the 5% of model_fc.
+The figures come from the model bench of the same `signoff run` in `.ci/run` on 79655b7 (`spec/model/CORNER/model.csv`). The model is high by 0.39 to 0.67% at every code and corner, well inside the 5% of model_fc.
 
 ## Layout
 
