@@ -134,9 +134,10 @@ record-spread: macro
 	@start=$$(date +%s); status=0; $(RECORD_SPREAD) > build/records/spread.log 2>&1 || status=$$?; \
 	  wall=$$(( $$(date +%s) - start )); [ $$status -le 1 ] && [ -s build/records/spread/spec/table.md ] \
 	  || { tail -n 20 build/records/spread.log; exit 1; }; \
+	  commit=$$(git describe --always --dirty); \
 	  { echo "# Spread under mismatch"; echo; \
 	    echo "The stretch rows that read a sigma over 16 fixed-seed mismatch samples at tt (the cutoff at codes 0 and 15, and the output offset at codes 0 and 15) are no longer in CI: they took 32 of the filter's runs, and CI must fit its CPU budget on a machine with two cores. They gate nothing, so \`make record-spread\` runs them from \`benches/spread.toml\` and writes this page. Every leaf is simulated from its extracted layout."; echo; \
-	    echo "Written by \`make record-spread\` on commit $$(git describe --always --dirty), which ran (exit status $$status, $$(( wall / 60 )) min wall):"; echo; \
+	    echo "Written by \`make record-spread\` on commit $$commit, which ran (exit status $$status, $$(( wall / 60 )) min wall):"; echo; \
 	    echo '```'; echo "$(RECORD_SPREAD)"; echo '```'; echo; \
 	    cat build/records/spread/spec/table.md; } > doc/records/spread.md
 	@cat doc/records/spread.md

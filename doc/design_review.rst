@@ -61,7 +61,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - At code 0 the mirror devices are in weak inversion, where a few mV of threshold mismatch gives a signed loss and a DC offset.
      - serious
      - In the first cut (10u/0.13u devices) the current error was about 10% a sigma, THD under mismatch reached -34.2 dBc in the worst of 8 samples at tt, and fc0 spread by 12% (sigma/mean, 16 samples). The mirror family now uses 2u/0.3u fingers (F1), which gives -40.0 dBc and 4.8% on the schematic. On the extracted core fc0 spread by 4.3%, and THD under mismatch read -35.1 dBc in 1 of 8 samples after three recorded attempts. The fourth, the code law (2 + code) x 192/17 uA (G1), holds it: -37.87 dBc in the worst of 8 samples, fc0 sigma/mean 3.8% (``signoff run`` on f956c94, extracted core, ``doc/notes/thd-under-mismatch.md``).
-     - Existing: ``thd0_mismatch`` (8 samples at tt and ss_hot; with every leaf extracted one sample of eight misses, listed in ``signoff/pending``) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), which left CI for its CPU budget and run in ``make record-spread`` (``doc/records/spread.md``: 3.86% and 1.50% with every leaf extracted). Not run: the same at ss_cold. The model's spread record (``make record-mismatch``, 100 samples at tt on the extracted core, ``doc/records/mismatch.md``): fc0 sigma/mean 3.93% from the model against 3.82% from 16 transistor samples, whose own model figure is 3.78% (on f956c94; 5.5% and 4.3% under the earlier law on d9330cd). ``make record-mismatch`` also gives THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``): 0 of 32 over -36 dBc, worst -36.07 dBc. Not run: the same at ss_cold.
+     - Existing: ``thd0_mismatch`` (8 samples at tt and ss_hot; with every leaf extracted one sample of eight misses, listed in ``signoff/pending``) and the stretch rows ``fc0_mismatch`` and ``fc15_mismatch`` (ac, 16 samples at tt, sigma/mean at most 0.05), which left CI for its CPU budget and run in ``make record-spread`` (``doc/records/spread.md``: 4.33% and 1.55% with every leaf extracted). Not run: the same at ss_cold. The model's spread record (``make record-mismatch``, 100 samples at tt on the extracted core, ``doc/records/mismatch.md``): fc0 sigma/mean 3.93% from the model against 3.82% from 16 transistor samples, whose own model figure is 3.78% (on f956c94; 5.5% and 4.3% under the earlier law on d9330cd). ``make record-mismatch`` also gives THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``): 0 of 32 over -36 dBc, worst -36.07 dBc. Not run: the same at ss_cold.
    * - R11
      - The ff_hot window at code 15 is narrow once V_DSAT comes from the real gm.
      - moderate
@@ -156,7 +156,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - The differential output carried a DC offset at code 0 of 4.9 uA rms over the 8 samples of thd0_mismatch (-7.05 uA in sample 3) against 16.8 uA of bias in the output tap, and HD2 followed it: -36.5 dBc at 7.05 uA, -79 dBc at 0.51 uA. That was the thd0_mismatch miss (-35.09 dBc). No bench printed the offset, which a video user needs as a black level.
      - serious
      - An offset bench (``benches/offset.sp``, no input, mean of the last 1 us of a 3 us transient at codes 0 and 15), the per-source analysis of Q1, then the fix: the code law I_B = (2 + code) x 192/17 uA, which doubles the code-0 current and leaves code 15 where it was. thd0_mismatch now reads -37.87 dBc in the worst of 8 samples (sample 6, offset -10.3 uA). The offset itself rose with gm, to 7.75 uA sigma at code 0 against its 2.4 uA stretch budget, which stays open in ``signoff/pending``; at code 15 it is 28.98 uA against 38.4 uA.
-     - Existing: ``thd0_mismatch`` in ``signoff run``, and the stretch rows ``offset0_sigma`` and ``offset15_sigma`` (16 samples at tt) in ``signoff run`` on f956c94 (core extracted) and since in ``make record-spread`` (every leaf extracted: 6.85 uA and 27.03 uA). ``make record-mismatch`` adds THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``).
+     - Existing: ``thd0_mismatch`` in ``signoff run``, and the stretch rows ``offset0_sigma`` and ``offset15_sigma`` (16 samples at tt) in ``signoff run`` on f956c94 (core extracted) and since in ``make record-spread`` (every leaf extracted: 7.29 uA and 26.01 uA). ``make record-mismatch`` adds THD at code 0 and the offset over 32 samples (``doc/records/distortion.md``).
    * - G2
      - The CMFF leaves about -10 uA of common-mode current at the output pins at code 15 (-9.0 to -12.6 uA at the crossings), while the README said that no DC flows out of the macro.
      - moderate

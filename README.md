@@ -2,7 +2,7 @@
 
 hibquad is a hard macro for the analog video path of an image-sensor chip on IHP SG13G2. It is a fully differential, second-order, current-mode low-pass filter whose cutoff is set by a static 4-bit code, from about 11 MHz at code 0 to about 43 MHz at code 15 at the typical corner. It runs from 1.08 to 1.32 V over -40 to 105 C, has a power-down pin, and uses sg13_lv devices and cap_cmim only.
 
-Each pole is a cascode current-mirror integrator whose current, and so whose gm, comes from a binary-weighted PMOS array switched by the code (current bootstrapping). A dynamic bias replica, scaled from the integrator's own devices and fed by the same code, moves the cascode gate V_BI with the code so that every mirror stays saturated at every code. A common-mode feedforward stage removes the bias current from each tap, so no bias current flows between the integrators. At the outputs it leaves a residue: a common-mode current of 0.2 uA a pin at code 0 and 8.6 uA at code 15 at tt (-0.25 to 0.55 uA and 7.4 to 12.7 uA over the four sign-off corners, positive into the macro, `signoff sim signoff/hibquad.toml offset --samples 0` on f956c94), and under mismatch a differential offset whose sigma is 7.75 uA at code 0 and 29.0 uA at code 15 (16 samples at tt in the `signoff run` on f956c94), both on the extracted core. The datasheet gives both in its section on the output offset.
+Each pole is a cascode current-mirror integrator whose current, and so whose gm, comes from a binary-weighted PMOS array switched by the code (current bootstrapping). A dynamic bias replica, scaled from the integrator's own devices and fed by the same code, moves the cascode gate V_BI with the code so that every mirror stays saturated at every code. A common-mode feedforward stage removes the bias current from each tap, so no bias current flows between the integrators. At the outputs it leaves a residue: a common-mode current of 0.2 uA a pin at code 0 and 8.6 uA at code 15 at tt (-0.25 to 0.55 uA and 7.4 to 12.7 uA over the four sign-off corners, positive into the macro, `signoff sim signoff/hibquad.toml offset --samples 0` on 79655b7), and under mismatch a differential offset whose sigma is 7.29 uA at code 0 and 26.0 uA at code 15 (16 samples at tt, `make record-spread` on 2fb3882), both with every leaf extracted. The datasheet gives both in its section on the output offset.
 
 ## Block diagram
 

@@ -113,17 +113,17 @@ Figure `noise15.png` shows the output current noise at code 15 and tt. The filte
 
 ## Output offset and common-mode current
 
-With no input, the outputs carry what the CMFF and the loop leave over. The offset bench (`benches/offset.sp`) reads the mean of the differential output current (outp less outn) and of the common-mode current a pin, both positive into the macro, over the last 1 us of a 3 us transient at codes 0 and 15. The figures are from the extracted core in both integrators, the other blocks from their schematics.
+With no input, the outputs carry what the CMFF and the loop leave over. The offset bench (`benches/offset.sp`) reads the mean of the differential output current (outp less outn) and of the common-mode current a pin, both positive into the macro, over the last 1 us of a 3 us transient at codes 0 and 15. The figures are from every leaf extracted.
 
 | Figure | Code 0 | Code 15 | Run |
 |---|---|---|---|
-| Differential offset, sigma of 16 mismatch samples at tt | 7.75 uA | 28.98 uA | `signoff run signoff/hibquad.toml`, f956c94 |
-| Differential offset, range of those samples | -19.5 to +10.6 uA | -76.8 to +43.3 uA | same |
-| Differential offset sigma against the full-scale differential output peak, 1.4 I_B (31.6 and 268.8 uA) | 25% | 11% | same |
-| Differential offset without mismatch, four corners | under 0.01 uA | under 0.01 uA | `signoff sim signoff/hibquad.toml offset --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, f956c94 |
+| Differential offset, sigma of 16 mismatch samples at tt | 7.29 uA | 26.01 uA | `make record-spread` on 2fb3882 (`doc/records/spread.md`) |
+| Differential offset, range of those samples | -16.2 to +15.5 uA | -59.1 to +56.1 uA | same |
+| Differential offset sigma against the full-scale differential output peak, 1.4 I_B (31.6 and 268.8 uA) | 23% | 10% | same |
+| Differential offset without mismatch, four corners | under 0.01 uA | under 0.01 uA | `signoff sim signoff/hibquad.toml offset --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, 79655b7 |
 | Common-mode current a pin without mismatch, tt | 0.20 uA | 8.60 uA | same |
 | Common-mode current a pin without mismatch, four corners | -0.25 to 0.55 uA | 7.36 to 12.66 uA | same |
-| Common-mode current a pin, range of the 16 mismatch samples at tt | -1.51 to 3.19 uA | 2.35 to 19.87 uA | `signoff run signoff/hibquad.toml`, f956c94 |
+| Common-mode current a pin, range of the 16 mismatch samples at tt | -3.35 to 3.19 uA | -4.49 to 19.79 uA | `make record-spread` on 2fb3882 |
 
 The offset's budget, a stretch row of our own, is 2.4 uA sigma at code 0 and 38.4 uA at code 15 (2.4 uA scaled from the 16.8 uA full-scale output of the earlier code law to the 269 uA of code 15). Code 15 holds and code 0 does not (`signoff/pending`): the offset comes from threshold mismatch in the NMOS mirror family of both integrators, which the loop turns into an imbalance of integrator 2's mirror halves (`doc/notes/code0-offset-sources.md`). A next stage that needs a black level finer than this takes it out itself. At the crossings the common-mode residue at its worst code runs from 5.96 to 12.66 uA into each pin (blk_cmff, `doc/crossings.md`, which prints the current out of the pin and so gives -5.96 to -12.66 uA).
 
