@@ -57,14 +57,16 @@ def read_caps(path):
     return ports, caps
 
 
-def load(caps, net, partner, same=()):
-    """Capacitance on net, its coupling to the pair partner counted twice, none to nodes in same."""
+def load(caps, nodes, partners=()):
+    """Capacitance from the nodes of one net to everything else, to the pair partner's nodes counted twice.
+
+    A capacitor between two of the nodes lies inside the net (they are joined at the top) and counts nothing."""
     total = 0.0
     for a, b, farads in caps:
-        if net not in (a, b) or (a in same and b in same):
+        if (a in nodes) == (b in nodes):
             continue
-        other = b if a == net else a
-        total += 2 * farads if other == partner else farads
+        other = b if a in nodes else a
+        total += 2 * farads if other in partners else farads
     return total
 
 
@@ -83,25 +85,17 @@ def routing_share(flat_path, leaves):
     result = {}
     for net in NETS:
         partner = PAIRS.get(net)
-        flat = load(flat_caps, net, partner)
+        flat = load(flat_caps, {net}, {partner})
         inside = 0.0
         for path, mapping in leaves:
             leaf_ports, leaf_caps = leaf_netlists[path]
             unknown = [port for port in mapping if port not in leaf_ports]
             if unknown:
                 raise NetlistError(f"{path}: no port {', '.join(unknown)}")
-            # a port on net: its own load, with the ports that land on the partner as its partner
-            # and the ports that land on net itself (shorted at the top) left out
-            on_net = [port for port, top in mapping.items() if top == net]
-            on_partner = [port for port, top in mapping.items() if top == partner]
-            for port in on_net:
-                for a, b, farads in leaf_caps:
-                    if port not in (a, b):
-                        continue
-                    other = b if a == port else a
-                    if other in on_net:
-                        continue
-                    inside += 2 * farads if other in on_partner else farads
+            # the leaf's ports on net, with those on the partner as its partner
+            on_net = {port for port, top in mapping.items() if top == net}
+            on_partner = {port for port, top in mapping.items() if top == partner}
+            inside += load(leaf_caps, on_net, on_partner)
         result[net] = (flat, inside, flat - inside)
     return result
 
