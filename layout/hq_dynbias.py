@@ -4,7 +4,7 @@ import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
                         make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um, dummy_pair,
-                        side_dummy)
+                        side_dummy, print_centroids)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_dynbias.sp, w and l in um
@@ -358,16 +358,7 @@ def report_centroids(stack, centres):
     for name, xs in (("xm2r", stack["mirror_gates"]), ("xm4r", stack["cascode_gates"])):
         line.append(f"{name} {sum(xs) / len(xs) - stack['axes'][name]:+.2f}")
     print("  " + "  ".join(line))
-    every = [point for points in centres.values() for point in points]
-    middle = [sum(p[i] for p in every) / len(every) for i in (0, 1)]
-    print("array units by switch gate, centroid from the array centre, x and y (um):")
-    line = []
-    for code in sorted(centres):
-        points = centres[code]
-        dx = sum(p[0] for p in points) / len(points) - middle[0]
-        dy = sum(p[1] for p in points) / len(points) - middle[1]
-        line.append(f"{code} {dx:+.2f} {dy:+.2f}")
-    print("  " + "  ".join(line))
+    print_centroids("array units by switch gate", centres)
 
 
 def main():

@@ -4,7 +4,7 @@ import sys
 
 from primitives import (ACTIV, METAL, NWELL, PSD, TRACK, Drawing, cascode_gate, contacts_along, contacts_up,
                         make_devices, mirror_gate, snap, source_gate, strip_via, substrate_tap, switch_gate, um,
-                        via_stack, dummy_pair, side_dummy)
+                        via_stack, dummy_pair, side_dummy, print_centroids)
 
 # DEVICE SIZES
 # keyed by the instance names of ip/hq_int.sp, w and l in um
@@ -536,16 +536,7 @@ def report_centroids(fingers, centres):
     axis = sum(every) / len(every)
     print("mirror fingers, centroid from the row's axis (um):")
     print("  " + "  ".join(f"{name} {sum(xs) / len(xs) - axis:+.2f}" for name, xs in fingers.items()))
-    every = [point for points in centres.values() for point in points]
-    middle = [sum(p[i] for p in every) / len(every) for i in (0, 1)]
-    print("array groups, centroid from the array centre, x and y (um):")
-    line = []
-    for tag in sorted(centres):
-        points = centres[tag]
-        dx = sum(p[0] for p in points) / len(points) - middle[0]
-        dy = sum(p[1] for p in points) / len(points) - middle[1]
-        line.append(f"{tag} {dx:+.2f} {dy:+.2f}")
-    print("  " + "  ".join(line))
+    print_centroids("array groups", centres)
 
 
 def half_unit_fingers(top, source, x, y, upper):

@@ -285,6 +285,20 @@ def side_dummy(top, finger, switch, x, sx, y, vdd_y, left):
     top.vwire(2, gate_x, y - 0.36, vdd_y)
 
 
+def print_centroids(title, centres):
+    """Prints each group's centroid offset from the centre of all the groups' points, x and y."""
+    every = [point for points in centres.values() for point in points]
+    middle = [sum(p[i] for p in every) / len(every) for i in (0, 1)]
+    print(f"{title}, centroid from the array centre, x and y (um):")
+    line = []
+    for group in sorted(centres):
+        points = centres[group]
+        dx = sum(p[0] for p in points) / len(points) - middle[0]
+        dy = sum(p[1] for p in points) / len(points) - middle[1]
+        line.append(f"{group} {dx:+.2f} {dy:+.2f}")
+    print("  " + "  ".join(line))
+
+
 def substrate_tap(top, x0, y0, x1, y1, label=None):
     """Activ in pSD with a row of contacts and Metal1 over it, tied to vss."""
     top.box(ACTIV, x0, y0, x1, y1)
