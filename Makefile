@@ -79,9 +79,9 @@ results:
 	$(PYTHON) doc/results.py --config signoff/hibquad.limits.toml --config $(CONFIG) \
 	  --config signoff/hibquad_macro.limits.toml \
 	  --config signoff/hq_int.limits.toml --config signoff/hq_int.toml \
-	  $(foreach leaf,hq_cmff hq_dynbias hq_bias,--config signoff/$(leaf).toml) \
+	  $(foreach leaf,$(filter-out hq_int,$(LEAVES)),--config signoff/$(leaf).toml) \
 	  --source extracted build/signoff/hibquad/spec/values.csv --source extracted build/signoff/hq_int/spec/values.csv \
-	  $(foreach leaf,hq_cmff hq_dynbias hq_bias,--source extracted build/signoff/$(leaf)/spec/values.csv) \
+	  $(foreach leaf,$(filter-out hq_int,$(LEAVES)),--source extracted build/signoff/$(leaf)/spec/values.csv) \
 	  --source "whole macro extracted" build/signoff/hibquad_macro/spec/values.csv \
 	  --source schematic build/schematic/spec/values.csv --source schematic build/schematic-core/spec/values.csv \
 	  --into README.md --into doc/datasheet.md

@@ -118,10 +118,8 @@ class Leaf:
 
 # ROUTING
 class Macro:
-    def __init__(self, leaves, instances):
+    def __init__(self):
         self.top = Drawing("hibquad")
-        self.leaves = leaves
-        self.instances = instances
         self.verticals = []          # Metal4 drawn here: (x0, x1, y0, y1, net)
         self.spans = {}              # Metal3 track extent per net
         self.pins = []               # (net, layer level, x0, y0, x1, y1, direction)
@@ -193,7 +191,7 @@ def build(gds_dir, netlist_paths, out_gds, out_lef):
         origin[instance] = (x, channel0 - leaf(instance).height)
         x += leaf(instance).width + GAP
 
-    macro = Macro(leaves, instances)
+    macro = Macro()
     top = macro.top
     for instance, (x, y) in origin.items():
         box = leaf(instance).box
@@ -241,9 +239,8 @@ def build(gds_dir, netlist_paths, out_gds, out_lef):
 
     # edge pins: inputs left, outputs right on the inputs' heights
     for net, side in EDGE_PINS.items():
-        low, high = macro.spans[net]
         if side == "left":
-            macro.spans[net] = (0, high)
+            macro.spans[net] = (0, macro.spans[net][1])
             macro.pins.append((net, 3, 0, track_y[net] - WIRE / 2, 1.0, track_y[net] + WIRE / 2, "INPUT"))
     jog_x = width - MARGIN / 2
     for index, (net, twin) in enumerate((("outp", "inp"), ("outn", "inn"))):
@@ -304,7 +301,6 @@ def build(gds_dir, netlist_paths, out_gds, out_lef):
     print(f"hibquad: {width:.2f} x {height:.2f} um, {area / 1e6:.4f} mm2, written to {out_gds} and {out_lef}")
     for instance, (x, y) in origin.items():
         print(f"  {instance:6s} {instances[instance][0]:11s} at ({x:7.2f}, {y:7.2f}), {leaf(instance).width:6.2f} x {leaf(instance).height:6.2f} um")
-    return {"width": width, "height": height, "pins": macro.pins, "origin": origin, "tracks": track_y}
 
 
 # LEF
