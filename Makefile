@@ -169,7 +169,7 @@ record-mismatch: layout
 	  --commit $$(git describe --always --dirty) --csv doc/records/mismatch.csv --md doc/records/mismatch.md || status=1; \
 	$(PYTHON) model/records.py distortion \
 	  --runs build/records/mismatch-distortion --command "$(RECORD_MISMATCH_DISTORTION)" \
-	  --samples $(RECORD_DISTORTION_SAMPLES) \
+	  --samples $(RECORD_DISTORTION_SAMPLES) --config $(CONFIG) --spread $(SPREAD) \
 	  --commit $$(git describe --always --dirty) --csv doc/records/distortion.csv --md doc/records/distortion.md || status=1; \
 	exit $$status
 

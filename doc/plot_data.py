@@ -3,12 +3,15 @@ import importlib.util
 import math
 import re
 import shlex
-import tomllib
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import runs  # noqa: E402
+
 CODES = range(16)
 NOISE_NODES = ("a1", "a2", "out")
 NOISE_GROUPS = ("mirror", "array", "passive", "cmff", "bias", "source", "bench")
@@ -17,12 +20,10 @@ MISMATCH_COLUMNS = ["source", "sample", "code", "fc_mhz"]
 SOURCES = ("model", "transistors")
 SUM_TOLERANCE = 1e-3  # relative, the noise CSV is written to 6 digits
 SAME = 1e-6  # volts or degrees that still count as one corner
-CELL_LINE = re.compile(r"^\* (\w+)(?:, extracted by (\w+))?$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-class PlotError(Exception):
-    """An input that is missing, garbled or does not fit its plot."""
+PlotError = runs.RunError   # an input that is missing, garbled or does not fit its plot
 
 
 # FILES
@@ -44,14 +45,7 @@ def to_int(text, where):
     return int(value)
 
 
-def read_lines(path):
-    """The lines of an ASCII file, or a PlotError naming it."""
-    try:
-        return Path(path).read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: cannot read: {error}") from None
+read_lines = runs.read_lines
 
 
 def read_csv(path, columns, exact=False):
@@ -113,37 +107,17 @@ def read_figures(path):
     return figures
 
 
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PlotError(f"{path}: {error}") from None
+read_toml = runs.read_toml
 
 
 # RUNS AND LIMITS
 
-def run_folder(run, bench, corner):
-    folder = Path(run) / bench / corner
-    if not folder.is_dir():
-        raise PlotError(f"{folder}: no such run folder")
-    return folder
+run_folder = runs.run_folder
 
 
 def netlist(folder):
     """'schematic', 'extracted core', 'every leaf extracted' or the extracted cells, from the cells that signoff wrote for a run."""
-    path = Path(folder) / "cells.spice"
-    lines = read_lines(path)
-
-    cells = {}
-    for line in lines[1:]:
-        match = CELL_LINE.match(line.strip())
-        if match:
-            cells[match.group(1)] = match.group(2) is not None
-    if not cells:
-        raise PlotError(f"{path}: names no cell")
+    cells = runs.run_cells(folder)
     extracted = sorted(name for name, flag in cells.items() if flag)
     if not extracted:
         return "schematic"
@@ -178,14 +152,7 @@ def signoff_corners(limits):
     return corners
 
 
-def row_limit(limits, name, key):
-    settings = read_toml(limits)
-    for row in settings.get("spec", []):
-        if row.get("name") == name:
-            if key not in row:
-                raise PlotError(f"{limits}: row {name} has no {key}")
-            return float(row[key])
-    raise PlotError(f"{limits}: no row {name}")
+row_limit = runs.row_limit
 
 
 def post_options(config, bench):

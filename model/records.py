@@ -8,6 +8,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import runs  # noqa: E402
+
 CODES = range(16)
 NOISE_CODE = 15
 PROCESS_ORDER = ("tt", "ss", "ff", "sf", "fs")
@@ -17,9 +20,9 @@ MISMATCH_COLUMNS = ("source", "sample", "code", "fc_mhz")
 THD_FIGURES = ("thd_dbc", "hd2_dbc", "hd3_dbc", "fund_ua", "dc_ua")
 OFFSET_FIGURES = ("offset0_ua", "offset15_ua")
 DISTORTION_COLUMNS = ("sample",) + THD_FIGURES + OFFSET_FIGURES
-THD_LIMIT_DBC = -36.0          # thd0_mismatch
-THD_BUDGET_DBC = -37.5
-OFFSET_BUDGETS_UA = {0: 2.4, 15: 38.4}   # code: sigma
+THD_LIMIT_ROW = "thd0_mismatch"
+THD_BUDGET_ROW = "thd0_mismatch_budget"
+OFFSET_BUDGET_ROWS = {0: "offset0_sigma", 15: "offset15_sigma"}   # code: the sigma's row
 DISTORTION_LABELS = ("thd and offset", "thd", "offset")   # the signoff sim, its thd runs, its offset runs
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -31,12 +34,9 @@ MOS_LINE = re.compile(r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_([a-z]{2})(?:_mismatc
 CAP_LINE = re.compile(r"^\.lib\s+\S*cornerCAP\.lib\s+cap_([a-z]+)(?:_mismatch)?\s*$", re.IGNORECASE)
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 SCHEMATIC = re.compile(r"^(\w+)\.schematic\.spice$")
-CELL_HEADER = re.compile(r"^\*\s*(\w+)\s*$")
-SUBCKT_LINE = re.compile(r"^\.subckt\s+(\w+)\b", re.IGNORECASE)
 
 
-class RecordError(Exception):
-    """A run or a record input that cannot be read."""
+RecordError = runs.RunError
 
 
 @dataclass
@@ -77,13 +77,7 @@ class Simulation:
 
 # RUN FILES
 
-def read_text(path):
-    try:
-        return Path(path).read_text(encoding="ascii", errors="replace")
-    except FileNotFoundError:
-        raise RecordError(f"no {Path(path).name}") from None
-    except OSError as error:
-        raise RecordError(f"cannot read {Path(path).name}: {error}") from None
+read_text = runs.read_text
 
 
 def number(text, what):
@@ -221,7 +215,8 @@ def read_thd_run(folder):
         text = read_text(folder / "post.log")
         run.figures = printed(text, THD_FIGURES, signed=("thd_dbc", "hd2_dbc", "hd3_dbc", "dc_ua"))
     except RecordError as error:
-        run.failure = f"post.log: {error}" + bench_error(folder / "post.log", "thd.py: ")
+        text = str(error) if str(error).startswith("post.log") else f"post.log: {error}"
+        run.failure = text + bench_error(folder / "post.log", "thd.py: ")
     return run
 
 
@@ -276,15 +271,10 @@ def schematic_netlists(out, bench):
         return {}
     for folder in folders:
         try:
-            lines = read_text(folder / "cells.spice").splitlines()
+            cells = runs.run_cells(folder)
         except RecordError:
             continue
-        kinds = {}
-        for header, line in zip(lines, lines[1:]):
-            cell, subckt = CELL_HEADER.match(header.strip()), SUBCKT_LINE.match(line.strip())
-            if cell and subckt and cell.group(1) == subckt.group(1):
-                kinds[cell.group(1)] = "schematic"
-        return kinds
+        return {cell: "schematic" for cell, extracted in cells.items() if not extracted}
     return {}
 
 
@@ -306,11 +296,7 @@ def simulation(out, command, worst_status, schematic_bench=None):
     return result
 
 
-def bench_folders(out, bench):
-    folder = Path(out) / "spec" / bench
-    if not folder.is_dir():
-        raise RecordError(f"no {folder}")
-    return [path for path in folder.iterdir() if path.is_dir()]
+bench_folders = runs.bench_folders
 
 
 def gather(result, runs):
@@ -670,7 +656,7 @@ def worst(runs, name):
     return max(runs, key=lambda run: run.figures[name])
 
 
-def distortion_markdown(sim, thd, offset, samples, commit):
+def distortion_markdown(sim, thd, offset, samples, commit, limits):
     lines = ["# THD and output offset under mismatch", ""]
     where = sorted({run.where() for run in thd.runs + offset.runs})
     lines += [
@@ -696,14 +682,14 @@ def distortion_markdown(sim, thd, offset, samples, commit):
         unread = f" of the {samples}, and the failed ones are listed at the end" if count < samples else ""
         thd_worst = worst(thd.runs, "thd_dbc")
         hd2_worst, hd3_worst = worst(thd.runs, "hd2_dbc"), worst(thd.runs, "hd3_dbc")
-        over_limit = sum(run.figures["thd_dbc"] > THD_LIMIT_DBC for run in thd.runs)
-        over_budget = sum(run.figures["thd_dbc"] > THD_BUDGET_DBC for run in thd.runs)
+        over_limit = sum(run.figures["thd_dbc"] > limits["thd"] for run in thd.runs)
+        over_budget = sum(run.figures["thd_dbc"] > limits["thd_budget"] for run in thd.runs)
         lines += [
             f"The figures come from {count} samples{unread}.",
             "",
             f"- The worst THD is {thd_worst.figures['thd_dbc']:.2f} dBc at sample {thd_worst.sample}.",
-            f"- {over_limit} of {count} samples are over {THD_LIMIT_DBC:g} dBc.",
-            f"- {over_budget} of {count} samples are over the {THD_BUDGET_DBC:g} dBc budget.",
+            f"- {over_limit} of {count} samples are over {limits['thd']:g} dBc.",
+            f"- {over_budget} of {count} samples are over the {limits['thd_budget']:g} dBc budget.",
         ]
         try:
             mean, sigma, _ = spread(run.figures["thd_dbc"] for run in thd.runs)
@@ -721,7 +707,7 @@ def distortion_markdown(sim, thd, offset, samples, commit):
     lines += ["", "## Output offset", "",
               f"The figures come from {len(offset.runs)} samples.", "",
               "| Code | Mean (uA) | Sigma (uA) | Sigma budget (uA) | Sigma over budget |", "|---|---|---|---|---|"]
-    for code, budget in OFFSET_BUDGETS_UA.items():
+    for code, budget in limits["offset"].items():
         try:
             mean, sigma, _ = spread(run.figures[f"offset{code}_ua"] for run in offset.runs)
         except RecordError as error:
@@ -754,9 +740,9 @@ def distortion_markdown(sim, thd, offset, samples, commit):
               "Offset, code 15 (uA) |", "|---|---|---|---|---|---|---|"]
     for sample in range(1, samples + 1):
         cells = []
-        for runs, names, form in ((thd_by_sample, THD_FIGURES[:4], "{:.2f}"),
-                                  (offset_by_sample, OFFSET_FIGURES, "{:+.3g}")):
-            run = runs.get(sample)
+        for by_sample, names, form in ((thd_by_sample, THD_FIGURES[:4], "{:.2f}"),
+                                       (offset_by_sample, OFFSET_FIGURES, "{:+.3g}")):
+            run = by_sample.get(sample)
             cells += [form.format(run.figures[name]) if run else "failed" for name in names]
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
 
@@ -764,14 +750,24 @@ def distortion_markdown(sim, thd, offset, samples, commit):
     return "\n".join(lines) + "\n", extra
 
 
+def distortion_limits(config, spread_config):
+    """The THD limit and budget of the filter's configuration, and the offset budgets of the spread record's."""
+    return {
+        "thd": runs.row_limit(config, THD_LIMIT_ROW, "max"),
+        "thd_budget": runs.row_limit(config, THD_BUDGET_ROW, "max"),
+        "offset": {code: runs.row_limit(spread_config, row, "max") for code, row in OFFSET_BUDGET_ROWS.items()},
+    }
+
+
 def record_distortion(args):
+    limits = distortion_limits(args.config, args.spread)
     sim = simulation(args.runs, args.command, 1, schematic_bench="thd")
     thd, offset = Simulation(args.command), Simulation(args.command)
     sample_runs(thd, args.runs, "thd", args.samples, read_thd_run)
     sample_runs(offset, args.runs, "offset", args.samples, read_offset_run)
 
     write_csv(args.csv, DISTORTION_COLUMNS, distortion_rows(thd, offset))
-    text, extra = distortion_markdown(sim, thd, offset, args.samples, args.commit)
+    text, extra = distortion_markdown(sim, thd, offset, args.samples, args.commit, limits)
     Path(args.md).write_text(text, encoding="ascii")
     failures = [(label, where, reason) for label, result in zip(DISTORTION_LABELS, (sim, thd, offset))
                 for where, reason in result.failures]
@@ -814,6 +810,8 @@ def main(argv=None):
     distortion.add_argument("--runs", required=True, help="--out folder of the thd and offset signoff sim")
     distortion.add_argument("--command", required=True, help="that signoff sim, for the record")
     distortion.add_argument("--samples", type=int, required=True)
+    distortion.add_argument("--config", required=True, help="the filter's configuration, for the THD limit and budget")
+    distortion.add_argument("--spread", required=True, help="the spread record's configuration, for the offset budgets")
     distortion.add_argument("--commit", required=True)
     distortion.add_argument("--csv", required=True)
     distortion.add_argument("--md", required=True)

@@ -88,7 +88,7 @@ def test_mismatch_lists_every_failed_sample(tmp_path):
     failed = text.split("## Failed runs", 1)[1]
     assert "3 item(s) failed" in failed
     assert "| model | tt_sample_4" in failed and "fc_model_mhz" in failed
-    assert "| model | tt_sample_5" in failed and "no model.csv" in failed and "no stable" in failed
+    assert "| model | tt_sample_5" in failed and "model.csv: no such file" in failed and "no stable" in failed
     assert "| transistors | tt_sample_4" in failed and "not printed: fc7_mhz" in failed
 
 
@@ -124,7 +124,7 @@ def test_a_good_model_run_reads():
 def test_a_missing_model_csv_fails():
     run = records.read_model_run(sample("tt_sample_5"), noise=False)
     assert run.fc == {}
-    assert "no model.csv" in run.failure
+    assert "model.csv: no such file" in run.failure
 
 
 @pytest.mark.parametrize("edit", [
@@ -196,7 +196,7 @@ def test_temperature_tables_and_failures(tmp_path):
     ("temperature-model.status", "1 600\n", "exited 1"),
     ("temperature-ac.status", "2 90\n", "exited 2"),
     ("temperature-ac.status", "done\n", "temperature-ac.status: 'done' is not 'status seconds'"),
-    ("temperature-model.status", None, "no temperature-model.status"),
+    ("temperature-model.status", None, "temperature-model.status: no such file"),
 ])
 def test_a_failed_or_unknown_signoff_sim_fails(tmp_path, name, content, failed):
     cases = copy_cases(tmp_path)
@@ -215,9 +215,11 @@ def test_an_ac_sim_that_exits_1_is_a_result(tmp_path):
 
 # DISTORTION RECORD
 
-def distortion(tmp_path, cases=CASES, samples=4):
+def distortion(tmp_path, cases=CASES, samples=4, config=ROOT / "signoff" / "hibquad.toml",
+               spread=ROOT / "benches" / "spread.toml"):
     argv = ["distortion", "--runs", str(cases / "mismatch-distortion"), "--command", "sim thd offset",
             "--samples", str(samples), "--commit", "abc1234",
+            "--config", str(config), "--spread", str(spread),
             "--csv", str(tmp_path / "distortion.csv"), "--md", str(tmp_path / "distortion.md")]
     status = records.main(argv)
     return status, read_csv(tmp_path / "distortion.csv"), (tmp_path / "distortion.md").read_text()
@@ -330,7 +332,7 @@ def test_a_missing_post_log_fails(tmp_path):
     (distortion_run(cases, "thd", "tt_sample_4") / "post.log").unlink()
     status, _, text = distortion(tmp_path, cases)
     assert status == 1
-    assert "| thd | tt_sample_4 (tt, 1.2 V, 27 C) | post.log: no post.log |" in failed_rows(text)
+    assert "| thd | tt_sample_4 (tt, 1.2 V, 27 C) | post.log: no such file |" in failed_rows(text)
 
 
 @pytest.mark.parametrize("bench", ["thd", "offset"])
@@ -346,7 +348,7 @@ def test_a_void_distortion_run_fails(tmp_path, bench):
 @pytest.mark.parametrize("content, failed", [
     ("2 90\n", "exited 2"),
     ("done\n", "mismatch-distortion.status: 'done' is not 'status seconds'"),
-    (None, "no mismatch-distortion.status"),
+    (None, "mismatch-distortion.status: no such file"),
 ])
 def test_a_bad_distortion_status_fails(tmp_path, content, failed):
     cases = copy_cases(tmp_path)
@@ -393,3 +395,26 @@ def test_a_sim_without_netlists_and_not_on_schematics_fails(tmp_path):
     status, _, text = distortion(tmp_path, cases)
     assert status == 1
     assert "| thd and offset | signoff sim | left no netlists folder |" in failed_rows(text)
+
+
+def test_distortion_limits_come_from_the_configurations(tmp_path):
+    config = tmp_path / "filter.toml"
+    config.write_text('[[spec]]\nname = "thd0_mismatch"\nmax = -30\n\n'
+                      '[[spec]]\nname = "thd0_mismatch_budget"\nmax = -20\n')
+    spread = tmp_path / "spread.toml"
+    spread.write_text('[[spec]]\nname = "offset0_sigma"\nmax = 4.8\n\n'
+                      '[[spec]]\nname = "offset15_sigma"\nmax = 9.6\n')
+    status, _, text = distortion(tmp_path, config=config, spread=spread)
+    assert "- 0 of 4 samples are over -30 dBc." in text
+    assert "- 0 of 4 samples are over the -20 dBc budget." in text
+    assert "| 0 | +0 | 2 | 4.8 | 0.42 |" in text
+    assert "| 15 | +10 | 20 | 9.6 | 2.08 |" in text
+
+
+def test_distortion_without_its_limit_row_fails(tmp_path):
+    config = tmp_path / "filter.toml"
+    config.write_text('[[spec]]\nname = "thd0_mismatch"\nmax = -36\n')
+    with pytest.raises(records.RecordError, match="no row thd0_mismatch_budget"):
+        distortion(tmp_path, config=config)
+    with pytest.raises(records.RecordError, match="absent.toml: no such file"):
+        distortion(tmp_path, spread=tmp_path / "absent.toml")
