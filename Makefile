@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch test pytest signoff clean FORCE
 
 all: tables table
 
@@ -63,6 +63,15 @@ crossings:
 	$(PYTHON) benches/crossings.py $(CROSSINGS) build/crossings/netlist/spec build/crossings/schematic/spec \
 	  --limits $(LIMITS) --commit $$(git describe --always --dirty) --out build/crossings.md --doc doc/crossings.md
 	@cat build/crossings.md
+
+# OUTPUT COMPLIANCE
+# the pins' level range that keeps the gain at code 15 within 0.5 dB, at the low-supply hot crossings
+COMPLIANCE_CORNERS := ss_hot,x_ff_low,x_sf,x_fs,x_ff_wcs,x_ss_bcs
+compliance: macro
+	@mkdir -p build
+	$(SIGNOFF) sim $(CROSSINGS) compliance --corner $(COMPLIANCE_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/compliance > build/compliance.log 2>&1 || { tail -n 20 build/compliance.log; exit 1; }
+	@grep "^compliance " build/compliance.log; tail -n 1 build/compliance.log
 
 # SCHEMATIC RUN AND RESULTS TABLE
 # signoff sim exits 1 when a row is missed, which is a result here; anything else fails

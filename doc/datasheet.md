@@ -127,6 +127,21 @@ With no input, the outputs carry what the CMFF and the loop leave over. The offs
 
 The offset's budget, a stretch row of our own, is 2.4 uA sigma at code 0 and 38.4 uA at code 15 (2.4 uA scaled from the 16.8 uA full-scale output of the earlier code law to the 269 uA of code 15). Code 15 holds and code 0 does not (`signoff/pending`): the offset comes from threshold mismatch in the NMOS mirror family of both integrators, which the loop turns into an imbalance of integrator 2's mirror halves (`doc/notes/code0-offset-sources.md`). A next stage that needs a black level finer than this takes it out itself. At the crossings the common-mode residue at its worst code runs from 5.96 to 12.66 uA into each pin (blk_cmff, `doc/crossings.md`, which prints the current out of the pin and so gives -5.96 to -12.66 uA).
 
+## Output compliance
+
+The outputs are current outputs, and the next stage sets their voltage. The gain holds while both pins stay between about 0.35 V and 0.83 V at 1.08 V and 105 C. The compliance bench (`benches/compliance.sp`) moves the level of the standard output load's return from 0.1 V to vdd - 0.1 V in 25 mV steps at code 15, reads the pins' mean level from an operating point and the differential gain at 100 kHz at each step, and `benches/post/compliance.py` gives the pin levels at which the gain leaves a 0.5 dB band about its value with the pins at vdd/2.
+
+| Corner | Process, supply, temperature | Gain at vdd/2 (dB) | Lowest pin level (V) | Highest pin level (V) |
+|---|---|---|---|---|
+| ss_hot | ss, 1.08 V, 105 C | 2.314 | 0.343 | 0.842 |
+| x_ff_low | ff, 1.08 V, 105 C | 2.254 | 0.352 | 0.830 |
+| x_sf | sf, 1.08 V, 105 C | 2.254 | 0.348 | 0.836 |
+| x_fs | fs, 1.08 V, 105 C | 2.378 | 0.347 | 0.835 |
+| x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 2.254 | 0.352 | 0.830 |
+| x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 2.314 | 0.343 | 0.842 |
+
+The figures are from `make compliance` on 725ba65 with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets.
+
 ## Power-down and wake-up
 
 With pd high the array currents, vbp and vbi are switched off, both integrators' nodes A are clamped to vss, iref is held near vss, and the array switches open. The reference current keeps flowing into iref and is not counted in the supply current. After pd falls, vbp and vbi settle and the filter output reaches 1% of its final value within the wake-up time above.
