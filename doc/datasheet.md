@@ -140,7 +140,7 @@ The outputs are current outputs, and the next stage sets their voltage. The gain
 | x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 2.254 | 0.352 | 0.830 |
 | x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 2.314 | 0.343 | 0.842 |
 
-The figures are from `make compliance` on 725ba65 with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets.
+The figures are from `make compliance` on b7c31cc with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets.
 
 ## Power-down and wake-up
 
