@@ -122,9 +122,11 @@ def expected_shares(parts=PARTS):
     return {group: 100 * value / grand for group, value in power.items()}
 
 
-def run(plot, listing):
-    return subprocess.run([sys.executable, str(SCRIPT), str(plot), "--listing", str(listing)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+def run(plot, listing, nodes=None):
+    command = [sys.executable, str(SCRIPT), str(plot), "--listing", str(listing)]
+    if nodes is not None:
+        command += ["--nodes", nodes]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def figures(result):
@@ -222,3 +224,65 @@ def test_empty_or_missing_total_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path / "absent.txt", write_listing(tmp_path / "listing.txt"))
     assert result.returncode != 0 and result.stdout == ""
+
+
+# HIBQUAD3 NODES
+# the section's node A0 on the input pins, the biquad's on ap1/an1 and ap2/an2
+THIRD_ORDER_NODES = "inp:a0,inn:a0,ap1:a1,an1:a1,ap2:a2,an2:a2,outp:out,outn:out"
+THIRD_ORDER = {
+    NMOS.format("xint0.xm1p"): "xdut.xint0.bp inp vss vss",
+    NMOS.format("xint0.xm3p"): "inp xdut.vbi xdut.xint0.bp vss",
+    NMOS.format("xint0.xtap"): "xdut.xint0.tap inp vss vss",
+    NMOS.format("xint0.xtacp"): "xdut.an1 xdut.vbi xdut.xint0.tap vss",
+    NMOS.format("xint1.xm1p"): "xdut.xint1.bp xdut.ap1 vss vss",
+    NMOS.format("xint1.xm3p"): "xdut.ap1 xdut.vbi xdut.xint1.bp vss",
+    NMOS.format("xint1.xtap"): "xdut.xint1.tap xdut.ap1 vss vss",
+    NMOS.format("xint1.xtacp"): "xdut.an2 xdut.vbi xdut.xint1.tap vss",
+    NMOS.format("xint2.xtbp"): "xdut.xint2.tbp xdut.ap2 vss vss",
+    NMOS.format("xint2.xtbcp"): "outp xdut.vbi xdut.xint2.tbp vss",
+    NMOS.format("xdyn.xm2r"): "xdut.xdyn.xr xdut.vbi vss vss",
+    "rinp": "inp 0",
+}
+
+
+def third_order_parts(a0, a1):
+    return {
+        NMOS.format("xint0.xm1p"): ({"idid": a0}, "a0"),
+        NMOS.format("xint1.xm1p"): ({"flicker": a1 / 2, "idid": a1 / 2}, "a1"),
+        NMOS.format("xint0.xtap"): ({"idid": 2e-15}, "a1"),
+        NMOS.format("xint1.xtap"): ({"idid": 3e-15}, "a2"),
+        NMOS.format("xint2.xtbp"): ({"idid": 4e-15}, "out"),
+        NMOS.format("xdyn.xm2r"): ({"idid": 5e-16}, "bias"),
+        "rinp": ({"thermal": 1e-16, "1overf": 0.0}, "bench"),
+    }
+
+
+@pytest.mark.parametrize("a0, a1", [(1e-14, 4e-14), (4e-14, 1e-14)])
+def test_third_order_nodes_known_shares(tmp_path, a0, a1):
+    parts = third_order_parts(a0, a1)
+    listing = write_listing(tmp_path / "listing.txt", THIRD_ORDER)
+    shares = figures(run(write_plot(tmp_path / "plot.txt", parts), listing, THIRD_ORDER_NODES))
+    grand = sum(sum(components.values()) for components, _ in parts.values())
+    assert shares["noise_a0_pct"] == pytest.approx(100 * a0 / grand, rel=1e-4)
+    assert shares["noise_a1_pct"] == pytest.approx(100 * (a1 + 2e-15) / grand, rel=1e-4)
+    assert shares["noise_a2_pct"] == pytest.approx(100 * 3e-15 / grand, rel=1e-4)
+    assert shares["noise_out_pct"] == pytest.approx(100 * 4e-15 / grand, rel=1e-4)
+    assert shares["noise_bias_pct"] == pytest.approx(100 * 5e-16 / grand, rel=1e-4)
+    assert shares["noise_bench_pct"] == pytest.approx(100 * 1e-16 / grand, rel=1e-4)
+
+
+def test_default_nodes_stay_hibquads(tmp_path):
+    # without --nodes the input pins are node A1, as in the biquad
+    parts = third_order_parts(1e-14, 4e-14)
+    result = run(write_plot(tmp_path / "plot.txt", parts), write_listing(tmp_path / "listing.txt", THIRD_ORDER))
+    shares = figures(result)
+    grand = sum(sum(components.values()) for components, _ in parts.values())
+    assert "noise_a0_pct" not in shares
+    assert shares["noise_a1_pct"] == pytest.approx(100 * 1e-14 / grand, rel=1e-4)
+
+
+@pytest.mark.parametrize("nodes", ["", "inp:a0,inn", "inp=a0", "inp:a0,inp:a1", "inp:bias", "inp:a0,,inn:a0"])
+def test_garbled_nodes_fail(tmp_path, nodes):
+    listing = write_listing(tmp_path / "listing.txt", THIRD_ORDER)
+    result = run(write_plot(tmp_path / "plot.txt", third_order_parts(1e-14, 4e-14)), listing, nodes)
+    assert result.returncode != 0 and "--nodes" in result.stderr and result.stdout == ""

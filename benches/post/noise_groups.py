@@ -14,10 +14,12 @@ TOTAL = "onoise_total"
 SUM_TOLERANCE = 0.01
 
 # NODE GROUPS
-# Nets of the macro's top level, as the bench sees them. A source whose channel reaches
-# none of them feeds the bias (vbp, vbi, the CMFF diode, the reference).
+# Nets of the macro's top level, as the bench sees them, hibquad's unless --nodes names
+# others. A source whose channel reaches none of them feeds the bias (vbp, vbi, the CMFF
+# diode, the reference).
 NODES = {"inp": "a1", "inn": "a1", "ap2": "a2", "an2": "a2", "outp": "out", "outn": "out"}
-GROUPS = ("a1", "a2", "out", "bias", "bench")
+OTHER_GROUPS = ("bias", "bench")
+NODE_ITEM = re.compile(r"^([a-z]\w*):([a-z]\w*)$")
 
 # ELEMENT KINDS
 # nodes of each kind in the expanded listing; None means up to the model name
@@ -111,9 +113,26 @@ def top_net(net):
     return None
 
 
+def read_nodes(text):
+    """Net-to-group map from 'net:group,net:group,...'."""
+    nodes = {}
+    for item in text.split(","):
+        match = NODE_ITEM.match(item.strip().lower())
+        if not match:
+            raise wave.WaveError(f"--nodes: cannot read {item.strip()!r}, expected net:group")
+        net, group = match.groups()
+        if net in nodes:
+            raise wave.WaveError(f"--nodes: {net} is given twice")
+        if group in OTHER_GROUPS:
+            raise wave.WaveError(f"--nodes: {group} is no node group")
+        nodes[net] = group
+    return nodes
+
+
 class Netlist:
-    def __init__(self, elements):
+    def __init__(self, elements, nodes=None):
         self.elements = elements
+        self.nodes = NODES if nodes is None else nodes
         self.paths = {}
         for name, nodes in elements.items():
             if name[0] in CHANNEL or name[0] in SERIES:
@@ -144,15 +163,16 @@ class Netlist:
         if "." not in name:
             return "bench"
         nets = self.reached(name)
-        signal = {NODES[net] for net in nets if net in NODES}
+        signal = {self.nodes[net] for net in nets if net in self.nodes}
         if len(signal) > 1:
             raise wave.WaveError(f"{name} reaches {', '.join(sorted(nets))}, more than one node")
         return signal.pop() if signal else "bias"
 
 
 def measure(args):
+    nodes = NODES if args.nodes is None else read_nodes(args.nodes)
     entries = read_entries(args.file)
-    netlist = Netlist(read_listing(args.listing))
+    netlist = Netlist(read_listing(args.listing), nodes)
     total = entries.pop(TOTAL)
     if not total > 0:
         raise wave.WaveError(f"{args.file}: {TOTAL} is {total:g}")
@@ -160,7 +180,8 @@ def measure(args):
     # ngspice lists each device's sum and then its parts, and only the parts add up
     prefix = TOTAL + "_"
     devices = {name for name in entries if any(other.startswith(name + "_") for other in entries)}
-    power = dict.fromkeys(GROUPS, 0.0)
+    groups = list(dict.fromkeys(nodes.values())) + list(OTHER_GROUPS)
+    power = dict.fromkeys(groups, 0.0)
     for name, value in entries.items():
         if name in devices:
             continue
@@ -179,6 +200,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="noise_groups.py", description="output noise power by node")
     parser.add_argument("file", help="'print all' of the integrated noise plot, with sqrnoise set")
     parser.add_argument("--listing", required=True, help="ngspice 'listing expand' of the same deck")
+    parser.add_argument("--nodes", help="top-level nets and their groups, as inp:a1,inn:a1,... (default: hibquad's)")
     return wave.run(parser, measure, argv)
 
 
