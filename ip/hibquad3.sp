@@ -1,14 +1,16 @@
 * DESIGN POINT
+* Chosen from model/design_point.py's table (doc/notes/hibquad3-design-point.md): g = 1.6,
+* o = 1.8, one sense finger a side, I_u at 0.74 of hibquad's, 31u MIMs
 * g onto A1 and the output tap o, in unit fingers (5 = weight 1)
-.param feedback_fingers=9
-.param output_fingers_b=5 output_fingers_c=5
+.param feedback_fingers=8
+.param output_fingers_b=5 output_fingers_c=4
 * CMFF sense fingers a side, 3 in hq_cmff
-.param sense_fingers=3
+.param sense_fingers=1
 * MIM side of every integrator
-.param mim_side=29.5u
-* Extra 4u/1u diode fingers on vbp beside hq_bias's 34 set I_u = 192u/17 x 34/(34 + N).
+.param mim_side=31u
+* Extra 8u/1u diode fingers on vbp beside hq_bias's 136u diode set I_u = 192u/17 x 17/(17 + N).
 * benches/hibquad3/bias.sp holds ib0 and ib15 for this N, and a test holds the two together
-.param extra_diode_fingers=0
+.param extra_diode_fingers=6
 
 .subckt hibquad3 inp inn outp outn code0 code1 code2 code3 pd iref vdd vss
 
@@ -19,7 +21,7 @@ xdyn vbp codeb0 codeb1 codeb2 codeb3 pd vbi vdd vss hq_dynbias
 * UNIT CURRENT TRIM
 * vbp is pulled to vdd in power-down, so these fingers are off with the array
 .if (extra_diode_fingers > 0)
-xpx vbp vbp vdd vdd sg13_lv_pmos w={4u*extra_diode_fingers} l=1u ng={extra_diode_fingers}
+xpx vbp vbp vdd vdd sg13_lv_pmos w={8u*extra_diode_fingers} l=1u ng={extra_diode_fingers}
 .endif
 
 * SECTION, INTEGRATOR 0

@@ -18,10 +18,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 CELLS = ("hq_int3", "hq_cmff3", "hq_bias", "hq_dynbias")
 
 # UNIT CURRENT
-# hq_bias's vbp diode has 34 array fingers at 8 x 12 uA, N more on vbp share that current,
-# and an array unit of 2 I_u has 8 such fingers
+# hq_bias's vbp diode is 136u of array fingers at 8 x 12 uA, N more 8u fingers on vbp share
+# that current, and I_u is what 16u of it carries
 IREF_DIODE = 96e-6
-DIODE_FINGERS = 34
+DIODE_FINGERS = 17
 
 
 def extra_diode_fingers(text):
@@ -33,7 +33,7 @@ def extra_diode_fingers(text):
 
 def bias_from_top(text):
     """ib0 and ib15 that the netlist's N sets: I_B(code) = (2 + code) I_u."""
-    unit = 4 * IREF_DIODE / (DIODE_FINGERS + extra_diode_fingers(text))
+    unit = 2 * IREF_DIODE / (DIODE_FINGERS + extra_diode_fingers(text))
     return {"ib0": 2 * unit, "ib15": 17 * unit}
 
 
@@ -51,7 +51,7 @@ def test_bias_file_follows_the_netlist():
 
 def test_unit_current_of_the_first_design_point():
     assert bias_from_top(".param extra_diode_fingers=0\n")["ib15"] == pytest.approx(192e-6)
-    assert bias_from_top(".param extra_diode_fingers=34\n")["ib0"] == pytest.approx(192e-6 / 17)
+    assert bias_from_top(".param extra_diode_fingers=17\n")["ib0"] == pytest.approx(192e-6 / 17)
 
 
 @pytest.mark.parametrize("fingers", [2, 8])
@@ -66,7 +66,7 @@ def test_a_bias_file_for_another_n_fails(tmp_path):
     other.write_text(".param ib0=21.335u ib15=181.33u\n")
     with pytest.raises(AssertionError, match="ib0"):
         check_bias(TOP.read_text(), other)
-    check_bias(TOP.read_text().replace("extra_diode_fingers=0", "extra_diode_fingers=2"), other)
+    check_bias(re.sub(r"extra_diode_fingers=\d+", "extra_diode_fingers=1", TOP.read_text()), other)
 
 
 @pytest.mark.parametrize("text", ["", ".param extra_diode_fingers=two\n", ".param extra_diode_fingers=1\n.param extra_diode_fingers=2\n"])
@@ -148,18 +148,22 @@ def test_parameters_reach_every_device(tmp_path):
 
     # taps: 2u/0.3u fingers under 8u/0.5u cascodes
     for name, fingers in [("xint0.xtap", 13), ("xint0.xtbn", 3), ("xint0.xtcp", 4), ("xint1.xtan", 5),
-                          ("xint1.xtbp", 3), ("xint1.xtcn", 4), ("xint2.xtap", 9), ("xint2.xtbn", 5),
-                          ("xint2.xtcp", 5)]:
+                          ("xint1.xtbp", 3), ("xint1.xtcn", 4), ("xint2.xtap", 8), ("xint2.xtbn", 5),
+                          ("xint2.xtcp", 4)]:
         device(name, fingers, 2e-6)
         device(name[:-1] + "c" + name[-1], fingers, 8e-6)
 
     # CMFF: sense pairs, diode and outputs
-    for instance, out_a, out_b in [("xcm0", 13, 7), ("xcm1", 5, 7), ("xcm2", 9, 10)]:
-        device(f"{instance}.xsp", 3, 2e-6)
-        device(f"{instance}.xpd", 6, 14e-6)
+    for instance, out_a, out_b in [("xcm0", 13, 7), ("xcm1", 5, 7), ("xcm2", 8, 9)]:
+        device(f"{instance}.xsp", 1, 2e-6)
+        device(f"{instance}.xpd", 2, 14e-6)
         device(f"{instance}.xpap", out_a, 14e-6)
         device(f"{instance}.xpbn", out_b, 14e-6)
-    assert "xpx" not in " ".join(sizes)
+
+    # unit current trim: six 8u/1u fingers on vbp
+    trim = re.findall(r"\s*\d+ : n\.xdut\.xpx\.nsg13_lv_pmos .* w=\s*(\S+)\s+l=.* nf=\s*(\S+)",
+                      (tmp_path / "listing.txt").read_text())
+    assert [(float(width), float(fingers)) for width, fingers in trim] == [(pytest.approx(48e-6), 6)]
 
 
 # BAD BENCH INPUTS
