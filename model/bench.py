@@ -38,16 +38,17 @@ def parameter_rows(models, transistor=None):
         if transistor is not None:
             row["fc_transistor_mhz"] = transistor[code] / 1e6
             row["error_pct"] = (model.cutoff() / transistor[code] - 1) * 100
+        one, two = model.integrators["a1"], model.integrators["a2"]
         row.update({
             "q": model.q, "h0_db": 20 * math.log10(model.h0),
-            "gm_a1_ms": model.one.tap_a.gm * 1e3, "gm_a2_ms": model.two.tap_a.gm * 1e3,
-            "weight_b1": model.one.tap_b.gm / model.one.tap_a.gm,
-            "weight_b2": model.two.tap_b.gm / model.two.tap_a.gm,
-            "c1_pf": model.one.c * 1e12, "c2_pf": model.two.c * 1e12,
-            "g1_us": model.one.g * 1e6, "g2_us": model.two.g * 1e6,
-            "dc_gain1": model.one.dc_gain, "dc_gain2": model.two.dc_gain,
-            "pole_a1_ghz": model.one.tap_a.pole / 1e9, "zero_a1_ghz": model.one.tap_a.zero / 1e9,
-            "pole_b2_ghz": model.two.tap_b.pole / 1e9, "zero_b2_ghz": model.two.tap_b.zero / 1e9,
+            "gm_a1_ms": one.taps["a"].gm * 1e3, "gm_a2_ms": two.taps["a"].gm * 1e3,
+            "weight_b1": one.taps["b"].gm / one.taps["a"].gm,
+            "weight_b2": two.taps["b"].gm / two.taps["a"].gm,
+            "c1_pf": one.c * 1e12, "c2_pf": two.c * 1e12,
+            "g1_us": one.g * 1e6, "g2_us": two.g * 1e6,
+            "dc_gain1": one.dc_gain, "dc_gain2": two.dc_gain,
+            "pole_a1_ghz": one.taps["a"].pole / 1e9, "zero_a1_ghz": one.taps["a"].zero / 1e9,
+            "pole_b2_ghz": two.taps["b"].pole / 1e9, "zero_b2_ghz": two.taps["b"].zero / 1e9,
         })
         rows.append(row)
     return rows
@@ -79,12 +80,13 @@ def main(argv=None):
     parser.add_argument("--no-filter", action="store_true", help="block runs and the model only")
     parser.add_argument("--no-noise", action="store_true", help="no .noise runs and no dr_db")
     parser.add_argument("--per-decade", type=int, default=20, help="ac and noise points a decade")
+    parser.add_argument("--deck", type=Path, default=blocks.NODES_DECK, help="node deck, for scans on a copy")
     args = parser.parse_args(argv)
     settings = {"perdec": args.per_decade, "noise": 0 if args.no_noise else 1}
     try:
         header, netlist, folder = environment()
         folder = Path(folder)
-        blocks.run(blocks.NODES_DECK, folder, header, netlist, settings)
+        blocks.run(args.deck, folder, header, netlist, settings)
         models = models_per_code(folder, noise=not args.no_noise)
         transistor = None
         if not args.no_filter:

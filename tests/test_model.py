@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, hibquad  # noqa: E402
-from model.hibquad import Filter, Integrator, Tap  # noqa: E402
+from model.hibquad import HIBQUAD, Filter, Integrator, Tap  # noqa: E402
 
 STANDIN = ROOT / "tests" / "cases" / "model_standin.sp"
 BOLTZMANN = 1.380649e-23
@@ -21,13 +21,17 @@ C = 8e-12
 
 
 def ideal(g=0.0, gm=GM, c=C, weight=1.4):
-    return Integrator(g=g, c=c, tap_a=Tap(gm), tap_b=Tap(weight * gm))
+    return Integrator(g=g, c=c, taps={"a": Tap(gm), "b": Tap(weight * gm)})
+
+
+def biquad(one, two):
+    return Filter(HIBQUAD, {"a1": one, "a2": two})
 
 
 # LOOP FIGURES
 
 def test_ideal_integrators_give_the_loop_of_taps_one_and_1_4():
-    model = Filter(ideal(), ideal())
+    model = biquad(ideal(), ideal())
     assert model.q == pytest.approx(5 / 7, rel=1e-9)
     assert model.h0 == pytest.approx(1.4, rel=1e-9)
     assert model.w0 == pytest.approx(GM / C, rel=1e-9)
@@ -37,42 +41,42 @@ def test_ideal_integrators_give_the_loop_of_taps_one_and_1_4():
 
 def test_node_a_loss_lowers_q_and_h0_by_the_derived_amount():
     loss = 0.05
-    model = Filter(ideal(g=loss * GM), ideal(g=loss * GM))
+    model = biquad(ideal(g=loss * GM), ideal(g=loss * GM))
     exact_q = math.sqrt(1 + 1.4 * loss + loss**2) / (1.4 + 2 * loss)
     assert model.q == pytest.approx(exact_q, rel=1e-9)
     assert 5 / 7 - model.q == pytest.approx((2 / 1.4**2 - 1 / 2) * loss, rel=0.15)
     assert model.h0 == pytest.approx(1.4 / (1 + 1.4 * loss + loss**2), rel=1e-9)
 
     # a negative conductance raises Q instead
-    gain = Filter(ideal(g=-loss * GM), ideal(g=-loss * GM))
+    gain = biquad(ideal(g=-loss * GM), ideal(g=-loss * GM))
     assert gain.q > 5 / 7 > model.q
 
 
 def test_integrators_of_unequal_capacitance_set_w0_by_their_product():
-    model = Filter(ideal(c=C), ideal(c=2 * C))
+    model = biquad(ideal(c=C), ideal(c=2 * C))
     assert model.w0 == pytest.approx(GM / C / math.sqrt(2), rel=1e-9)
     assert model.q == pytest.approx(math.sqrt(2) / (1.4 * 2), rel=1e-9)
 
 
 def test_a_node_b_pole_raises_the_cutoff_and_a_loop_without_damping_fails():
-    plain = Filter(ideal(), ideal())
-    slow = Integrator(g=0, c=C, tap_a=Tap(GM, pole=1e9), tap_b=Tap(1.4 * GM, pole=1e9))
-    late = Filter(slow, slow)
+    plain = biquad(ideal(), ideal())
+    slow = Integrator(g=0, c=C, taps={"a": Tap(GM, pole=1e9), "b": Tap(1.4 * GM, pole=1e9)})
+    late = biquad(slow, slow)
     assert late.q == pytest.approx(plain.q)
     assert 1.01 * plain.cutoff() < late.cutoff() < 1.2 * plain.cutoff()
     with pytest.raises(hibquad.ModelError):
-        Filter(ideal(weight=0), ideal(weight=0)).q
+        biquad(ideal(weight=0), ideal(weight=0)).q
 
 
 # NOISE
 
 def test_one_white_source_at_a1_integrates_to_its_closed_form():
-    model = Filter(ideal(), ideal())
+    model = biquad(ideal(), ideal())
     frequency = np.geomspace(1.0, 1e12, 221)
     density = 1e-22
     model.noise_frequency = frequency
-    model.one.noise = {"mirror": np.full_like(frequency, density)}
-    model.two.noise = {}
+    model.integrators["a1"].noise = {"mirror": np.full_like(frequency, density)}
+    model.integrators["a2"].noise = {}
     model.output_noise_sources = {}
 
     # integral of |H|^2 df over all frequencies for a second-order low-pass: H0^2 w0 Q / 4
@@ -86,8 +90,8 @@ def test_one_white_source_at_a1_integrates_to_its_closed_form():
 
 
 def test_noise_at_a2_reaches_the_output_with_weight_s_plus_d_over_f():
-    model = Filter(ideal(), ideal())
-    weight = model.response_a2([1e3])[0] / model.response([1e3])[0]
+    model = biquad(ideal(), ideal())
+    weight = model.node_transfer([1e3], "a2")[0] / model.response([1e3])[0]
     assert abs(weight) == pytest.approx(1.4, rel=1e-3)
 
 
@@ -255,12 +259,13 @@ def test_the_model_reads_the_stand_in_blocks_and_meets_its_filter(tmp_path):
     # fits against the stand-in's own values
     data = blocks.read_nodes(tmp_path)
     for code in (0, 15):
-        one, two = hibquad.integrators({"a1": data["a1"][code], "a2": data["a2"][code]})
+        fitted = hibquad.integrators({"a1": data["a1"][code], "a2": data["a2"][code]})
+        one, two = fitted["a1"], fitted["a2"]
         gm = (1 + code) * 100e-6
         for integrator in (one, two):
-            assert integrator.tap_a.gm == pytest.approx(gm, rel=1e-3)
-            assert integrator.tap_b.gm == pytest.approx(1.4 * gm, rel=1e-3)
-        assert one.tap_a.pole == pytest.approx(2e9, rel=0.01)
+            assert integrator.taps["a"].gm == pytest.approx(gm, rel=1e-3)
+            assert integrator.taps["b"].gm == pytest.approx(1.4 * gm, rel=1e-3)
+        assert one.taps["a"].pole == pytest.approx(2e9, rel=0.01)
         assert one.g == pytest.approx(10e-6 + 1e-6, rel=0.01)          # and the source's 1 MOhm
         assert two.g == pytest.approx(10e-6, rel=0.01)
         assert one.c == pytest.approx(5e-12 + 0.2e-12 + 60e-15, rel=0.005)   # bench and wire
@@ -268,9 +273,9 @@ def test_the_model_reads_the_stand_in_blocks_and_meets_its_filter(tmp_path):
 
     # the model against the ac bench on the same blocks
     assert figures["fc_error_pct"] < 0.5
-    known = Filter(
-        Integrator(g=11e-6, c=5.26e-12, tap_a=Tap(1.6e-3, pole=2e9), tap_b=Tap(2.24e-3, pole=2e9)),
-        Integrator(g=10e-6, c=5.06e-12, tap_a=Tap(1.6e-3, pole=2e9), tap_b=Tap(2.24e-3, pole=2e9)))
+    known = biquad(
+        Integrator(g=11e-6, c=5.26e-12, taps={"a": Tap(1.6e-3, pole=2e9), "b": Tap(2.24e-3, pole=2e9)}),
+        Integrator(g=10e-6, c=5.06e-12, taps={"a": Tap(1.6e-3, pole=2e9), "b": Tap(2.24e-3, pole=2e9)}))
     assert figures["fc15_mhz"] == pytest.approx(known.cutoff() / 1e6, rel=0.003)
 
     # the noise of the four 100 kOhm and two 1 MOhm resistors, against the noise bench
