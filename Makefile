@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point test pytest signoff clean FORCE
 
 all: tables table
 
@@ -172,6 +172,27 @@ record-mismatch: layout
 	  --samples $(RECORD_DISTORTION_SAMPLES) \
 	  --commit $$(git describe --always --dirty) --csv doc/records/distortion.csv --md doc/records/distortion.md || status=1; \
 	exit $$status
+
+# HIBQUAD3 DESIGN POINT
+# hibquad's node runs on the schematics at five iref scales and three CMFF sense sizes (copies of
+# the deck and cells under build/design-point), its extracted node runs at today's iref, and its
+# vdd current by block; model/design_point.py predicts hibquad3 from them at every point
+DESIGN := build/design-point
+DESIGN_JOBS ?= 2
+DESIGN_SCALES := nodes_s0p60 nodes_s0p70 nodes_s0p75 nodes_s0p80 nodes_s0p90 nodes_s1p00
+design-point: macro
+	$(PYTHON) model/design_point.py prepare --out $(DESIGN)
+	@for sense in 3 2 1; do \
+	  $(SIGNOFF) sim $(DESIGN)/cmff$$sense.toml $(DESIGN_SCALES) --corner $(CORNERS) --samples 0 --schematic \
+	    -j $(DESIGN_JOBS) --out $(DESIGN)/runs/cmff$$sense > $(DESIGN)/runs-cmff$$sense.log 2>&1 \
+	    || { tail -n 20 $(DESIGN)/runs-cmff$$sense.log; exit 1; }; done
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner $(CORNERS) --samples 0 -j $(DESIGN_JOBS) --out $(DESIGN)/extracted \
+	  > $(DESIGN)/extracted.log 2>&1 || { tail -n 20 $(DESIGN)/extracted.log; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) power_groups --corner tt --samples 0 --schematic -j 1 --out $(DESIGN)/power \
+	  > $(DESIGN)/power.log 2>&1 || { tail -n 20 $(DESIGN)/power.log; exit 1; }
+	$(PYTHON) model/design_point.py table --runs $(DESIGN)/runs --extracted $(DESIGN)/extracted/spec/model_blocks \
+	  --power $(DESIGN)/power/spec/power_groups/tt/run.log \
+	  --csv doc/records/hibquad3-design-points.csv --md $(DESIGN)/points.md
 
 # LAYOUT
 # every leaf's GDS is rebuilt every time, in a few seconds; the macro places them
