@@ -72,6 +72,9 @@ compliance: macro
 	$(SIGNOFF) sim $(CROSSINGS) compliance --corner $(COMPLIANCE_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/compliance > build/compliance.log 2>&1 || { tail -n 20 build/compliance.log; exit 1; }
 	@grep "^compliance " build/compliance.log; tail -n 1 build/compliance.log
+	$(SIGNOFF) sim benches/hibquad3/crossings.toml compliance --corner $(COMPLIANCE_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/compliance3 > build/compliance3.log 2>&1 || { tail -n 20 build/compliance3.log; exit 1; }
+	@grep "^compliance " build/compliance3.log; tail -n 1 build/compliance3.log
 
 # SCHEMATIC RUN AND RESULTS TABLE
 # signoff sim exits 1 when a row is missed, which is a result here; anything else fails

@@ -1,6 +1,7 @@
 * DESIGN POINT
-* Chosen from model/design_point.py's table (doc/notes/hibquad3-design-point.md): g = 1.6,
-* o = 1.8, one sense finger a side, I_u at 0.74 of hibquad's, 31u MIMs
+* From model/design_point.py's table and THD under mismatch (doc/notes/hibquad3-design-point.md):
+* g = 1.6, o = 1.8, one sense finger a side, I_u at 0.71 of hibquad's, 31u MIMs, and hq_int3's
+* floor of 2.5 units
 * g onto A1 and the output tap o, in unit fingers (5 = weight 1)
 .param feedback_fingers=8
 .param output_fingers_b=5 output_fingers_c=4
@@ -8,9 +9,10 @@
 .param sense_fingers=1
 * MIM side of every integrator
 .param mim_side=31u
-* Extra 8u/1u diode fingers on vbp beside hq_bias's 136u diode set I_u = 192u/17 x 17/(17 + N).
+* Extra 8u/1u diode fingers on vbp beside hq_bias's 136u diode set I_u = 192u/17 x 17/(17 + N),
+* and I_B(code) = (2.5 + code) I_u.
 * benches/hibquad3/bias.sp holds ib0 and ib15 for this N, and a test holds the two together
-.param extra_diode_fingers=6
+.param extra_diode_fingers=7
 
 .subckt hibquad3 inp inn outp outn code0 code1 code2 code3 pd iref vdd vss
 

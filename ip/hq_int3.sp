@@ -42,6 +42,10 @@ xc2 an ap cap_cmim w={mim} l={mim}
 * switch 8u/0.13u drops about 20 mV at 24 uA, ss_cold
 * Two fixed units, so I_B = (2 + code) I_u. The higher code-0 current lifts the mirror
 * family out of weak inversion, where the node-A curvature turned offsets into HD2
+* hibquad3's own floor: a fixed half unit more, so I_B = (2.5 + code) I_u. The code-0
+* current, cut with I_u to hold supply power, then keeps THD under mismatch at ss_hot
+xsfp3 sp0c vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xwfp3 ap pd sp0c vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsfp sp0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfp ap pd sp0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsfp2 sp0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
@@ -80,6 +84,8 @@ xsp15 sp15 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwp15 ap codeb3 sp15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * ARRAY, HALF N
+xsfn3 sn0c vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xwfn3 an pd sn0c vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsfn sn0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xwfn an pd sn0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsfn2 sn0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8

@@ -22,6 +22,7 @@ CELLS = ("hq_int3", "hq_cmff3", "hq_bias", "hq_dynbias")
 # that current, and I_u is what 16u of it carries
 IREF_DIODE = 96e-6
 DIODE_FINGERS = 17
+FLOOR = 2.5                                  # hq_int3's fixed units, in I_u
 
 
 def extra_diode_fingers(text):
@@ -32,9 +33,9 @@ def extra_diode_fingers(text):
 
 
 def bias_from_top(text):
-    """ib0 and ib15 that the netlist's N sets: I_B(code) = (2 + code) I_u."""
+    """ib0 and ib15 that the netlist's N sets: I_B(code) = (2.5 + code) I_u."""
     unit = 2 * IREF_DIODE / (DIODE_FINGERS + extra_diode_fingers(text))
-    return {"ib0": 2 * unit, "ib15": 17 * unit}
+    return {"ib0": FLOOR * unit, "ib15": (FLOOR + 15) * unit}
 
 
 def check_bias(top_text, bias_path):
@@ -50,8 +51,9 @@ def test_bias_file_follows_the_netlist():
 
 
 def test_unit_current_of_the_first_design_point():
-    assert bias_from_top(".param extra_diode_fingers=0\n")["ib15"] == pytest.approx(192e-6)
-    assert bias_from_top(".param extra_diode_fingers=17\n")["ib0"] == pytest.approx(192e-6 / 17)
+    assert bias_from_top(".param extra_diode_fingers=0\n")["ib15"] == pytest.approx(17.5 * 192e-6 / 17)
+    assert bias_from_top(".param extra_diode_fingers=7\n")["ib0"] == pytest.approx(20e-6)
+    assert bias_from_top(".param extra_diode_fingers=17\n")["ib15"] == pytest.approx(17.5 * 96e-6 / 17)
 
 
 @pytest.mark.parametrize("fingers", [2, 8])
@@ -63,7 +65,7 @@ def test_a_changed_n_fails_against_the_bias_file(fingers):
 
 def test_a_bias_file_for_another_n_fails(tmp_path):
     other = tmp_path / "bias.sp"
-    other.write_text(".param ib0=21.335u ib15=181.33u\n")
+    other.write_text(".param ib0=26.667u ib15=186.67u\n")
     with pytest.raises(AssertionError, match="ib0"):
         check_bias(TOP.read_text(), other)
     check_bias(re.sub(r"extra_diode_fingers=\d+", "extra_diode_fingers=1", TOP.read_text()), other)
@@ -90,8 +92,12 @@ def devices(path, skip):
 def test_integrator_variant_keeps_hq_ints_devices():
     drawn = devices(ROOT / "ip" / "hq_int.sp", r"xt[ab]|xc[12]$")
     variant = devices(ROOT / "ip" / "hq_int3.sp", r"xt[abc]|xc[12]$")
+    floor = {name: variant.pop(name) for name in ("xsfp3", "xwfp3", "xsfn3", "xwfn3")}
     assert len(drawn) > 60
     assert variant == drawn
+    # its own floor: one more fixed half unit a side, a codeb0 half unit's source and switch, gated by pd
+    assert floor["xsfp3"] == drawn["xsp1"].replace("sp1", "sp0c")
+    assert floor["xwfp3"] == drawn["xwp1"].replace("sp1", "sp0c").replace("codeb0", "pd")
 
 
 # TRANSISTOR RUNS
@@ -160,10 +166,10 @@ def test_parameters_reach_every_device(tmp_path):
         device(f"{instance}.xpap", out_a, 14e-6)
         device(f"{instance}.xpbn", out_b, 14e-6)
 
-    # unit current trim: six 8u/1u fingers on vbp
+    # unit current trim: seven 8u/1u fingers on vbp
     trim = re.findall(r"\s*\d+ : n\.xdut\.xpx\.nsg13_lv_pmos .* w=\s*(\S+)\s+l=.* nf=\s*(\S+)",
                       (tmp_path / "listing.txt").read_text())
-    assert [(float(width), float(fingers)) for width, fingers in trim] == [(pytest.approx(48e-6), 6)]
+    assert [(float(width), float(fingers)) for width, fingers in trim] == [(pytest.approx(56e-6), 7)]
 
 
 # BAD BENCH INPUTS
