@@ -4,12 +4,34 @@ import csv
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, hibquad  # noqa: E402
 
-NOISE_NODES = ("a1", "a2", "out")
+
+@dataclass(frozen=True)
+class Design:
+    topology: hibquad.Topology
+    cells: tuple
+    nodes_deck: Path
+    filter_deck: Path
+    bias_file: Path
+    columns: dict            # node run: its columns
+
+    def bias(self, code):
+        return hibquad.bias_current(code, self.bias_file)
+
+
+DESIGNS = {
+    "hibquad": Design(hibquad.HIBQUAD, blocks.CELLS, blocks.NODES_DECK, blocks.FILTER_DECK,
+                      hibquad.BIAS_FILE, blocks.NODE_COLUMNS),
+    "hibquad3": Design(hibquad.HIBQUAD3, ("hq_int3", "hq_cmff3", "hq_dynbias", "hq_bias"),
+                       blocks.ROOT / "benches/hibquad3/nodes.sp", blocks.ROOT / "benches/hibquad3/ac.sp",
+                       blocks.ROOT / "benches/hibquad3/bias.sp",
+                       {node: ("v", "tap_a", "tap_b") for node in hibquad.HIBQUAD3.nodes}),
+}
 
 
 def environment():
@@ -20,14 +42,16 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def models_per_code(folder, noise=True):
-    data = blocks.read_nodes(folder, noise=noise)
+def models_per_code(folder, design=DESIGNS["hibquad"], deck=None, noise=True):
+    """The model at every code; deck is the node deck run, the design's own when not given."""
+    data = blocks.read_nodes(folder, noise=noise, columns=design.columns)
+    fingers = blocks.tap_fingers(deck or design.nodes_deck)
     models = {}
     for code in blocks.CODES:
-        run = {"a1": data["a1"][code], "a2": data["a2"][code]}
+        run = {node: data[node][code] for node in design.topology.nodes}
         if noise and code == blocks.NOISE_CODE:
             run["noise"] = data["noise"]
-        models[code] = hibquad.from_runs(run)
+        models[code] = hibquad.from_runs(run, design.topology, fingers)
     return models
 
 
@@ -38,18 +62,21 @@ def parameter_rows(models, transistor=None):
         if transistor is not None:
             row["fc_transistor_mhz"] = transistor[code] / 1e6
             row["error_pct"] = (model.cutoff() / transistor[code] - 1) * 100
-        one, two = model.integrators["a1"], model.integrators["a2"]
-        row.update({
-            "q": model.q, "h0_db": 20 * math.log10(model.h0),
-            "gm_a1_ms": one.taps["a"].gm * 1e3, "gm_a2_ms": two.taps["a"].gm * 1e3,
-            "weight_b1": one.taps["b"].gm / one.taps["a"].gm,
-            "weight_b2": two.taps["b"].gm / two.taps["a"].gm,
-            "c1_pf": one.c * 1e12, "c2_pf": two.c * 1e12,
-            "g1_us": one.g * 1e6, "g2_us": two.g * 1e6,
-            "dc_gain1": one.dc_gain, "dc_gain2": two.dc_gain,
-            "pole_a1_ghz": one.taps["a"].pole / 1e9, "zero_a1_ghz": one.taps["a"].zero / 1e9,
-            "pole_b2_ghz": two.taps["b"].pole / 1e9, "zero_b2_ghz": two.taps["b"].zero / 1e9,
-        })
+        row.update({"q": model.q, "h0_db": 20 * math.log10(model.h0)})
+        if len(model.topology.nodes) == 3:
+            row["real_pole_mhz"] = model.real_pole / (2 * math.pi * 1e6)
+
+        # each integrator by its node's number
+        for node, integrator in model.integrators.items():
+            index = node[1:]
+            taps = integrator.taps
+            row.update({f"gm_a{index}_ms": taps["a"].gm * 1e3,
+                        f"weight_b{index}": taps["b"].gm / taps["a"].gm,
+                        f"c{index}_pf": integrator.c * 1e12, f"g{index}_us": integrator.g * 1e6,
+                        f"dc_gain{index}": integrator.dc_gain})
+            for name, tap in taps.items():
+                row[f"pole_{name}{index}_ghz"] = tap.pole / 1e9
+                row[f"zero_{name}{index}_ghz"] = tap.zero / 1e9
         rows.append(row)
     return rows
 
@@ -77,26 +104,29 @@ def noise_rows(model):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="filter model from block runs against the ac bench")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="hibquad", help="the filter")
     parser.add_argument("--no-filter", action="store_true", help="block runs and the model only")
     parser.add_argument("--no-noise", action="store_true", help="no .noise runs and no dr_db")
     parser.add_argument("--per-decade", type=int, default=20, help="ac and noise points a decade")
-    parser.add_argument("--deck", type=Path, default=blocks.NODES_DECK, help="node deck, for scans on a copy")
+    parser.add_argument("--deck", type=Path, help="node deck, for scans on a copy (the design's own by default)")
     args = parser.parse_args(argv)
+    design = DESIGNS[args.design]
+    deck = args.deck or design.nodes_deck
     settings = {"perdec": args.per_decade, "noise": 0 if args.no_noise else 1}
     try:
         header, netlist, folder = environment()
         folder = Path(folder)
-        blocks.run(args.deck, folder, header, netlist, settings)
-        models = models_per_code(folder, noise=not args.no_noise)
+        blocks.run(deck, folder, header, netlist, settings, cells=design.cells)
+        models = models_per_code(folder, design, deck, noise=not args.no_noise)
         transistor = None
         if not args.no_filter:
-            text = blocks.run(blocks.FILTER_DECK, folder, header, netlist)
+            text = blocks.run(design.filter_deck, folder, header, netlist, cells=design.cells)
             transistor = blocks.filter_cutoffs(text)
         rows = parameter_rows(models, transistor)
         top = models[blocks.NOISE_CODE]
         write_csv(folder / "model.csv", rows)
         if not args.no_noise:
-            dr_db = top.dynamic_range_db(blocks.NOISE_CODE)
+            dr_db = top.dynamic_range_db(blocks.NOISE_CODE, bias=design.bias(blocks.NOISE_CODE))
             write_csv(folder / "noise15.csv", noise_rows(top))
     except (blocks.BlockError, hibquad.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

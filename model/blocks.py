@@ -9,12 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 NODES_DECK = ROOT / "benches/model/nodes.sp"
 FILTER_DECK = ROOT / "benches/ac.sp"
 CELLS = ("hq_int", "hq_cmff", "hq_dynbias", "hq_bias")
+NODE_COLUMNS = {"a1": ("v", "tap_a", "tap_b", "out"), "a2": ("v", "tap_a", "tap_b")}
 CODES = range(16)
 NOISE_CODE = 15
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 CSPARAM = re.compile(r"^\.csparam\s+(\w+)\s*=", re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+TAP_A = re.compile(r"^xint(\d)\s.*?\btap_a\s*=\s*(\S+)", re.IGNORECASE)
 
 
 class BlockError(Exception):
@@ -23,14 +27,14 @@ class BlockError(Exception):
 
 # DECKS
 
-def compose(deck, header, netlist, folder, settings=None):
+def compose(deck, header, netlist, folder, settings=None, cells=CELLS):
     """The deck with signoff's header and cells in place of its own cell includes.
 
     settings replaces the values of the deck's .csparam lines, by name.
     """
     settings = dict(settings or {})
     lines = Path(deck).read_text(encoding="ascii").splitlines()
-    cell_files = {f"ip/{cell}.sp" for cell in CELLS}
+    cell_files = {f"ip/{cell}.sp" for cell in cells}
     body = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         match = INCLUDE.match(line.strip())
@@ -49,11 +53,55 @@ def compose(deck, header, netlist, folder, settings=None):
     return path
 
 
-def run(deck, folder, header, netlist, settings=None, timeout=3600):
+def deck_lines(deck):
+    """The deck's lines with continuation lines joined."""
+    lines = []
+    for line in Path(deck).read_text(encoding="ascii").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def tap_fingers(deck):
+    """Fingers of tap a of each integrator xint<k> that sets them, by node a<k>.
+
+    A value in braces is a .param of the deck or of a file that it includes. An integrator
+    without tap_a has hq_int's 5 fingers, and is left out.
+    """
+    parameters = {}
+    instances = []
+    files = [Path(deck)]
+    for line in deck_lines(deck):
+        include = INCLUDE.match(line.strip())
+        if include:
+            files.append(ROOT / include.group(1))
+        found = TAP_A.match(line.strip())
+        if found:
+            instances.append(found.groups())
+    for path in files:
+        if not path.exists():
+            continue
+        for line in deck_lines(path):
+            found = PARAMETER.match(line.strip())
+            if found:
+                parameters.update(ASSIGNMENT.findall(found.group(1)))
+    result = {}
+    for index, value in instances:
+        name = value[1:-1].strip() if value.startswith("{") and value.endswith("}") else None
+        text = parameters.get(name, "") if name else value
+        if not text.isdigit() or int(text) < 1:
+            raise BlockError(f"{Path(deck).name}: tap_a of xint{index} is {value}, not a count of fingers")
+        result[f"a{index}"] = int(text)
+    return result
+
+
+def run(deck, folder, header, netlist, settings=None, timeout=3600, cells=CELLS):
     """Run one deck in folder; its log is the deck's name with .log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = compose(deck, header, netlist, folder, settings)
+    path = compose(deck, header, netlist, folder, settings, cells)
     log = path.with_suffix(".log")
     with open(log, "w", encoding="ascii", errors="replace") as handle:
         try:
@@ -175,19 +223,19 @@ def read_raw(path):
 
 # NODE RUNS
 
-def read_nodes(folder, noise=True):
-    """Every code's ac of both node runs, and the code-15 noise, from one nodes deck run."""
+def read_nodes(folder, noise=True, columns=NODE_COLUMNS):
+    """Every code's ac of every node run, and the code-15 noise, from one nodes deck run.
+
+    columns: each node run's columns, hibquad's by default.
+    """
     folder = Path(folder)
-    result = {"a1": {}, "a2": {}}
+    result = {node: {} for node in columns}
     for code in CODES:
-        result["a1"][code] = complex_columns(folder / f"a1_ac_{code}.dat", ("v", "tap_a", "tap_b", "out"))
-        result["a2"][code] = complex_columns(folder / f"a2_ac_{code}.dat", ("v", "tap_a", "tap_b"))
+        for node, names in columns.items():
+            result[node][code] = complex_columns(folder / f"{node}_ac_{code}.dat", names)
     if noise:
-        result["noise"] = {
-            "a1": read_raw(folder / f"a1_noise_{NOISE_CODE}.raw"),
-            "a2": read_raw(folder / f"a2_noise_{NOISE_CODE}.raw"),
-            "out": read_raw(folder / f"out_noise_{NOISE_CODE}.raw"),
-        }
+        result["noise"] = {node: read_raw(folder / f"{node}_noise_{NOISE_CODE}.raw")
+                           for node in (*columns, "out")}
     return result
 
 

@@ -484,6 +484,7 @@ def integrate(frequency, density, band):
 # READING THE BLOCK RUNS
 
 LOW_FREQUENCY = 10e3          # gm, loss and tap weights
+UNIT_FINGERS = 5
 CAPACITANCE_BAND = (10e3, 300e6)
 TAP_BAND = (10e6, 1e9)
 
@@ -534,29 +535,39 @@ def fit_node(frequency, admittance):
     return g, c
 
 
-def integrators(run):
-    """hibquad's integrators at one code from the node runs (blocks.read_nodes, one code).
+def integrators(run, topology=HIBQUAD, fingers=None):
+    """The filter's integrators at one code from its node runs (blocks.read_nodes, one code).
 
-    run["a1"]: node A1 driven by 1 A differential, A2 held: v, tap_a (into A2), tap_b
-    (sunk from A1), out. run["a2"]: node A2 driven, A1 held: v, tap_a (sunk from A1),
-    tap_b (the output current).
+    run[node]: that node A driven by 1 A differential, every other node held: v, and for each
+    tap of its integrator the tap's own sunk current, tap_<name>, wherever it lands. A tap
+    that lands on its own node is taken out of the node's admittance by its landing's sign.
+    fingers: tap a's fingers by node where they are not the unit's 5.
     """
-    one, two = run["a1"], run["a2"]
-    frequency = one["frequency"]
-    if len(two["frequency"]) != len(frequency) or not np.allclose(two["frequency"], frequency, rtol=1e-6):
-        raise ModelError("the node runs have different frequency grids")
+    frequency = run[topology.nodes[0]]["frequency"]
+    for node in topology.nodes[1:]:
+        other = run[node]["frequency"]
+        if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6):
+            raise ModelError("the node runs have different frequency grids")
 
-    # integrator 1 at node A1
-    tap_b1 = one["tap_b"] / one["v"]
-    g1, c1 = fit_node(frequency, 1 / one["v"] - tap_b1)
-    first = Integrator(g=g1, c=c1, taps={"a": fit_tap(frequency, one["tap_a"] / one["v"]),
-                                         "b": fit_tap(frequency, tap_b1)})
-
-    # integrator 2 at node A2
-    g2, c2 = fit_node(frequency, 1 / two["v"])
-    second = Integrator(g=g2, c=c2, taps={"a": fit_tap(frequency, two["tap_a"] / two["v"]),
-                                          "b": fit_tap(frequency, two["tap_b"] / two["v"])})
-    return {"a1": first, "a2": second}
+    result = {}
+    for node in topology.nodes:
+        data = run[node]
+        admittance = 1 / data["v"]
+        taps = {}
+        for landing in sorted((landing for landing in topology.landings if landing.source == node),
+                              key=lambda landing: landing.tap):
+            column = f"tap_{landing.tap}"
+            if column not in data:
+                raise ModelError(f"the {node} run has no {column}")
+            transfer = data[column] / data["v"]
+            taps[landing.tap] = fit_tap(frequency, transfer)
+            if landing.node == node:
+                admittance = admittance - landing.sign * transfer
+        g, c = fit_node(frequency, admittance)
+        count = (fingers or {}).get(node)
+        unit = taps["a"].gm * UNIT_FINGERS / count if count else None
+        result[node] = Integrator(g=g, c=c, taps=taps, unit_gm=unit)
+    return result
 
 
 # NOISE SOURCES
@@ -578,7 +589,7 @@ def device_group(name):
         return "passive"
     if block.startswith("xcm"):
         return "cmff"
-    if block in ("xbias", "xdyn"):
+    if block in ("xbias", "xdyn", "xpx"):
         return "bias"
     raise ModelError(f"noise vector {name} belongs to no group")
 
@@ -609,10 +620,11 @@ def grouped_noise(plot, gain_squared=None):
 
 
 def attach_noise(model, run):
-    """Noise currents into A1, A2 and the output from the code-15 node runs."""
+    """Noise currents into every node A and the output from the code-15 node runs."""
     noise = run["noise"]
-    frequency = noise["a1"]["frequency"]
-    for node in ("a2", "out"):
+    nodes = model.topology.nodes
+    frequency = noise[nodes[0]]["frequency"]
+    for node in (*nodes[1:], OUTPUT):
         if not np.allclose(noise[node]["frequency"], frequency, rtol=1e-6):
             raise ModelError("the noise runs have different frequency grids")
 
@@ -622,15 +634,15 @@ def attach_noise(model, run):
         return np.exp(np.interp(np.log(frequency), np.log(ac["frequency"]), np.log(magnitude ** 2)))
 
     model.noise_frequency = frequency
-    for node in ("a1", "a2"):
+    for node in nodes:
         model.integrators[node].noise = grouped_noise(noise[node], node_admittance_squared(run[node]))
-    model.output_noise_sources = grouped_noise(noise["out"])
+    model.output_noise_sources = grouped_noise(noise[OUTPUT])
     return model
 
 
-def from_runs(run):
+def from_runs(run, topology=HIBQUAD, fingers=None):
     """The filter at one code from that code's node runs, with noise where the run has it."""
-    model = Filter(HIBQUAD, integrators(run))
+    model = Filter(topology, integrators(run, topology, fingers))
     if "noise" in run:
         attach_noise(model, run)
     return model
