@@ -23,7 +23,7 @@ The currents that carry no signal went first. Two of the three sense fingers a s
 
 ## THD under mismatch at that point
 
-Every filter row held at the four corners on that point (schematic variants, hq_bias and hq_dynbias extracted, on e723a95), but THD under mismatch did not. The 8 locked samples at tt gave -37.52 dBc at worst, and at ss_hot three of the 8 were over the -36 dBc limit, the worst -33.98 dBc in sample 3. Nominal THD at ss_hot is -38.74 dBc and is nearly all HD3. With I_u cut to 0.74 of hibquad's, the code-0 current falls to 16.7 uA, and the mirror family goes back towards the weak inversion that the biquad had left (thd-under-mismatch.md). The first cut, at s = 1 and 9.72 mW, had given -39.64 dBc at ss_hot.
+Every filter row held at the four corners on that point (`signoff sim signoff/hibquad3.toml` of the eight filter benches, schematic variants, hq_bias and hq_dynbias extracted, on e723a95), but THD under mismatch did not. The 8 locked samples at tt gave -37.52 dBc at worst, and at ss_hot three of the 8 were over the -36 dBc limit, the worst -33.98 dBc in sample 3. Nominal THD at ss_hot is -38.74 dBc and is nearly all HD3. With I_u cut to 0.74 of hibquad's, the code-0 current falls to 16.7 uA, and the mirror family goes back towards the weak inversion that the biquad had left (thd-under-mismatch.md). The first cut, at s = 1 and 9.72 mW, had given -39.64 dBc at ss_hot.
 
 We tried three changes on copies of the schematics under build/ (`signoff sim` of a scratch configuration with the copies, `thd --corner tt,ss_hot --samples 8 -j 2` and `ac power --corner tt,ss_hot,ff_hot --samples 0`), each with the locked seeds:
 
@@ -36,7 +36,7 @@ We tried three changes on copies of the schematics under build/ (`signoff sim` o
 
 The sense pairs are no lever. Raising the floor while cutting I_u keeps I_B(15), and so power, fc15 and dr15, nearly where they were and lifts the code-0 current, as it did in the biquad. It costs fc ratio. Attempt 3 meets the -37.5 dBc budget but misses the 3.3 fc-ratio budget and the 27 MHz fc15 budget. Attempt 2 keeps both and meets the -36 dBc limit in all 16 samples, 0.38 dB short of the -37.5 dBc budget at ss_hot. The fc ratio is deterministic and its 3.0 limit is near at attempt 3, while the mismatch margin is a draw of 8 dies. We took attempt 2. hq_dynbias keeps its floor of 2 units, so at code 0 the replica runs at 0.8 of its share and sets V_BI slightly low; the runs above include that.
 
-So the chosen point costs the THD-under-mismatch budget at ss_hot and meets every limit. In the committed circuit the fixed half units have their own device names, so the mismatch draws differ from the copy's: the locked 8 samples read -40.52 dBc at tt and -37.01 dBc at ss_hot at worst (sample 6), 0.49 dB short of the budget (`signoff sim signoff/hibquad3.toml thd --corner tt,ss_hot --samples 8` on the commit that adds this note).
+So the chosen point costs the THD-under-mismatch budget at ss_hot and meets every limit. In the committed circuit the fixed half units have their own device names, so the mismatch draws differ from the copy's: the locked 8 samples read -40.52 dBc at tt and -37.01 dBc at ss_hot at worst (sample 6), 0.49 dB short of the budget (`signoff sim signoff/hibquad3.toml thd --corner tt,ss_hot --samples 8` on 126f8cf).
 
 ## The chosen point
 

@@ -1,5 +1,7 @@
 # hibquad3 first cut as transistors
 
+The figures below are those of the first design point. The point has since moved (hibquad3-design-point.md), and the two misses below are mended there.
+
 hibquad3 is built as transistors for the first time: a first-order lossy section (int0) ahead of the biquad (int1, int2), all three at one unity-gain frequency, on hq_bias and hq_dynbias as they are. The integrators are one variant of hq_int (ip/hq_int3.sp) and the CMFF stages one variant of hq_cmff (ip/hq_cmff3.sp). Both take their tap, output and MIM sizes as subcircuit parameters, so the three instances in ip/hibquad3.sp differ only in those.
 
 ## Circuit
