@@ -85,6 +85,40 @@ Runs: `.ci/run` on a fresh clone of 79655b7 (`make signoff`, every configuration
 
 Every leaf is drawn, and each is also signed off alone by its own configuration (DRC, LVS and one row of its own on its extracted netlist): `signoff/hq_int.toml` (the integrator's unity-gain frequency at code 15 and its DC gain), `signoff/hq_cmff.toml` (the tap pairs' common-mode residual at code 15), `signoff/hq_dynbias.toml` (the integrator's DC gain on the extracted replica's vbi) and `signoff/hq_bias.toml` (the settling of vbp after power-down release). Their figures are in `doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md` and `doc/hq_bias_layout.md`. The macro is assembled from them and signed off whole by `signoff/hibquad_macro.toml`: DRC, LVS of the flat macro, its LEF, and the cutoff at code 15 on the flat extracted macro (`doc/hibquad_layout.md`). The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
+## hibquad3
+
+hibquad3 is the third-order version: a first-order lossy section on node A0 ahead of hibquad's biquad on A1 and A2, all three integrators at one unity-gain frequency, so the response is a real pole at 1.4 wu and, at the chosen g = 1.6, a pole pair with w0 = 1.26 wu and Q = 0.90, H(0) = 2.09 and the cutoff at 1.22 wu (ideal integrators). It shares hq_bias and hq_dynbias with hibquad and has hibquad's pins in this cut. The cutoff lock (its clk, rst_n, cal, sel and done pins, the crossbar, comparator and calibration logic) is not built yet and stands in `signoff/pending`. The integrators are hq_int3 and the CMFF stages hq_cmff3, variants of hq_int and hq_cmff with their tap fingers, CMFF outputs and MIM side as subcircuit parameters, and hq_int3 has a floor of 2.5 units where hq_int has 2. Neither variant is drawn yet, so they are simulated from their schematics with wire loads estimated from the extracted leaves (`ip/hibquad3.sp`).
+
+```
+                       +-- d0 = 1.4 --+      +-- d = 1.4 (3 + 4) --+
+                       v              |      v                     |
+ inp,inn --> node A0  hq_int3 0 -- f0 = 2.6 --> node A1  hq_int3 1 -- f = 1 --> node A2  hq_int3 2 -- o = 1.8 --> outp,outn
+                       hq_cmff3 0            ^  hq_cmff3 1                       hq_cmff3 2  |
+                                             +------------------- g = 1.6 -------------------+
+ iref, pd, code[3:0] --> hq_bias (and 7 trim fingers on vbp) --vbp, codeb[3:0]--> three arrays, hq_dynbias --vbi--> every cascode
+```
+
+Tap weights are in unit fingers of 2u/0.3u (5 fingers = 1). int1's damping is two output pairs of 3 and 4 fingers, so that the lock's crossbar can later go on the 3-finger pair. The unit current is I_u = 8 uA (seven 8u/1u fingers beside hq_bias's vbp diode), and I_B(code) = (2.5 + code) I_u, 20 uA at code 0 and 140 uA at code 15. The design point was chosen with the model's table of 648 points and then judged under mismatch (`doc/notes/hibquad3-design-point.md`).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Cutoff at code 15 | at least 24 | 38.83 | 38.35 | 27.22 | 36.40 | MHz |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.43 | 3.37 | 3.42 | 3.37 | |
+| THD at code 0 | at most -36 | -44.99 | -42.31 | -40.11 | -46.96 | dBc |
+| THD at code 0 under mismatch, worst of 8 | at most -36 | -40.52 | | -37.01 | | dBc |
+| Dynamic range at code 15 | at least 50 | 51.21 | 52.04 | 52.23 | 50.78 | dB |
+| Supply power at code 15 | at most 7 at tt | 6.73 | (5.26) | (5.50) | (8.23) | mW |
+| Wake-up at code 0 | at most 1000 | 537 | 638 | 625 | 453 | ns |
+| Supply current in power-down | at most 3 at ff_hot | (0.03) | (0.0003) | (0.25) | 2.60 | uA |
+| Rejection, 1 MHz over 200 MHz at code 15 | at least 35 at tt | 42.21 | (43.08) | (51.49) | (42.99) | dB |
+| Passband gain at code 15, full scale | 5 to 7 | 5.97 | 5.96 | 5.75 | 5.78 | dB |
+| Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.95 | 6.38 | 6.03 | % |
+| Model against transistors, cutoff at every code | at most 5 | 0.80 | 0.84 | 0.81 | 0.87 | % |
+
+Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff sim signoff/hibquad3.toml` on 126f8cf (the eight filter benches at the four corners, `--samples 0`, and thd with `--samples 8` at tt and ss_hot) and the model row from the model bench on d91cf15 (`signoff sim signoff/hibquad3.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0`), all with hq_int3 and hq_cmff3 from their schematics and hq_bias and hq_dynbias extracted. The power-down figure does not yet hold the calibration logic's leakage, which the locked row counts once the logic exists. The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.322 to 0.855 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on 126f8cf). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
+
+The weakest row is THD under mismatch at ss_hot, inside its limit but 0.49 dB short of the -37.5 dBc budget. The 7 mW at tt holds the unit current down, and with it the code-0 inversion level, which the higher floor of hq_int3 partly gives back at the cost of fc ratio (`doc/notes/hibquad3-design-point.md`).
+
 ## Filter model
 
 `model/hibquad.py` describes each integrator by its node-A admittance (a signed loss conductance and C_eff), its two taps (gm, node-B pole and zero, and so the weight of tap b) and the noise current that each group of devices puts into its node, and closes the loop of the two into H(s), the cutoff, Q, H(0), the output noise spectrum and the dynamic range. No parameter is typed in. Each is read at the same corner from the node runs of `benches/model/nodes.sp`, which are the whole filter with one node A driven and the other held at zero differential AC voltage by 1 F. That capacitor is open at DC, so the operating point, mismatch included, is the filter's own, and each node sees its own CMFF stage, every tap and CMFF output that lands on it, the top-level wire loads and, at A1, the bench's source.

@@ -22,4 +22,6 @@ We ran `signoff sim signoff/hibquad3.toml model --corner tt,ss_cold,ss_hot,ff_ho
 | ss_hot | 0.79 | 9 | 22.01 MHz | 21.83 MHz |
 | ff_hot | 0.90 | 6 | 24.60 MHz | 24.38 MHz |
 
+That run was at the model's first choice of the design point (floor of 2 units, N = 6). At the chosen point (floor of 2.5 units, N = 7) the same command on d91cf15 gives 0.80% at tt, 0.84% at ss_cold, 0.81% at ss_hot and 0.87% at ff_hot (587 CPU-s).
+
 The model reads high at every code and corner, as hibquad's does, and stays inside the 2% budget. Until the variants are drawn, these are schematic figures. No run with extracted variants or under mismatch has been made.

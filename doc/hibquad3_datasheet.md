@@ -1,0 +1,70 @@
+# hibquad3 datasheet
+
+hibquad3 is a fully differential, third-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices and cap_cmim. A first-order lossy section ahead of a biquad gives three poles from three cascode current-mirror integrators at one unity-gain frequency. A static 4-bit code sets their bias current, and so their gm, through a binary-weighted PMOS array in each integrator, and the dynamic bias replica of hibquad moves the cascode gate V_BI with the code. This first cut has hibquad's pins. The cutoff lock, with its clock and calibration pins, is not built yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | differential signal current, positive into the macro |
+| outp, outn | out | differential signal current, positive into the macro, for a low-impedance load near vdd/2 |
+| code0 to code3 | in | static cutoff code, code3 is the MSB, CMOS levels |
+| pd | in | power-down when high |
+| iref | in | 12 uA reference current into the macro |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operating conditions
+
+| Item | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Reference current | 12 uA |
+| Bias per unit device | I_B = (2.5 + code) x 8 uA: 20 uA at code 0, 140 uA at code 15 |
+| Full scale | I_B/2 peak on each input pin, antiphase |
+| Output load | 250 Ohm with 0.5 pF to vdd/2 on each pin |
+
+## Transfer function
+
+With ideal integrators of unity-gain frequency wu, H(s) = f0 f o / ((s + d0)(s^2 + d s + f g)) with d0 = 1.4, f0 = 2.6, d = 1.4, f = 1, g = 1.6 and o = 1.8 (in units of wu): a real pole at 1.4 wu and a pole pair at w0 = 1.26 wu with Q = 0.90, H(0) = 2.09 (6.4 dB) and the cutoff at 1.22 wu. The integrators' own loss takes a few tenths of a dB off H(0), which the passband gain below shows.
+
+## Performance
+
+Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer. THD under mismatch uses 8 fixed-seed samples at tt and ss_hot. The integrator and CMFF variants are simulated from their schematics with estimated wire loads, and hq_bias and hq_dynbias from their extracted layouts. The figures are from `signoff sim signoff/hibquad3.toml` on 126f8cf and the model row from the model bench on d91cf15 (`signoff sim signoff/hibquad3.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0`).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Cutoff at code 15 | at least 24 | 38.83 | 38.35 | 27.22 | 36.40 | MHz |
+| Cutoff at code 0 | | 11.32 | 11.36 | 7.96 | 10.80 | MHz |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.43 | 3.37 | 3.42 | 3.37 | |
+| THD at code 0, 1 MHz, full scale | at most -36 | -44.99 | -42.31 | -40.11 | -46.96 | dBc |
+| THD at code 0 under mismatch, worst of 8 | at most -36 | -40.52 | | -37.01 | | dBc |
+| Dynamic range at code 15, 10 kHz to 100 MHz | at least 50 | 51.21 | 52.04 | 52.23 | 50.78 | dB |
+| Supply power at code 15 | at most 7 at tt | 6.73 | 5.26 | 5.50 | 8.23 | mW |
+| Wake-up at code 0 | at most 1000 | 537 | 638 | 625 | 453 | ns |
+| Supply current in power-down | at most 3 at ff_hot | 0.03 | 0.0003 | 0.25 | 2.60 | uA |
+| Rejection, 1 MHz over 200 MHz at code 15 | at least 35 at tt | 42.21 | 43.08 | 51.49 | 42.99 | dB |
+| Passband gain at code 15, 1 MHz, full scale | 5 to 7 | 5.97 | 5.96 | 5.75 | 5.78 | dB |
+| Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.95 | 6.38 | 6.03 | % |
+| Model against transistors, cutoff at every code | at most 5 | 0.80 | 0.84 | 0.81 | 0.87 | % |
+
+The power-down current does not yet hold the leakage of the calibration logic, which is not built. The stretch rows of 30 MHz at code 15 and 56 dB of dynamic range are missed (27.22 MHz at ss_hot, 50.78 dB at ff_hot).
+
+## Output compliance
+
+The outputs are current outputs, and the next stage sets their voltage. The compliance bench (`benches/hibquad3/compliance.sp`) moves the return of the standard output load from 0.1 V to vdd - 0.1 V in 25 mV steps at code 15 and reads the pins' mean level and the differential gain at 100 kHz at each step. The gain stays within 0.5 dB of its value at vdd/2 while both pins stay between these levels:
+
+| Corner | Process, supply, temperature | Gain at vdd/2 (dB) | Lowest pin level (V) | Highest pin level (V) |
+|---|---|---|---|---|
+| ss_hot | ss, 1.08 V, 105 C | 5.806 | 0.314 | 0.864 |
+| x_ff_low | ff, 1.08 V, 105 C | 5.733 | 0.322 | 0.855 |
+| x_sf | sf, 1.08 V, 105 C | 5.732 | 0.319 | 0.860 |
+| x_fs | fs, 1.08 V, 105 C | 5.855 | 0.318 | 0.859 |
+| x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 5.733 | 0.322 | 0.855 |
+| x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 5.806 | 0.314 | 0.864 |
+
+The figures are from `make compliance` on 126f8cf (`benches/hibquad3/crossings.toml`). The capacitance corners read the same because the gain at 100 kHz does not depend on them.
+
+## Not built yet
+
+The cutoff lock (crossbar, relay comparator, trim of I_u, the calibration logic and its flow), the layouts of hq_int3, hq_cmff3 and the macro, and the extracted runs of the variants. Each stands in `signoff/pending`.
