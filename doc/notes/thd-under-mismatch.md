@@ -59,3 +59,16 @@ The locked row now runs its 8 samples at tt and at ss_hot, where THD at code 0 i
 On 3231c99, after the row-end dummies of hq_int and hq_dynbias were drawn lighter (289 extracted devices fewer, no live device and no schematic changed), the same row read -33.29 dBc at ss_hot and -35.33 dBc at tt, again in sample 6, and it is back in `signoff/pending` (the other seven samples: -36.84 to -43.07 dBc at ss_hot). The run was `signoff run signoff/hibquad.toml` in `.ci/run` on a clean clone, stopped after the thd samples were in.
 
 The pass on d0b7ae3 was therefore no design change that lowers the distortion. The mismatch draws are made device by device, and every change of the extracted device list (the leaves extracted, about 370 devices more, every finger its own; the lighter row-end dummies, 289 fewer) makes a sample of the same number another draw of the die. Its ss_hot margin was 0.47 dB inside the -37.5 dBc target, and the draws on either side of it put one sample in eight near or over the limit. The mechanism of the sections above (the code-0 offset pulling integrator 2's halves apart) is untouched. A 32-sample record at ss_hot has not been run.
+
+## Floor attempts on the wider-finger array, and a control
+
+With the array on 8u/1u fingers (branch wt-array, not on main yet), the locked row read -37.13 dBc at tt and -34.78 dBc at ss_hot (sample 3), output DC sigma 9.45 uA over the 8 tt samples. We then ran copies of the extracted leaves under build/ (`signoff sim` of a scratch configuration with the extracted netlists as its cells, `thd --corner tt,ss_hot --samples 8`, `ac --corner tt,ss_hot,ff_hot`), which reproduced fc15 and the THD samples of the real run to every printed digit with nothing added:
+
+| Attempt | Change in hq_int's extracted netlist | THD worst of 8, tt | THD worst of 8, ss_hot | DC sigma, tt | fc ratio, worst |
+|---|---|---|---|---|---|
+| copy as extracted | none | -37.13 dBc | -34.78 dBc | 9.45 uA | 3.63 |
+| 5 | floor of 2.25 units (one 8u/1u source finger and switch a side, on pd) | -42.81 dBc | -40.10 dBc | 3.55 uA | 3.40 |
+| 6 | floor of 2.5 units (two fingers a side) | -43.54 dBc | -40.96 dBc | 3.65 uA | 3.22 |
+| control | two fingers a side whose switches are held off, no current | -42.06 dBc | -39.24 dBc | 3.30 uA | |
+
+The control carries no current and still moves the worst sample by 4.5 dB and the DC sigma from 9.45 to 3.30 uA, so the gain of attempts 5 and 6 is almost all in the draws, not in the floor. Adding devices to a subcircuit draws every device of it again, and the spread of the output DC between such draws is far wider than 8 samples can resolve. The floor lever itself, read against the control, is worth about 1 to 2 dB, and both attempts fall below the 3.5 fc-ratio budget. The row stays in signoff/pending. The cause of the wide spread between draws of the extracted netlist (9.45 against 3.30 uA sigma for the same circuit) has not been found, and a 32-sample run of both netlists is the next check.
