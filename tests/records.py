@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 
 import numpy as np
 
@@ -19,3 +21,10 @@ def figures_of(result):
     lines = result.stdout.splitlines()
     assert all(FIGURE.match(line) for line in lines), result.stdout
     return {name: float(value) for name, value in (FIGURE.match(line).groups() for line in lines)}
+
+
+def noise_deck_dr_db(deck, folder):
+    """dr_db that a composed noise deck prints when ngspice runs it in folder."""
+    noise = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                           timeout=300, env=dict(os.environ, HOME=str(folder)))
+    return float(re.search(r"^dr_db = (\S+)$", noise.stdout, re.M).group(1))

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, hibquad  # noqa: E402
 from model.hibquad import HIBQUAD, Filter, Integrator, Tap  # noqa: E402
+from records import noise_deck_dr_db  # noqa: E402
 
 STANDIN = ROOT / "tests" / "cases" / "model_standin.sp"
 BOLTZMANN = 1.380649e-23
@@ -280,9 +281,7 @@ def test_the_model_reads_the_stand_in_blocks_and_meets_its_filter(tmp_path):
 
     # the noise of the four 100 kOhm and two 1 MOhm resistors, against the noise bench
     deck = blocks.compose(ROOT / "benches" / "noise.sp", tmp_path / "header.spice", STANDIN, tmp_path)
-    noise = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                           timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
-    bench = float(re.search(r"^dr_db = (\S+)$", noise.stdout, re.M).group(1))
+    bench = noise_deck_dr_db(deck, tmp_path)
     assert figures["dr_db"] == pytest.approx(bench, abs=0.1)
     assert 70 < bench < 100
 

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import bench, blocks, hibquad  # noqa: E402
 from model.hibquad import HIBQUAD3, OUTPUT, Filter, Integrator, Tap  # noqa: E402
+from records import noise_deck_dr_db  # noqa: E402
 
 DESIGN = bench.DESIGNS["hibquad3"]
 STANDIN = ROOT / "tests" / "cases" / "model_standin3.sp"
@@ -235,9 +236,7 @@ def test_the_hibquad3_model_bench_reads_the_stand_in_and_meets_its_filter(tmp_pa
     # the resistors' noise, against the noise bench
     deck = blocks.compose(ROOT / "benches" / "hibquad3" / "noise.sp", tmp_path / "header.spice", STANDIN, tmp_path,
                           cells=DESIGN.cells)
-    noise = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                           timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
-    bench_dr = float(re.search(r"^dr_db = (\S+)$", noise.stdout, re.M).group(1))
+    bench_dr = noise_deck_dr_db(deck, tmp_path)
     assert figures["dr_db"] == pytest.approx(bench_dr, abs=0.1)
     assert 70 < bench_dr < 100
 
