@@ -17,12 +17,12 @@ xcm2 ap2 an2 vbi inp inn outp outn pdb vdd vss hq_cmff
 * WIRE LOADS
 * the top-level routing share of each net, from the drawn macro: its flat extraction less the
 * leaves' own, with a pair's mutual capacitance counted twice (layout/wire_loads.py)
-xwvbp vbp vss cparasitic c=37f
-xwvbi vbi vss cparasitic c=45f
-xwap2 ap2 vss cparasitic c=66f
-xwan2 an2 vss cparasitic c=66f
-xwinp inp vss cparasitic c=70f
-xwinn inn vss cparasitic c=71f
+xwvbp vbp vss cparasitic c=29f
+xwvbi vbi vss cparasitic c=42f
+xwap2 ap2 vss cparasitic c=61f
+xwan2 an2 vss cparasitic c=61f
+xwinp inp vss cparasitic c=65f
+xwinn inn vss cparasitic c=66f
 xwop outp vss cparasitic c=20f
 xwon outn vss cparasitic c=20f
 .ends hibquad

@@ -6,9 +6,10 @@ xni iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1
 xno vbp iref vss vss sg13_lv_nmos w=32u l=1u ng=8
 
 * VBP DIODE
-* 34 fingers of the array's 4u/1u at 96 uA: 17/4 array units, so a unit carries
-* 2 I_u = 2 x 192/17 uA and I_B(15) = 17 I_u stays at 192 uA
-xpb vbp vbp vdd vdd sg13_lv_pmos w=136u l=1u ng=34
+* 17 fingers of the array's 8u/1u at 96 uA: 17/4 array units, so a unit carries
+* 2 I_u = 2 x 192/17 uA and I_B(15) = 17 I_u stays at 192 uA. The finger is the
+* array's own, so the ratio holds through narrow-width effects
+xpb vbp vbp vdd vdd sg13_lv_pmos w=136u l=1u ng=17
 
 * POWER-DOWN PULLS
 xpu vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -6,12 +6,14 @@ from primitives import (ACTIV, GATPOLY, METAL, NWELL, PSD, VIA, Drawing, contact
                         snap, source_gate, strip_via, substrate_tap, um, via_stack)
 
 # DEVICES
-# the mirror and the vbp diode are drawn as single 4u/1u fingers, the diode in one PCell
-# like the array's sources; ng=2 logic PCells are a NAND's series pair or parallel pair
+# the mirror is drawn as single 4u/1u fingers and the vbp diode as the array's 8u/1u
+# finger, in one PCell like the array's sources; ng=2 logic PCells are a NAND's series
+# pair or parallel pair
+DIODE_FINGER = 8.0
 WANTED = {
     "mirror": ("nmos", {"w": um(4), "l": um(1), "ng": "1"}),
-    "diode": ("pmos", {"w": um(136), "l": um(1), "ng": "34"}),
-    "diode_dummy": ("pmos", {"w": um(4), "l": um(1), "ng": "1"}),
+    "diode": ("pmos", {"w": um(136), "l": um(1), "ng": "17"}),
+    "diode_dummy": ("pmos", {"w": um(DIODE_FINGER), "l": um(1), "ng": "1"}),
     "nand_n": ("nmos", {"w": um(4), "l": um(0.13), "ng": "2"}),
     "nand_p": ("pmos", {"w": um(4), "l": um(0.13), "ng": "2"}),
     "pull_n": ("nmos", {"w": um(2), "l": um(0.13), "ng": "1"}),
@@ -38,7 +40,7 @@ PDB_Y = LOGIC_N_TOP + 0.45      # gate contacts in the logic gap, pdb low, input
 INPUT_Y = LOGIC_N_TOP + 1.55
 JOG_Y = LOGIC_N_TOP + 1.0
 STRAP_Y = PMOS_Y + 1.0          # vbp strap on the diode's drains
-TIE = (PMOS_Y + 4.9, PMOS_Y + 5.3)
+TIE = (PMOS_Y + DIODE_FINGER + 0.9, PMOS_Y + DIODE_FINGER + 1.3)
 
 
 def stack(top, x, y, low, high):
@@ -98,7 +100,7 @@ def draw_mirror(top, device, axis):
 
 # VBP DIODE
 def draw_diode(top, devices, x0):
-    """The 34-finger diode between two dummies, gates strapped under the fingers as in the array."""
+    """The 17-finger diode between two dummies, gates strapped under the fingers as in the array."""
     main, dummy = devices["diode"], devices["diode_dummy"]
     xs = [x0, x0 + dummy.width + MIRROR_GAP, x0 + dummy.width + MIRROR_GAP + main.width + MIRROR_GAP]
     tie_mid = (TIE[0] + TIE[1]) / 2
@@ -248,7 +250,7 @@ def build(out):
     # wells, implant and ties
     well = (diode["left"] - 1.0, logic["right"] + 1.0)
     top.box(NWELL, well[0], PMOS_Y - 1.0, well[1], TIE[1] + 0.5)
-    top.box(PSD, diode["left"] - 0.18, PMOS_Y - 0.3, logic["right"] + 0.18, PMOS_Y + 4.3)
+    top.box(PSD, diode["left"] - 0.18, PMOS_Y - 0.3, logic["right"] + 0.18, PMOS_Y + DIODE_FINGER + 0.3)
     top.box(ACTIV, well[0] + 0.5, TIE[0], well[1] - 0.5, TIE[1])
     contacts_along(top, well[0] + 0.7, well[1] - 0.7, (TIE[0] + TIE[1]) / 2)
     top.box(METAL[1], well[0] + 0.5, TIE[0], well[1] - 0.5, TIE[1])
@@ -299,7 +301,7 @@ def report_centroids(fingers, diode):
     print("reference mirror, centroid from the row's axis (um):")
     print("  " + "  ".join(f"{name} {sum(xs) / len(xs) - axis:+.2f}" for name, xs in fingers.items()))
     axis = sum(diode["dummies"]) / 2
-    print("vbp diode, centroid of its 34 fingers from the axis between its dummies (um):")
+    print(f"vbp diode, centroid of its {len(diode['fingers'])} fingers from the axis between its dummies (um):")
     print(f"  xpb {sum(diode['fingers']) / len(diode['fingers']) - axis:+.2f}")
 
 

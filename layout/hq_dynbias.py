@@ -19,18 +19,16 @@ SWITCH_GATE = {
     "xw12": "codeb3", "xw13": "codeb3", "xw14": "codeb3", "xw15": "codeb3",
 }
 for switch in SWITCH_GATE:
-    SIZES["xs" + switch[2:]] = dict(w=32, l=1, ng=8)
-    SIZES[switch] = dict(w=8, l=0.13, ng=2)
+    SIZES["xs" + switch[2:]] = dict(w=32, l=1, ng=4)
+    SIZES[switch] = dict(w=8, l=0.13, ng=1)
 
 # ARRAY ROWS
 # bottom row first, current sources by their instance names; every row gets a dummy at
 # each end (what a live unit sees of a dummy unit: its switch on the left, a source finger
 # on the right), and the short top row leaves room for the replica stack beside it
 ROWS = [
-    ["xs8", "xs9", "xs10", "xs11"],
-    ["xs12", "xs13", "xs14", "xs15"],
-    ["xs4", "xs5", "xs6", "xs7"],
-    ["xsf", "xsfl", "xs2", "xs3"],
+    ["xs8", "xs9", "xs10", "xs11", "xs12", "xs13", "xs14", "xs15"],
+    ["xs4", "xs5", "xs6", "xs7", "xsf", "xsfl", "xs2", "xs3"],
     ["xs1"],
 ]
 

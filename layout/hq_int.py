@@ -22,14 +22,14 @@ SIZES = {
 }
 for half in "pn":
     for fixed in ("", "2"):
-        SIZES[f"xsf{half}{fixed}"] = dict(w=32, l=1, ng=8)
-        SIZES[f"xwf{half}{fixed}"] = dict(w=8, l=0.13, ng=2)
+        SIZES[f"xsf{half}{fixed}"] = dict(w=32, l=1, ng=4)
+        SIZES[f"xwf{half}{fixed}"] = dict(w=8, l=0.13, ng=1)
     for bit in range(1, 16):
-        SIZES[f"xs{half}{bit}"] = dict(w=32, l=1, ng=8)
-        SIZES[f"xw{half}{bit}"] = dict(w=8, l=0.13, ng=2)
+        SIZES[f"xs{half}{bit}"] = dict(w=32, l=1, ng=4)
+        SIZES[f"xw{half}{bit}"] = dict(w=8, l=0.13, ng=1)
     # the codeb0 unit in two halves, each drawn as a full unit with half its fingers dummies
-    SIZES[f"xs{half}1"] = SIZES[f"xs{half}1b"] = dict(w=16, l=1, ng=4)
-    SIZES[f"xw{half}1b"] = dict(w=8, l=0.13, ng=2)
+    SIZES[f"xs{half}1"] = SIZES[f"xs{half}1b"] = dict(w=16, l=1, ng=2)
+    SIZES[f"xw{half}1b"] = dict(w=8, l=0.13, ng=1)
 HALF_UNITS = {"xsp1", "xsp1b", "xsn1", "xsn1b"}
 EDGE_FINGER = "xsedge"   # the one source finger that stands for a side dummy unit next to a live one
 
@@ -70,14 +70,14 @@ def array_units(half):
 
 
 # COMMON-CENTROID ARRAY
-# groups are (half, weight), dd a dummy; the three lower rows repeat the upper three
+# groups are (half, weight), dd a dummy; the two lower rows repeat the upper two
 # turned by 180 degrees, so every group of each half sits about the array centre. The
 # codeb0 groups are half units, whose live fingers sit left in the upper rows and right
-# in the lower ones, so the turn carries their centroid too
+# in the lower ones, so the turn carries their centroid too. Four rows of nine rather
+# than six of six, because the 8u fingers make each row 4 um taller
 ARRAY_TOP = [
-    "p3 n3 p2 n3 p3 n2",
-    "n2 p1 nf pf n1 p2",
-    "p3 n3 p0 n0 n3 p3",
+    "p3 n3 p2 n3 p3 n2 p3 n3 p3",
+    "n3 p2 n1 p0 nf pf n0 p1 n2",
 ]
 
 CENTRE = 80.0        # symmetry axis of the core

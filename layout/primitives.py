@@ -241,7 +241,9 @@ def switch_gate(top, device, x, y):
     """Poly strap over the switch's fingers, contacted right of its active."""
     first = device.fingers[0]
     finger_top = y + first[3]
-    gx = x + device.width + 0.30
+    # a one-finger switch has its drain strip at the right edge, whose wire the gate's must clear (M2.b)
+    drain = max(range(1, len(device.strips), 2))
+    gx = max(x + device.width + 0.30, x + device.strip_x(drain) + 0.55)
     y_top = y + device.height
     top.box(GATPOLY, x + first[0], finger_top - 0.01, gx + 0.15, y_top + 0.51)
     top.contact(gx, y_top + 0.36)

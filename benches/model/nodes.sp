@@ -53,12 +53,12 @@ vta2n inn ta2n 0
 
 * WIRE LOADS
 * the top level's, as in ip/hibquad.sp
-xwvbp vbp vss cparasitic c=37f
-xwvbi vbi vss cparasitic c=45f
-xwap2 ap2 vss cparasitic c=66f
-xwan2 an2 vss cparasitic c=66f
-xwinp inp vss cparasitic c=70f
-xwinn inn vss cparasitic c=71f
+xwvbp vbp vss cparasitic c=29f
+xwvbi vbi vss cparasitic c=42f
+xwap2 ap2 vss cparasitic c=61f
+xwan2 an2 vss cparasitic c=61f
+xwinp inp vss cparasitic c=65f
+xwinn inn vss cparasitic c=66f
 xwop outp vss cparasitic c=20f
 xwon outn vss cparasitic c=20f
 
