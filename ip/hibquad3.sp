@@ -6,7 +6,9 @@
 .param sense_fingers=3
 * MIM side of every integrator
 .param mim_side=29.5u
-* Extra 4u/1u diode fingers on vbp beside hq_bias's 34 set I_u = 192u/17 x 34/(34 + N).
+* Extra 4u/1u diode fingers on vbp beside hq_bias's 136u diode (34 such widths) set
+* I_u = 192u/17 x 34/(34 + N). The diode and array are drawn on 8u fingers, so for N > 0 the
+* narrow-width difference of the 4u finger puts a small error on that law.
 * benches/hibquad3/bias.sp holds ib0 and ib15 for this N, and a test holds the two together
 .param extra_diode_fingers=0
 
@@ -71,7 +73,7 @@ xwcb3 codeb3 vss cparasitic c={3*250f}
 xwpd pd vss cparasitic c={3*234f}
 
 * WIRE LOADS, TOP LEVEL
-* hibquad's routing shares (ip/hibquad.sp) for the nets that play the same part: A0 and A1
+* hibquad's routing shares at c0b733d (ip/hibquad.sp) for the nets that play the same part: A0 and A1
 * take its inp (70 fF), A2 its ap2 (66 fF), the outputs 20 fF. vbp and vbi run past three
 * integrators in place of two, so they take 1.5 times its 37 and 45 fF
 xrinp inp vss cparasitic c=70f

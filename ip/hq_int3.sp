@@ -39,83 +39,86 @@ xc2 an ap cap_cmim w={mim} l={mim}
 
 * ARRAY, HALF P
 * unit 2 I_u (22.6 uA with hq_bias alone on vbp), 32u/1u: V_SD,sat 0.13 to 0.19 V, gds about 2 uS, vbp load 0.25 pF
-* switch 8u/0.13u drops about 20 mV at 24 uA, ss_cold
+* Every source on vbp (units, half units, replica units, vbp diode) is built from one
+* 8u/1u finger, so narrow-width effects cancel in the ratio. 8u is the widest finger that
+* divides both the half unit and the 136u diode, and it halves the extracted devices
+* switch 8u/0.13u in one finger: 75 mV drop at code 15, ss_cold, 0.1 mV more than two
 * Two fixed units, so I_B = (2 + code) I_u. The higher code-0 current lifts the mirror
 * family out of weak inversion, where the node-A curvature turned offsets into HD2
-xsfp sp0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwfp ap pd sp0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsfp2 sp0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwfp2 ap pd sp0b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4        ; codeb0 in two half units, about the array centre
-xwp1 ap codeb0 sp1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp1b sp1b vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xwp1b ap codeb0 sp1b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp2 ap codeb1 sp2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp3 sp3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp3 ap codeb1 sp3 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp4 sp4 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp4 ap codeb2 sp4 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp5 sp5 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp5 ap codeb2 sp5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp6 sp6 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp6 ap codeb2 sp6 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp7 sp7 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp7 ap codeb2 sp7 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp8 sp8 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp8 ap codeb3 sp8 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp9 sp9 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp9 ap codeb3 sp9 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp10 sp10 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp10 ap codeb3 sp10 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp11 sp11 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp11 ap codeb3 sp11 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp12 sp12 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp12 ap codeb3 sp12 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp13 sp13 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp13 ap codeb3 sp13 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp14 sp14 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp14 ap codeb3 sp14 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsp15 sp15 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwp15 ap codeb3 sp15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsfp sp0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwfp ap pd sp0 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsfp2 sp0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwfp2 ap pd sp0b vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp1 sp1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2        ; codeb0 in two half units, about the array centre
+xwp1 ap codeb0 sp1 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp1b sp1b vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xwp1b ap codeb0 sp1b vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp2 sp2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp2 ap codeb1 sp2 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp3 sp3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp3 ap codeb1 sp3 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp4 sp4 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp4 ap codeb2 sp4 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp5 sp5 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp5 ap codeb2 sp5 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp6 sp6 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp6 ap codeb2 sp6 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp7 sp7 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp7 ap codeb2 sp7 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp8 sp8 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp8 ap codeb3 sp8 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp9 sp9 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp9 ap codeb3 sp9 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp10 sp10 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp10 ap codeb3 sp10 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp11 sp11 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp11 ap codeb3 sp11 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp12 sp12 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp12 ap codeb3 sp12 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp13 sp13 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp13 ap codeb3 sp13 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp14 sp14 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp14 ap codeb3 sp14 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsp15 sp15 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwp15 ap codeb3 sp15 vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * ARRAY, HALF N
-xsfn sn0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwfn an pd sn0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsfn2 sn0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwfn2 an pd sn0b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn1 sn1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xwn1 an codeb0 sn1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn1b sn1b vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xwn1b an codeb0 sn1b vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn2 sn2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn2 an codeb1 sn2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn3 sn3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn3 an codeb1 sn3 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn4 sn4 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn4 an codeb2 sn4 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn5 sn5 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn5 an codeb2 sn5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn6 sn6 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn6 an codeb2 sn6 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn7 sn7 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn7 an codeb2 sn7 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn8 sn8 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn8 an codeb3 sn8 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn9 sn9 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn9 an codeb3 sn9 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn10 sn10 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn10 an codeb3 sn10 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn11 sn11 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn11 an codeb3 sn11 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn12 sn12 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn12 an codeb3 sn12 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn13 sn13 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn13 an codeb3 sn13 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn14 sn14 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn14 an codeb3 sn14 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsn15 sn15 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xwn15 an codeb3 sn15 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsfn sn0 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwfn an pd sn0 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsfn2 sn0b vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwfn2 an pd sn0b vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn1 sn1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xwn1 an codeb0 sn1 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn1b sn1b vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xwn1b an codeb0 sn1b vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn2 sn2 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn2 an codeb1 sn2 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn3 sn3 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn3 an codeb1 sn3 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn4 sn4 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn4 an codeb2 sn4 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn5 sn5 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn5 an codeb2 sn5 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn6 sn6 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn6 an codeb2 sn6 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn7 sn7 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn7 an codeb2 sn7 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn8 sn8 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn8 an codeb3 sn8 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn9 sn9 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn9 an codeb3 sn9 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn10 sn10 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn10 an codeb3 sn10 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn11 sn11 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn11 an codeb3 sn11 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn12 sn12 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn12 an codeb3 sn12 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn13 sn13 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn13 an codeb3 sn13 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn14 sn14 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn14 an codeb3 sn14 vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xsn15 sn15 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xwn15 an codeb3 sn15 vdd sg13_lv_pmos w=8u l=0.13u ng=1
 
 * POWER-DOWN CLAMPS
 xclp ap pd vss vss sg13_lv_nmos w=1u l=0.13u

@@ -18,8 +18,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 CELLS = ("hq_int3", "hq_cmff3", "hq_bias", "hq_dynbias")
 
 # UNIT CURRENT
-# hq_bias's vbp diode has 34 array fingers at 8 x 12 uA, N more on vbp share that current,
-# and an array unit of 2 I_u has 8 such fingers
+# hq_bias's vbp diode is 136u wide, 34 widths of hibquad3's 4u extra finger, at 8 x 12 uA.
+# N extra fingers on vbp share that current, and an array unit of 2 I_u is 8 such widths
 IREF_DIODE = 96e-6
 DIODE_FINGERS = 34
 
