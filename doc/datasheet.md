@@ -167,7 +167,7 @@ The figures come from the model bench of the same `signoff run` in `.ci/run` on 
 
 ## Layout
 
-hibquad is handed over as a hard macro of 319.70 x 210.54 um (0.0673 mm2). The two integrators sit side by side along the top, integrator 1 on the input side, over a routing channel. Under the channel one row holds the CMFF stage of integrator 1, hq_bias, hq_dynbias and the CMFF stage of integrator 2, with hq_bias on the bottom edge, where the control pins are. The differential pairs run as pairs between vss shields, and vbp and vbi between shields of their own. vdd and vss run as 10.5 um TopMetal1 straps over the channel, pinned at both side edges. The inputs and outputs are on opposite edges at the same heights, so two macros cascade by abutment, and their supply straps then meet too. `doc/hibquad_layout.md` describes the floorplan, and each leaf has a page of its own (`doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md`, `doc/hq_bias_layout.md`).
+hibquad is handed over as a hard macro of 292.98 x 206.94 um (0.0606 mm2). The two integrators sit side by side along the top, integrator 1 on the input side, over a routing channel. Under the channel one row holds the CMFF stage of integrator 1, hq_bias, hq_dynbias and the CMFF stage of integrator 2, with hq_bias on the bottom edge, where the control pins are. The differential pairs run as pairs between vss shields, and vbp and vbi between shields of their own. vdd and vss run as 10.5 um TopMetal1 straps over the channel, pinned at both side edges. The inputs and outputs are on opposite edges at the same heights, so two macros cascade by abutment, and their supply straps then meet too. `doc/hibquad_layout.md` describes the floorplan, and each leaf has a page of its own (`doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md`, `doc/hq_bias_layout.md`).
 
 ![hibquad layout](hibquad_layout.png)
 
@@ -175,15 +175,15 @@ Positions are the pin's centre in um from the macro's lower left corner.
 
 | Pin | Edge | Position | Metal | Width (um) |
 |---|---|---|---|---|
-| inp | left | y = 70.42 | Metal3 | 0.3 |
-| inn | left | y = 71.42 | Metal3 | 0.3 |
-| outp | right | y = 70.42 | Metal3 | 0.3 |
-| outn | right | y = 71.42 | Metal3 | 0.3 |
-| iref | bottom | x = 99.57 | Metal4 | 0.5 |
-| pd | bottom | x = 134.89 | Metal4 | 0.5 |
-| code0 to code3 | bottom | x = 140.89, 142.89, 144.89, 146.89 | Metal4 | 0.5 |
-| vdd | left and right | y = 63.42 to 73.92 | TopMetal1 | 10.5 |
-| vss | left and right | y = 50.92 to 61.42 | TopMetal1 | 10.5 |
+| inp | left | y = 63.92 | Metal3 | 0.3 |
+| inn | left | y = 64.92 | Metal3 | 0.3 |
+| outp | right | y = 63.92 | Metal3 | 0.3 |
+| outn | right | y = 64.92 | Metal3 | 0.3 |
+| iref | bottom | x = 87.15 | Metal4 | 0.5 |
+| pd | bottom | x = 111.43 | Metal4 | 0.5 |
+| code0 to code3 | bottom | x = 117.43, 119.43, 121.43, 123.43 | Metal4 | 0.5 |
+| vdd | left and right | y = 56.92 to 67.42 | TopMetal1 | 10.5 |
+| vss | left and right | y = 44.42 to 54.92 | TopMetal1 | 10.5 |
 
 The views handed over are these:
 
@@ -195,7 +195,7 @@ The views handed over are these:
 | Model, `model/` | the filter model and its bench |
 | This datasheet | |
 
-The macro is DRC clean, its flat layout matches the LVS netlist, and its LEF passes its check (`signoff run signoff/hibquad_macro.toml` in `.ci/run` on a fresh clone of 79655b7, SIGNOFF PASS). Each leaf is DRC clean and LVS matched in its own configuration in the same run.
+The macro is DRC clean, its flat layout matches the LVS netlist, and its LEF passes its check (`signoff run signoff/hibquad_macro.toml -j 1` on the tree of 09c54f1, SIGNOFF PASS). Each leaf is DRC clean and LVS matched in its own configuration (`signoff run` of hq_int, hq_dynbias and hq_bias on the same tree; hq_cmff is unchanged since 79655b7). The performance tables above are from the clean-clone CI run on 79655b7, before the PMOS array family moved to 8u fingers, and have not been rerun since.
 
 ## Plots
 

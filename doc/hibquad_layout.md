@@ -1,6 +1,6 @@
 # hibquad layout
 
-The macro is 319.70 x 210.54 um (0.0673 mm2, budget 0.08 mm2). The two integrators (hq_int) sit side by side along the top, integrator 1 on the input side, over a routing channel 23 um high. Under the channel one row holds hq_cmff of integrator 1, hq_bias, hq_dynbias and hq_cmff of integrator 2, so each CMFF stage sits beside the corner of its integrator and hq_bias on the bottom edge, where the control pins are. The picture is drawn from `build/gds/hibquad.gds` by `layout/plot.py` (`make layout-plot`).
+The macro is 292.98 x 206.94 um (0.0606 mm2, budget 0.08 mm2). The two integrators (hq_int) sit side by side along the top, integrator 1 on the input side, over a routing channel 23 um high. Under the channel one row holds hq_cmff of integrator 1, hq_bias, hq_dynbias and hq_cmff of integrator 2, so each CMFF stage sits beside the corner of its integrator and hq_bias on the bottom edge, where the control pins are. The picture is drawn from `build/gds/hibquad.gds` by `layout/plot.py` (`make layout-plot`).
 
 ![hibquad layout](hibquad_layout.png)
 
@@ -20,24 +20,24 @@ Positions are the pin's centre in um from the macro's lower left corner.
 
 | Pin | Edge | Position | Metal | Width |
 |---|---|---|---|---|
-| inp | left | y = 70.42 | Metal3 | 0.3 |
-| inn | left | y = 71.42 | Metal3 | 0.3 |
-| outp | right | y = 70.42 | Metal3 | 0.3 |
-| outn | right | y = 71.42 | Metal3 | 0.3 |
-| iref | bottom | x = 99.57 | Metal4 | 0.5 |
-| pd | bottom | x = 134.89 | Metal4 | 0.5 |
-| code0 to code3 | bottom | x = 140.89, 142.89, 144.89, 146.89 | Metal4 | 0.5 |
-| vdd | left and right | y = 63.42 to 73.92 | TopMetal1 | 10.5 |
-| vss | left and right | y = 50.92 to 61.42 | TopMetal1 | 10.5 |
+| inp | left | y = 63.92 | Metal3 | 0.3 |
+| inn | left | y = 64.92 | Metal3 | 0.3 |
+| outp | right | y = 63.92 | Metal3 | 0.3 |
+| outn | right | y = 64.92 | Metal3 | 0.3 |
+| iref | bottom | x = 87.15 | Metal4 | 0.5 |
+| pd | bottom | x = 111.43 | Metal4 | 0.5 |
+| code0 to code3 | bottom | x = 117.43, 119.43, 121.43, 123.43 | Metal4 | 0.5 |
+| vdd | left and right | y = 56.92 to 67.42 | TopMetal1 | 10.5 |
+| vss | left and right | y = 44.42 to 54.92 | TopMetal1 | 10.5 |
 
 The LEF has CLASS BLOCK, the macro's size, a PORT for every pin on its metal and OBS over the rest of every metal drawn.
 
 ## Results
 
-From `signoff run signoff/hibquad_macro.toml` in `.ci/run` on a fresh clone of 79655b7 (`make signoff` on d0b7ae3 gave the same figures), verdict SIGNOFF PASS: DRC finds no error in the kit's deck, the flat macro matches `build/lvs/hibquad.sp`, the LEF passes its check, and fc15_macro holds at every corner. fc15_macro is the ac bench's cutoff at code 15 on the flat extracted macro, every leaf and every top-level wire extracted together.
+From `signoff run signoff/hibquad_macro.toml -j 1` on the tree of 09c54f1 (the PMOS array family on 8u/1u fingers), verdict SIGNOFF PASS: DRC finds no error in the kit's deck, the flat macro matches `build/lvs/hibquad.sp`, the LEF passes its check, and fc15_macro holds at every corner. fc15_macro is the ac bench's cutoff at code 15 on the flat extracted macro, every leaf and every top-level wire extracted together.
 
 | Check | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| fc15_macro (at least 24) | 42.40 | 42.11 | 30.02 | 39.61 | MHz |
+| fc15_macro (at least 24) | 42.93 | 42.57 | 30.36 | 40.19 | MHz |
 
 The first cut, the top-level wire loads and the table that compares them with the estimates they replace are in `doc/notes/macro-first-cut.md`.
