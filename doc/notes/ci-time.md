@@ -45,3 +45,53 @@ The first cut of the wakeup lever kept the 5.2 us run and let the steps grow to 
 
 The planted fault that holds vbi low (`tests/faults/dynbias_pd_from_pdb.patch`) reruns wake0 at every corner, and its run at ss_cold set the wall time of that first CI run: 652 s, against about 70 s at the other corners. Most of it went in the 200 ns before release, where the faulted filter in power-down took 1,364 time points with many rejected steps. With pd released at 50 ns the same faulted run took 243 s and still fails wake0 (no t_wake, the output dead).
 
+
+## Wider array fingers
+
+The PMOS array family now uses 8u/1u source fingers in place of 4u/1u (array units 32u in 4 fingers, codeb0 half units 16u in 2, the replica units alike, the vbp diode 136u in 17) and one-finger 8u/0.13u switches. W and L are unchanged, so the schematics are the same circuit, but every extracted finger is one device. hq_int's array is redrawn as four rows of nine, with every group's centroid still on the array centre.
+
+Each figure below is one command on the extracted leaves, user plus sys from `/usr/bin/time -v`. "Before" is main's tree at e5481ec and "after" the tree of 09c54f1 (bf2f46f changes only hibquad3 files). The single-corner runs use `signoff sim signoff/hibquad.toml BENCH --corner tt --samples 0 -j 1`.
+
+| Bench | Command | Before (CPU-min) | After (CPU-min) |
+|---|---|---|---|
+| thd | one run at tt | 1.49 | 0.86 |
+| lowpass | one run at tt | 8.50 | 4.27 |
+| ac | `ac --corner tt,ss_hot,ff_hot --samples 0 -j 2`, three runs | 4.14 | 2.70 |
+| thd under mismatch | `thd --corner tt,ss_hot --samples 8`, 18 runs | 20.64 | 12.49 |
+
+| Extracted devices | Before | After |
+|---|---|---|
+| hq_int | 634 (538 PMOS) | 394 (298 PMOS) |
+| hq_dynbias | 200 | 106 |
+| hq_bias | 67 | 50 |
+| a filter bench (hq_int and hq_cmff twice, hq_cmff 49 devices) | 1,633 | 1,042 |
+
+The lighter array also takes wiring off node A (217 and 223 fF on ap and an, against 275 and 279 fF), so the cutoff rises by 1.2 to 1.4%. The ac figures are from the same two runs as the table above.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| fc15 (MHz) | 42.40 | 42.93 | 29.99 | 30.33 | 39.66 | 40.23 |
+| fc0 (MHz) | 11.34 | 11.47 | 8.07 | 8.15 | 10.93 | 11.07 |
+| fc_ratio | 3.740 | 3.742 | 3.717 | 3.720 | 3.630 | 3.634 |
+
+fc15 at tt stays under the 47 MHz rejection budget, and at ss_hot it now meets the 30 MHz stretch.
+
+THD at code 0 under mismatch, thd_dbc of each of the 8 locked samples:
+
+| Sample | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| 1 | -44.95 | -39.56 | -41.49 | -37.18 |
+| 2 | -45.31 | -42.18 | -42.01 | -40.07 |
+| 3 | -43.88 | -37.13 | -40.34 | -34.78 |
+| 4 | -41.33 | -44.46 | -38.66 | -40.93 |
+| 5 | -46.01 | -45.60 | -42.20 | -42.16 |
+| 6 | -35.33 | -47.33 | -33.29 | -43.20 |
+| 7 | -39.35 | -44.62 | -36.84 | -40.91 |
+| 8 | -47.06 | -45.38 | -43.07 | -41.16 |
+| worst | -35.33 | -37.13 | -33.29 | -34.78 |
+
+The mismatch draws are made device by device, so a new device list draws other dies and the samples do not correspond one to one. The worst sample moved from 6 to 3. The row still misses its -36 dBc limit at ss_hot and stays in `signoff/pending`.
+
+Every leaf is DRC clean and LVS matched in its own configuration, and the flat macro is DRC clean, LVS matched, passes its LEF check and holds fc15_macro (30.36 MHz at ss_hot), each from `signoff run signoff/NAME.toml -j 1` on the same tree: hq_int SIGNOFF OPEN (int_dc_gain_half, pending as before, 14.93 at ff_hot), hq_dynbias, hq_bias and hibquad_macro SIGNOFF PASS. The hq_int run took 6.84 CPU-minutes, hq_dynbias 2.29, hq_bias 0.99 and hibquad_macro 4.51. The core is 98.08 x 139.52 um, inside its 160 x 160 um budget, and the macro 292.98 x 206.94 um.
+
+Not run: a whole `.ci/run` or `make signoff`, so the CI total with this change is not measured, and the noise, power, pdown, wakeup, step, offset and model benches, the ss_cold corner of the filter benches and hibquad3's configuration were not rerun. The schematic runs (`make schematic`, `make blocks`) and the long records were not rerun either, and the datasheet's performance tables still come from the CI run on 79655b7.
