@@ -75,7 +75,7 @@ xwcb3 codeb3 vss cparasitic c={3*250f}
 xwpd pd vss cparasitic c={3*234f}
 
 * WIRE LOADS, TOP LEVEL
-* hibquad's routing shares (ip/hibquad.sp) for the nets that play the same part: A0 and A1
+* hibquad's routing shares at c0b733d (ip/hibquad.sp) for the nets that play the same part: A0 and A1
 * take its inp (70 fF), A2 its ap2 (66 fF), the outputs 20 fF. vbp and vbi run past three
 * integrators in place of two, so they take 1.5 times its 37 and 45 fF
 xrinp inp vss cparasitic c=70f

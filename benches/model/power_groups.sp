@@ -52,12 +52,12 @@ xint2 ap2 an2 inp inn outp outn vbp vbi codeb0 codeb1 codeb2 codeb3 pd vdd_int2 
 xcm2 ap2 an2 vbi inp inn outp outn pdb vdd_cm2 vss hq_cmff
 
 * WIRE LOADS
-xwvbp vbp vss cparasitic c=37f
-xwvbi vbi vss cparasitic c=45f
-xwap2 ap2 vss cparasitic c=66f
-xwan2 an2 vss cparasitic c=66f
-xwinp inp vss cparasitic c=70f
-xwinn inn vss cparasitic c=71f
+xwvbp vbp vss cparasitic c=29f
+xwvbi vbi vss cparasitic c=42f
+xwap2 ap2 vss cparasitic c=61f
+xwan2 an2 vss cparasitic c=61f
+xwinp inp vss cparasitic c=65f
+xwinn inn vss cparasitic c=66f
 xwop outp vss cparasitic c=20f
 xwon outn vss cparasitic c=20f
 
