@@ -48,44 +48,44 @@ xcm2 ap2 an2 vbi ap1 an1 outp outn pdb vdd vss hq_cmff3
 + sense={sense_fingers} diode={2*sense_fingers} out_a={feedback_fingers} out_b={output_fingers_b + output_fingers_c}
 
 * WIRE LOADS, VARIANTS
-* Estimated from the extracted leaves at c0b733d (layout/wire_loads.py, each port's load):
-* hq_int's node A holds 165 fF to the rest and 112 fF to its partner, vbp 409 fF, vbi 51 fF,
-* codeb0 to codeb3 132, 225, 242 and 250 fF, pd 234 fF, and its four tap outputs 164 fF
-* over 24 fingers (6.8 fF a finger). hq_cmff's four outputs hold 105 fF over 24 fingers
+* Estimated from the extracted leaves on the 8u/1u array (9aaf182, layout/wire_loads.py's load of
+* each port): hq_int's node A holds 140 fF to the rest and 80 fF to its partner, vbp 301 fF,
+* vbi 51 fF, codeb0 to codeb3 90, 147, 158 and 167 fF, pd 152 fF, and its four tap outputs
+* 164 fF over 24 fingers (6.8 fF a finger). hq_cmff's four outputs hold 105 fF over 24 fingers
 * (4.4 fF a finger), its sense inputs 7 fF at 3 fingers and its vbi 7 fF.
 * Node A, the array and the bias nets are hq_int's in each variant, the taps and CMFF
 * outputs scale with their fingers.
-xwa0 inp inn cparasitic c=112f
-xwa0p inp vss cparasitic c={165f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
-xwa0n inn vss cparasitic c={165f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
-xwa1 ap1 an1 cparasitic c=112f
-xwa1p ap1 vss cparasitic c={165f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
-xwa1n an1 vss cparasitic c={165f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
-xwa2 ap2 an2 cparasitic c=112f
-xwa2p ap2 vss cparasitic c={165f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
-xwa2n an2 vss cparasitic c={165f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
+xwa0 inp inn cparasitic c=80f
+xwa0p inp vss cparasitic c={140f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
+xwa0n inn vss cparasitic c={140f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
+xwa1 ap1 an1 cparasitic c=80f
+xwa1p ap1 vss cparasitic c={140f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
+xwa1n an1 vss cparasitic c={140f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
+xwa2 ap2 an2 cparasitic c=80f
+xwa2p ap2 vss cparasitic c={140f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
+xwa2n an2 vss cparasitic c={140f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
 xwop outp vss cparasitic c={(6.8f + 4.4f)*(output_fingers_b + output_fingers_c)}
 xwon outn vss cparasitic c={(6.8f + 4.4f)*(output_fingers_b + output_fingers_c)}
-xwvbp vbp vss cparasitic c={3*409f}
+xwvbp vbp vss cparasitic c={3*301f}
 xwvbi vbi vss cparasitic c={3*(51f + 7f)}
-xwcb0 codeb0 vss cparasitic c={3*132f}
-xwcb1 codeb1 vss cparasitic c={3*225f}
-xwcb2 codeb2 vss cparasitic c={3*242f}
-xwcb3 codeb3 vss cparasitic c={3*250f}
-xwpd pd vss cparasitic c={3*234f}
+xwcb0 codeb0 vss cparasitic c={3*90f}
+xwcb1 codeb1 vss cparasitic c={3*147f}
+xwcb2 codeb2 vss cparasitic c={3*158f}
+xwcb3 codeb3 vss cparasitic c={3*167f}
+xwpd pd vss cparasitic c={3*152f}
 
 * WIRE LOADS, TOP LEVEL
-* hibquad's routing shares at c0b733d (ip/hibquad.sp) for the nets that play the same part: A0 and A1
-* take its inp (70 fF), A2 its ap2 (66 fF), the outputs 20 fF. vbp and vbi run past three
-* integrators in place of two, so they take 1.5 times its 37 and 45 fF
-xrinp inp vss cparasitic c=70f
-xrinn inn vss cparasitic c=70f
-xrap1 ap1 vss cparasitic c=70f
-xran1 an1 vss cparasitic c=70f
-xrap2 ap2 vss cparasitic c=66f
-xran2 an2 vss cparasitic c=66f
+* hibquad's routing shares (ip/hibquad.sp, drawn macro on the 8u/1u array) for the nets that play
+* the same part: A0 and A1 take its inn (66 fF), A2 its ap2 (61 fF), the outputs 20 fF. vbp and vbi
+* run past three integrators in place of two, so they take 1.5 times its 29 and 42 fF
+xrinp inp vss cparasitic c=66f
+xrinn inn vss cparasitic c=66f
+xrap1 ap1 vss cparasitic c=66f
+xran1 an1 vss cparasitic c=66f
+xrap2 ap2 vss cparasitic c=61f
+xran2 an2 vss cparasitic c=61f
 xrop outp vss cparasitic c=20f
 xron outn vss cparasitic c=20f
-xrvbp vbp vss cparasitic c=56f
-xrvbi vbi vss cparasitic c=68f
+xrvbp vbp vss cparasitic c=44f
+xrvbi vbi vss cparasitic c=63f
 .ends hibquad3

@@ -194,10 +194,10 @@ def standin_integrators(code):
     output = float(parameter("output_fingers_b")) + float(parameter("output_fingers_c"))
     finger = (1 + code) * 20e-6
     pole = 2e9
-    node = 5e-12 + 2 * 112e-15 + 165e-15 + 2.3e-15 * sense
-    loads = {"a0": node + 11.2e-15 * 7 + 70e-15 + 0.2e-12,
-             "a1": node + 11.2e-15 * (13 + 7 + feedback) + 70e-15,
-             "a2": node + 11.2e-15 * 5 + 66e-15}
+    node = 5e-12 + 2 * 80e-15 + 140e-15 + 2.3e-15 * sense
+    loads = {"a0": node + 11.2e-15 * 7 + 66e-15 + 0.2e-12,
+             "a1": node + 11.2e-15 * (13 + 7 + feedback) + 66e-15,
+             "a2": node + 11.2e-15 * 5 + 61e-15}
     taps = {"a0": (13, 7), "a1": (5, 7), "a2": (feedback, output)}
     loss = {"a0": 11e-6, "a1": 10e-6, "a2": 10e-6}
     return {name: Integrator(g=loss[name], c=loads[name],

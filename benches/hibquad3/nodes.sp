@@ -77,36 +77,36 @@ vta2n an1 ta2n 0
 
 * WIRE LOADS, VARIANTS
 * as in ip/hibquad3.sp
-xwa0 inp inn cparasitic c=112f
-xwa0p inp vss cparasitic c={165f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
-xwa0n inn vss cparasitic c={165f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
-xwa1 ap1 an1 cparasitic c=112f
-xwa1p ap1 vss cparasitic c={165f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
-xwa1n an1 vss cparasitic c={165f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
-xwa2 ap2 an2 cparasitic c=112f
-xwa2p ap2 vss cparasitic c={165f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
-xwa2n an2 vss cparasitic c={165f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
+xwa0 inp inn cparasitic c=80f
+xwa0p inp vss cparasitic c={140f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
+xwa0n inn vss cparasitic c={140f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
+xwa1 ap1 an1 cparasitic c=80f
+xwa1p ap1 vss cparasitic c={140f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
+xwa1n an1 vss cparasitic c={140f + 6.8f*(13 + 7 + feedback_fingers) + 4.4f*(13 + 7 + feedback_fingers) + 2.3f*sense_fingers}
+xwa2 ap2 an2 cparasitic c=80f
+xwa2p ap2 vss cparasitic c={140f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
+xwa2n an2 vss cparasitic c={140f + 6.8f*5 + 4.4f*5 + 2.3f*sense_fingers}
 xwop outp vss cparasitic c={(6.8f + 4.4f)*(output_fingers_b + output_fingers_c)}
 xwon outn vss cparasitic c={(6.8f + 4.4f)*(output_fingers_b + output_fingers_c)}
-xwvbp vbp vss cparasitic c={3*409f}
+xwvbp vbp vss cparasitic c={3*301f}
 xwvbi vbi vss cparasitic c={3*(51f + 7f)}
-xwcb0 codeb0 vss cparasitic c={3*132f}
-xwcb1 codeb1 vss cparasitic c={3*225f}
-xwcb2 codeb2 vss cparasitic c={3*242f}
-xwcb3 codeb3 vss cparasitic c={3*250f}
-xwpd pd vss cparasitic c={3*234f}
+xwcb0 codeb0 vss cparasitic c={3*90f}
+xwcb1 codeb1 vss cparasitic c={3*147f}
+xwcb2 codeb2 vss cparasitic c={3*158f}
+xwcb3 codeb3 vss cparasitic c={3*167f}
+xwpd pd vss cparasitic c={3*152f}
 
 * WIRE LOADS, TOP LEVEL
-xrinp inp vss cparasitic c=70f
-xrinn inn vss cparasitic c=70f
-xrap1 ap1 vss cparasitic c=70f
-xran1 an1 vss cparasitic c=70f
-xrap2 ap2 vss cparasitic c=66f
-xran2 an2 vss cparasitic c=66f
+xrinp inp vss cparasitic c=66f
+xrinn inn vss cparasitic c=66f
+xrap1 ap1 vss cparasitic c=66f
+xran1 an1 vss cparasitic c=66f
+xrap2 ap2 vss cparasitic c=61f
+xran2 an2 vss cparasitic c=61f
 xrop outp vss cparasitic c=20f
 xron outn vss cparasitic c=20f
-xrvbp vbp vss cparasitic c=56f
-xrvbi vbi vss cparasitic c=68f
+xrvbp vbp vss cparasitic c=44f
+xrvbi vbi vss cparasitic c=63f
 
 * INPUT SOURCE AT A0
 * the bench's source impedance, on node A0 in every run
