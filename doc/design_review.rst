@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G5 from a review of the drawn core's runs and the model, and Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version. Figures per corner are in the results table of the README.
+The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G5 from a review of the drawn core's runs and the model, Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version, K1 to K5 from a review of the release, and S4 and S5 from a review of the plan for hibquad3 and its cutoff lock. That review's S1 to S3 are the lock's and come with it; its S4 and S5 are not the S1 above. Figures per corner are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -201,4 +201,39 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - Neither third-order tap assignment with today's core meets the rows: about 8 mW at tt, or a -3 dB point of 23.0 MHz at ss_hot with the biquad at 1.4 times full scale, or 15% step overshoot.
      - serious
      - The third-order version is planned with the model first (a core variant with a 1 : 1 tap pair or a third tap, and a current cut) before it is built.
-     - To come: the model study (``signoff/pending``, hibquad3).
+     - Existing: the model's table of 648 points (``make design-point``, ``doc/notes/hibquad3-design-point.md``), which chose g = 1.6 with an output tap of 1.8, and hibquad3 built on that point and run by ``signoff run signoff/hibquad3.toml`` in ``.ci/run`` (S4).
+   * - K1
+     - The output offset at code 0 has a sigma of 7.75 uA over 16 samples at tt (24% of the 32 uA full-scale differential output, -19.5 uA in the worst of 32), up from 4.9 uA before the code law moved, because gm at code 0 doubled. For a DC-coupled video path it is a black level that moves with the code.
+     - moderate (no row)
+     - Kept and stated: the datasheet gives the offset at codes 0 and 15 and its spread over 32 samples, and the stretch row offset0_sigma stands in ``signoff/pending`` with its figure (7.29 uA over 16 samples, ``make record-spread`` on 2fb3882). Halving it takes about four times the gate area of the mirror family (``doc/notes/code0-offset-sources.md``). The offset trim is planned as a mode of hibquad3 after its cutoff lock.
+     - Existing: the offset bench at every corner in ``signoff run``, ``make record-spread`` (``doc/records/spread.md``) and ``make record-mismatch`` (``doc/records/distortion.md``, 32 samples).
+   * - K2
+     - THD under mismatch held its 8 locked samples at tt, but the same 8 seeds at ss_hot, where THD at code 0 is weakest, gave -35.90 dBc in sample 6: the limit holds at every corner and the locked row looked only at tt.
+     - serious
+     - The locked row thd0_mismatch of both filters runs its 8 samples at tt and ss_hot. In hibquad it is not mended: the worst of 8 reads -34.78 dBc at ss_hot and -37.13 dBc at tt, both in sample 3 (``signoff run`` in ``.ci/run`` on 9aaf182, every leaf extracted), and 2 of 32 samples are over the limit at ss_hot (``signoff sim signoff/hibquad.toml thd --corner tt,ss_hot --samples 32`` on c8b2a07). Three attempts are recorded (the mirror family on 2u/0.3u and 3u/0.3u fingers, and the code law (2 + code) x 192/17 uA), two floor attempts on copies of the extracted core, and a control that carries no current and moved the worst sample as much as the floors did (``doc/notes/thd-under-mismatch.md``), so the row stands in ``signoff/pending``. hibquad3's point was judged at both corners (``doc/notes/hibquad3-design-point.md``): its floor of 2.5 units holds the limit, -39.51 dBc at tt and -36.53 dBc at ss_hot in the worst of 8 (``signoff run signoff/hibquad3.toml`` on c8b2a07), 0.97 dB short of the -37.5 dBc budget at ss_hot, which its stretch row thd0_mismatch_budget prints.
+     - Existing: thd0_mismatch at tt and ss_hot in ``signoff run`` of both configurations.
+   * - K3
+     - CI cost 185 CPU-minutes, about 95 minutes on a 2-core machine against CI's 120-minute limit, before the macro and hibquad3 added theirs.
+     - serious
+     - ``.ci/run`` prints its wall time and its CPU time (user plus sys), and ``make signoff`` the wall time of each configuration; the budget is 200 CPU-minutes. The levers of S5 were taken, each measured in ``doc/notes/ci-time.md``.
+     - Existing: ``.ci/run`` on a fresh clone of 9aaf182 with hibquad3's configuration in it: 21 minutes wall and 137 CPU-minutes on 8 cores.
+   * - K4
+     - int_dc_gain_half stood pending through seven recorded attempts with its analysis, without out_of_reach, so the core could never stand at a release.
+     - minor
+     - The three closest attempts stand as ``out_of_reach`` in ``signoff/hq_int.toml`` (mirror family on 3u/0.3u fingers 14.8, cascode fingers of 12u and 16u 16.5 and 16.6, mirror 2.4u with 12u cascodes 17.4 but fc15 over the rejection budget; ``doc/notes/resized-mirror-family.md``), so the row stays printed as unmet with its best figure.
+     - Existing: ``signoff run signoff/hq_int.toml`` (SIGNOFF OPEN, int_dc_gain_half 14.93 at ff_hot).
+   * - K5
+     - With the output pins 0.15 V below vdd/2 the gain at code 15 fell from 2.5 to 1.98 dB at 1.08 V and 105 C, and no document gave the output voltage range over which the gain holds.
+     - moderate
+     - Both datasheets give the output compliance, the range of the pins' level over which the gain at code 15 stays within 0.5 dB of its value at vdd/2, at ss_hot and the low-supply hot crossings: about 0.35 to 0.83 V for hibquad and 0.32 to 0.86 V for hibquad3 at 1.08 V and 105 C.
+     - Existing: ``make compliance`` (``benches/compliance.sp`` and ``benches/hibquad3/compliance.sp``, on b7c31cc and 126f8cf).
+   * - S4
+     - The power estimate left out the CMFF sense pairs and the replica: from the built netlists the biquad draws 22 I_B and hibquad3 38 I_B, about 9.9 mW, and holding 7 mW by I_B alone costs dynamic range and the code-0 inversion level.
+     - serious
+     - The model closed power, dr15, fc15, fc ratio, overshoot and rejection together over 648 points before the circuit changed, with power counted block by block from the built netlists (``benches/model/power_groups.sp``). The sense pairs went from 3 fingers a side to 1 first; I_u then fell to 8 uA (seven trim fingers on vbp), and hq_int3's floor of 2.5 units gave the code-0 current back for THD under mismatch at the cost of fc ratio. The table, the three THD attempts and the chosen point are in ``doc/notes/hibquad3-design-point.md``.
+     - Existing: ``make design-point`` (``doc/records/hibquad3-design-points.csv``); power, dr15, fc_ratio and thd0_mismatch of ``signoff run signoff/hibquad3.toml`` in ``.ci/run`` (6.66 mW at tt on c8b2a07).
+   * - S5
+     - CI could not hold hibquad3: 185 CPU-minutes before it, hibquad3's benches adding about 150, so about 4.5 hours on a 2-core machine.
+     - serious
+     - The levers in order, each measured in ``doc/notes/ci-time.md``: wider array fingers (8u/1u, hq_int's extraction from 634 to 394 devices, a filter bench from 1,633 to 1,042, lowpass at tt from 8.50 to 4.27 CPU-minutes), lowpass, step and wakeup shortened and checked once against their longer decks, the four 16-sample stretch rows moved to ``make record-spread`` (about 60 CPU-minutes), and hibquad3's variants simulated from their schematics. The two planted faults of hibquad already run the row's own bench (wakeup and model).
+     - Existing: ``.ci/run`` on a fresh clone of 9aaf182 with hibquad3's configuration in it: 21 minutes wall and 137 CPU-minutes on 8 cores.

@@ -35,53 +35,55 @@ The filter is judged by `signoff run signoff/hibquad.toml`, which simulates ever
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Cutoff at code 15, after extraction | at least 24 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | +5.99 | MHz | extracted |
-| Cutoff at code 15, after extraction | at least 24 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +8.07 | MHz | schematic |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | -0.00972 | MHz | extracted |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +2.07 | MHz | schematic |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.74 | 3.706 | 3.717 | 3.63 | ff_hot | +0.63 |  | extracted |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.717 | 3.69 | 3.694 | 3.597 | ff_hot | +0.597 |  | schematic |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.42 | -44.9 | -42.87 | -48.88 | ss_hot | +6.87 | dBc | extracted |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.17 | -45.58 | -43.57 | -49.5 | ss_hot | +7.57 | dBc | schematic |
-| THD at code 0 under mismatch | at most -36 | -35.33 |  | -33.29 |  | ss_hot | -2.71 | dBc | extracted |
-| THD at code 0 under mismatch | at most -36 | -42.06 |  | -39.68 |  | ss_hot | +3.68 | dBc | schematic |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | extracted |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | +0.888 | dB | schematic |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | -4.92 | dB | extracted |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | -5.11 | dB | schematic |
-| Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | extracted |
-| Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | schematic |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 259.9 | 302.1 | 319.2 | 215.9 | ss_hot | +681 | ns | extracted |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 244.5 | 284.1 | 299.3 | 198.9 | ss_hot | +701 | ns | schematic |
-| Supply current in power-down | at most 3 |  |  |  | 2.147 | ff_hot | +0.853 | uA | extracted |
-| Supply current in power-down | at most 3 |  |  |  | 2.153 | ff_hot | +0.847 | uA | schematic |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.86 |  |  |  | tt | +2.86 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.51 |  |  |  | tt | +1.51 | dB | schematic |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | schematic |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.765 | 4.897 | 4.551 | 4.339 | ss_cold | +5.1 | % | extracted |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.539 | 4.678 | 4.325 | 4.159 | ss_cold | +5.32 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 | 0.6469 | 0.619 | 0.6133 | 0.6722 | ff_hot | +4.33 | % | model, extracted blocks |
-| Model against transistors, cutoff at every code | at most 5 | 0.2687 | 0.2431 | 0.2671 | 0.346 | ff_hot | +4.65 | % | model, schematic blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 42.66 | 42.31 | 30.16 | 39.91 | ss_hot | +6.16 | MHz | model, extracted blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.73 | 45.13 | 32.16 | 43.06 | ss_hot | +8.16 | MHz | model, schematic blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, extracted blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, schematic blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.33 | 52.15 | 52.25 | 50.91 | ff_hot | +0.907 | dB | model, schematic blocks |
-| Cutoff at code 15, the whole macro extracted | at least 24 | 42.4 | 42.11 | 30.02 | 39.61 | ss_hot | +6.02 | MHz | whole macro extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.63 | 43.49 | 31.11 | 40.93 | ss_hot | +7.11 | MHz | extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.38 | 46.04 | 32.92 | 43.73 | ss_hot | +8.92 | MHz | schematic |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | extracted |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | schematic |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | extracted |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | schematic |
-| Residual common-mode current of the worse tap pair at code 15, extracted | at most 40 | 15.14 | 22.8 | 29.32 | 5.763 | ss_hot | +10.7 | uA | extracted |
-| Integrator DC gain on the extracted replica's vbi, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 | A/A | extracted |
-| vbp within 1% of its final value after power-down release, code 0 | at most 200 | 105.5 | 109.2 | 124.2 | 101.1 | ss_hot | +75.8 | ns | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 42.93 | 42.53 | 30.33 | 40.23 | ss_hot | +6.33 | MHz | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 45.37 | 44.8 | 31.9 | 42.68 | ss_hot | +7.9 | MHz | schematic |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.93 | 42.53 | 30.33 | 40.23 | ss_hot | +0.329 | MHz | extracted |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.37 | 44.8 | 31.9 | 42.68 | ss_hot | +1.9 | MHz | schematic |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.742 | 3.708 | 3.72 | 3.634 | ff_hot | +0.634 |  | extracted |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.714 | 3.688 | 3.691 | 3.595 | ff_hot | +0.595 |  | schematic |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.51 | -44.96 | -42.94 | -48.93 | ss_hot | +6.94 | dBc | extracted |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.11 | -45.52 | -43.51 | -49.44 | ss_hot | +7.51 | dBc | schematic |
+| THD at code 0 under mismatch | at most -36 | -37.13 |  | -34.78 |  | ss_hot | -1.22 | dBc | extracted |
+| THD at code 0 under mismatch | at most -36 | -42.07 |  | -39.67 |  | ss_hot | +3.67 | dBc | schematic |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.48 | 52.3 | 52.4 | 51.06 | ff_hot | +1.06 | dB | extracted |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.36 | 52.18 | 52.28 | 50.92 | ff_hot | +0.917 | dB | schematic |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.48 | 52.3 | 52.4 | 51.06 | ff_hot | -4.94 | dB | extracted |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.36 | 52.18 | 52.28 | 50.92 | ff_hot | -5.08 | dB | schematic |
+| Supply power at code 15 | at most 7 | 5.721 |  |  |  | tt | +1.28 | mW | extracted |
+| Supply power at code 15 | at most 7 | 5.721 |  |  |  | tt | +1.28 | mW | schematic |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 258.8 | 300.7 | 317.7 | 214.8 | ss_hot | +682 | ns | extracted |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 246.6 | 286.7 | 301.8 | 200.6 | ss_hot | +698 | ns | schematic |
+| Supply current in power-down | at most 3 |  |  |  | 2.108 | ff_hot | +0.892 | uA | extracted |
+| Supply current in power-down | at most 3 |  |  |  | 2.114 | ff_hot | +0.886 | uA | schematic |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.64 |  |  |  | tt | +2.64 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.6 |  |  |  | tt | +1.6 | dB | schematic |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.475 | 2.257 | 2.301 | ss_hot | +0.357 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.475 | 2.257 | 2.301 | ss_hot | +0.357 | dB | schematic |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.779 | 4.908 | 4.56 | 4.357 | ss_cold | +5.09 | % | extracted |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.534 | 4.673 | 4.321 | 4.154 | ss_cold | +5.33 | % | schematic |
+| Model against transistors, cutoff at every code | at most 5 | 0.5949 | 0.558 | 0.5422 | 0.6199 | ff_hot | +4.38 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2674 | 0.2421 | 0.2647 | 0.3425 | ff_hot | +4.66 | % | model, schematic blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.19 | 42.76 | 30.49 | 40.48 | ss_hot | +6.49 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.49 | 44.9 | 31.98 | 42.82 | ss_hot | +7.98 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.541 | 2.504 | 2.312 | 2.415 | ss_hot | +0.412 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.541 | 2.504 | 2.312 | 2.415 | ss_hot | +0.412 | dB | model, schematic blocks |
+| THD at code 0 under mismatch, against its -37.5 dBc budget (stretch) | at most -37.5 | -37.13 |  | -34.78 |  | ss_hot | -2.72 | dBc | extracted |
+| THD at code 0 under mismatch, against its -37.5 dBc budget (stretch) | at most -37.5 | -42.07 |  | -39.67 |  | ss_hot | +2.17 | dBc | schematic |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.48 | 52.3 | 52.39 | 51.05 | ff_hot | +1.05 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.35 | 52.18 | 52.28 | 50.94 | ff_hot | +0.936 | dB | model, schematic blocks |
+| Cutoff at code 15, the whole macro extracted | at least 24 | 42.93 | 42.57 | 30.36 | 40.19 | ss_hot | +6.36 | MHz | whole macro extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 44.14 | 43.93 | 31.43 | 41.49 | ss_hot | +7.43 | MHz | extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.1 | 45.76 | 32.71 | 43.45 | ss_hot | +8.71 | MHz | schematic |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.35 | 61.05 | 36.27 | 33.55 | ff_hot | +13.5 |  | extracted |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.35 | 61.05 | 36.27 | 33.55 | ff_hot | +13.5 |  | schematic |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.45 | 42.2 | 23.04 | 14.93 | ff_hot | -5.07 |  | extracted |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.45 | 42.2 | 23.04 | 14.93 | ff_hot | -5.07 |  | schematic |
+| Residual common-mode current of the worse tap pair at code 15, extracted | at most 40 | 15.11 | 22.76 | 29.25 | 5.743 | ss_hot | +10.8 | uA | extracted |
+| Integrator DC gain on the extracted replica's vbi, worst code, m = 0 | at least 20 | 55.35 | 61.05 | 36.27 | 33.55 | ff_hot | +13.5 | A/A | extracted |
+| vbp within 1% of its final value after power-down release, code 0 | at most 200 | 107.2 | 110.9 | 126.2 | 103 | ss_hot | +73.8 | ns | extracted |
 <!-- results: end -->
 
-Runs: `.ci/run` on a fresh clone of 79655b7 (`make signoff`, every configuration in `signoff/` side by side; 24 min wall and 164 CPU-minutes on 8 cores) and `make schematic` on 79655b7. hibquad is SIGNOFF OPEN, so the filter is not signed off: 14 of its 15 rows hold at every corner with every leaf extracted, and both planted faults are caught. THD at code 0 under mismatch misses in sample 6 of its 8 samples, -35.33 dBc at tt and -33.29 dBc at ss_hot (the other seven read -39.35 to -47.06 dBc at tt and -36.84 to -43.07 dBc at ss_hot), and stands in `signoff/pending`. The mismatch draws are made device by device, so every change of the extracted device list draws other dies: the same row met its limit on d0b7ae3 (-37.97 dBc at ss_hot) and missed on f956c94 (-35.90 dBc), and it sits on its limit in about one sample of eight (`doc/notes/thd-under-mismatch.md`). hq_int is SIGNOFF OPEN too: its own row int_dc_gain_half reads 14.95 at ff_hot, open after seven recorded attempts. hq_cmff, hq_dynbias, hq_bias and hibquad_macro are SIGNOFF PASS. The cutoff at code 15 on the flat extracted macro, 30.02 MHz at ss_hot, is within 0.09% of the 29.99 MHz of `signoff/hibquad.toml`. Of the stretch rows, the 30 MHz cutoff (29.99 MHz at ss_hot) and the 56 dB dynamic range are missed. The spread rows under mismatch are recorded by `make record-spread` (`doc/records/spread.md`), where the code-0 output offset misses its 2.4 uA and the others are met.
+Runs: `.ci/run` on a fresh clone of 9aaf182 (`make signoff`, every configuration in `signoff/` side by side, hibquad3's included; 21 min wall and 137 CPU-minutes on 8 cores) and `make schematic` on c8b2a07, whose hibquad is the same circuit. hibquad is SIGNOFF OPEN, so the filter is not signed off: 14 of its 15 rows hold at every corner with every leaf extracted, and both planted faults are caught. THD at code 0 under mismatch misses in sample 3 of its 8 samples, -37.13 dBc at tt and -34.78 dBc at ss_hot (the other seven read -39.56 to -47.33 dBc at tt and -37.18 to -43.20 dBc at ss_hot), and stands in `signoff/pending`. Over 32 samples with the same seeds, 2 of 32 are over the limit at ss_hot and none at tt (`signoff sim signoff/hibquad.toml thd --corner tt,ss_hot --samples 32` on c8b2a07). The mismatch draws are made device by device, so every change of the extracted device list draws other dies: the same row met its limit on d0b7ae3 and missed on f956c94 and 3231c99 (`doc/notes/thd-under-mismatch.md`). hq_int is SIGNOFF OPEN too: its own row int_dc_gain_half reads 14.93 at ff_hot, printed as unmet with its three closest attempts as out_of_reach. hq_cmff, hq_dynbias, hq_bias and hibquad_macro are SIGNOFF PASS. The cutoff at code 15 on the flat extracted macro, 30.36 MHz at ss_hot, is within 0.1% of the 30.33 MHz of `signoff/hibquad.toml`. Of the stretch rows, the 30 MHz cutoff is met (30.33 MHz at ss_hot) and the 56 dB dynamic range is missed. The spread rows under mismatch are recorded by `make record-spread` (`doc/records/spread.md`, on 2fb3882), where the code-0 output offset misses its 2.4 uA and the others are met.
 
 Every leaf is drawn, and each is also signed off alone by its own configuration (DRC, LVS and one row of its own on its extracted netlist): `signoff/hq_int.toml` (the integrator's unity-gain frequency at code 15 and its DC gain), `signoff/hq_cmff.toml` (the tap pairs' common-mode residual at code 15), `signoff/hq_dynbias.toml` (the integrator's DC gain on the extracted replica's vbi) and `signoff/hq_bias.toml` (the settling of vbp after power-down release). Their figures are in `doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md` and `doc/hq_bias_layout.md`. The macro is assembled from them and signed off whole by `signoff/hibquad_macro.toml`: DRC, LVS of the flat macro, its LEF, and the cutoff at code 15 on the flat extracted macro (`doc/hibquad_layout.md`). The results at the crossings of the supply, temperature and process ranges, run outside CI, are in `doc/crossings.md`. Unmet rows and the parts not built yet are listed, with their reasons and recorded attempts, in `signoff/pending`, which CI prints.
 
@@ -102,22 +104,22 @@ Tap weights are in unit fingers of 2u/0.3u (5 fingers = 1). int1's damping is tw
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Cutoff at code 15 | at least 24 | 38.83 | 38.35 | 27.22 | 36.40 | MHz |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.43 | 3.37 | 3.42 | 3.37 | |
-| THD at code 0 | at most -36 | -44.99 | -42.31 | -40.11 | -46.96 | dBc |
-| THD at code 0 under mismatch, worst of 8 | at most -36 | -40.52 | | -37.01 | | dBc |
-| Dynamic range at code 15 | at least 50 | 51.21 | 52.04 | 52.23 | 50.78 | dB |
-| Supply power at code 15 | at most 7 at tt | 6.73 | (5.26) | (5.50) | (8.23) | mW |
-| Wake-up at code 0 | at most 1000 | 537 | 638 | 625 | 453 | ns |
-| Supply current in power-down | at most 3 at ff_hot | (0.03) | (0.0003) | (0.25) | 2.60 | uA |
-| Rejection, 1 MHz over 200 MHz at code 15 | at least 35 at tt | 42.21 | (43.08) | (51.49) | (42.99) | dB |
+| Cutoff at code 15 | at least 24 | 38.97 | 38.51 | 27.34 | 36.49 | MHz |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.43 | 3.38 | 3.42 | 3.37 | |
+| THD at code 0 | at most -36 | -44.81 | -42.13 | -39.97 | -46.74 | dBc |
+| THD at code 0 under mismatch, worst of 8 | at most -36 | -39.51 | | -36.53 | | dBc |
+| Dynamic range at code 15 | at least 50 | 51.25 | 52.07 | 52.26 | 50.82 | dB |
+| Supply power at code 15 | at most 7 at tt | 6.66 | (5.21) | (5.45) | (8.15) | mW |
+| Wake-up at code 0 | at most 1000 | 539 | 640 | 627 | 455 | ns |
+| Supply current in power-down | at most 3 at ff_hot | (0.03) | (0.0003) | (0.25) | 2.55 | uA |
+| Rejection, 1 MHz over 200 MHz at code 15 | at least 35 at tt | 42.15 | (43.01) | (51.41) | (42.95) | dB |
 | Passband gain at code 15, full scale | 5 to 7 | 5.97 | 5.96 | 5.75 | 5.78 | dB |
-| Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.95 | 6.38 | 6.03 | % |
-| Model against transistors, cutoff at every code | at most 5 | 0.80 | 0.84 | 0.81 | 0.87 | % |
+| Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.96 | 6.39 | 6.04 | % |
+| Model against transistors, cutoff at every code | at most 5 | 0.81 | 0.85 | 0.82 | 0.88 | % |
 
-Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff sim signoff/hibquad3.toml` on 126f8cf (the eight filter benches at the four corners, `--samples 0`, and thd with `--samples 8` at tt and ss_hot) and the model row from the model bench on d91cf15 (`signoff sim signoff/hibquad3.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0`), all with hq_int3 and hq_cmff3 from their schematics and hq_bias and hq_dynbias extracted. The power-down figure does not yet hold the calibration logic's leakage, which the locked row counts once the logic exists. The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.322 to 0.855 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on 126f8cf). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
+Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff run signoff/hibquad3.toml` on c8b2a07 (in a clean clone, after its `.ci/run` of 9aaf182), and the parenthesised power and power-down figures from `signoff sim signoff/hibquad3.toml power pdown --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same tree, all with hq_int3 and hq_cmff3 from their schematics, their wire loads estimated from the extracted hq_int and hq_cmff, and hq_bias and hq_dynbias extracted. The power-down figure does not yet hold the calibration logic's leakage, which the locked row counts once the logic exists. The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.321 to 0.856 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on c8b2a07). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
 
-The weakest row is THD under mismatch at ss_hot, inside its limit but 0.49 dB short of the -37.5 dBc budget. The 7 mW at tt holds the unit current down, and with it the code-0 inversion level, which the higher floor of hq_int3 partly gives back at the cost of fc ratio (`doc/notes/hibquad3-design-point.md`).
+The weakest row is THD under mismatch at ss_hot, inside its limit but 0.97 dB short of the -37.5 dBc budget (the stretch row thd0_mismatch_budget). The 7 mW at tt holds the unit current down, and with it the code-0 inversion level, which the higher floor of hq_int3 partly gives back at the cost of fc ratio (`doc/notes/hibquad3-design-point.md`).
 
 ## Filter model
 

@@ -41,53 +41,55 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 <!-- results: begin -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Cutoff at code 15, after extraction | at least 24 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | +5.99 | MHz | extracted |
-| Cutoff at code 15, after extraction | at least 24 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +8.07 | MHz | schematic |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.4 | 42.07 | 29.99 | 39.66 | ss_hot | -0.00972 | MHz | extracted |
-| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.61 | 45.03 | 32.07 | 42.91 | ss_hot | +2.07 | MHz | schematic |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.74 | 3.706 | 3.717 | 3.63 | ff_hot | +0.63 |  | extracted |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.717 | 3.69 | 3.694 | 3.597 | ff_hot | +0.597 |  | schematic |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.42 | -44.9 | -42.87 | -48.88 | ss_hot | +6.87 | dBc | extracted |
-| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.17 | -45.58 | -43.57 | -49.5 | ss_hot | +7.57 | dBc | schematic |
-| THD at code 0 under mismatch | at most -36 | -35.33 |  | -33.29 |  | ss_hot | -2.71 | dBc | extracted |
-| THD at code 0 under mismatch | at most -36 | -42.06 |  | -39.68 |  | ss_hot | +3.68 | dBc | schematic |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | extracted |
-| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | +0.888 | dB | schematic |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | -4.92 | dB | extracted |
-| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.33 | 52.15 | 52.25 | 50.89 | ff_hot | -5.11 | dB | schematic |
-| Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | extracted |
-| Supply power at code 15 | at most 7 | 5.726 |  |  |  | tt | +1.27 | mW | schematic |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 259.9 | 302.1 | 319.2 | 215.9 | ss_hot | +681 | ns | extracted |
-| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 244.5 | 284.1 | 299.3 | 198.9 | ss_hot | +701 | ns | schematic |
-| Supply current in power-down | at most 3 |  |  |  | 2.147 | ff_hot | +0.853 | uA | extracted |
-| Supply current in power-down | at most 3 |  |  |  | 2.153 | ff_hot | +0.847 | uA | schematic |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.86 |  |  |  | tt | +2.86 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.51 |  |  |  | tt | +1.51 | dB | schematic |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | extracted |
-| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.477 | 2.259 | 2.301 | ss_hot | +0.359 | dB | schematic |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.765 | 4.897 | 4.551 | 4.339 | ss_cold | +5.1 | % | extracted |
-| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.539 | 4.678 | 4.325 | 4.159 | ss_cold | +5.32 | % | schematic |
-| Model against transistors, cutoff at every code | at most 5 | 0.6469 | 0.619 | 0.6133 | 0.6722 | ff_hot | +4.33 | % | model, extracted blocks |
-| Model against transistors, cutoff at every code | at most 5 | 0.2687 | 0.2431 | 0.2671 | 0.346 | ff_hot | +4.65 | % | model, schematic blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 42.66 | 42.31 | 30.16 | 39.91 | ss_hot | +6.16 | MHz | model, extracted blocks |
-| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.73 | 45.13 | 32.16 | 43.06 | ss_hot | +8.16 | MHz | model, schematic blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, extracted blocks |
-| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.542 | 2.506 | 2.313 | 2.415 | ss_hot | +0.413 | dB | model, schematic blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.5 | 52.31 | 52.41 | 51.08 | ff_hot | +1.08 | dB | model, extracted blocks |
-| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.33 | 52.15 | 52.25 | 50.91 | ff_hot | +0.907 | dB | model, schematic blocks |
-| Cutoff at code 15, the whole macro extracted | at least 24 | 42.4 | 42.11 | 30.02 | 39.61 | ss_hot | +6.02 | MHz | whole macro extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 43.63 | 43.49 | 31.11 | 40.93 | ss_hot | +7.11 | MHz | extracted |
-| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.38 | 46.04 | 32.92 | 43.73 | ss_hot | +8.92 | MHz | schematic |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | extracted |
-| Integrator DC gain, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 |  | schematic |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | extracted |
-| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.57 | 42.44 | 23.14 | 14.95 | ff_hot | -5.05 |  | schematic |
-| Residual common-mode current of the worse tap pair at code 15, extracted | at most 40 | 15.14 | 22.8 | 29.32 | 5.763 | ss_hot | +10.7 | uA | extracted |
-| Integrator DC gain on the extracted replica's vbi, worst code, m = 0 | at least 20 | 55.54 | 61.51 | 36.44 | 33.58 | ff_hot | +13.6 | A/A | extracted |
-| vbp within 1% of its final value after power-down release, code 0 | at most 200 | 105.5 | 109.2 | 124.2 | 101.1 | ss_hot | +75.8 | ns | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 42.93 | 42.53 | 30.33 | 40.23 | ss_hot | +6.33 | MHz | extracted |
+| Cutoff at code 15, after extraction | at least 24 | 45.37 | 44.8 | 31.9 | 42.68 | ss_hot | +7.9 | MHz | schematic |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 42.93 | 42.53 | 30.33 | 40.23 | ss_hot | +0.329 | MHz | extracted |
+| Cutoff at code 15 after extraction, worst corner (stretch) | at least 30 | 45.37 | 44.8 | 31.9 | 42.68 | ss_hot | +1.9 | MHz | schematic |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.742 | 3.708 | 3.72 | 3.634 | ff_hot | +0.634 |  | extracted |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.714 | 3.688 | 3.691 | 3.595 | ff_hot | +0.595 |  | schematic |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -47.51 | -44.96 | -42.94 | -48.93 | ss_hot | +6.94 | dBc | extracted |
+| THD at code 0, 1 MHz, input peak half the code-0 bias | at most -36 | -48.11 | -45.52 | -43.51 | -49.44 | ss_hot | +7.51 | dBc | schematic |
+| THD at code 0 under mismatch | at most -36 | -37.13 |  | -34.78 |  | ss_hot | -1.22 | dBc | extracted |
+| THD at code 0 under mismatch | at most -36 | -42.07 |  | -39.67 |  | ss_hot | +3.67 | dBc | schematic |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.48 | 52.3 | 52.4 | 51.06 | ff_hot | +1.06 | dB | extracted |
+| Dynamic range at code 15, noise 10 kHz to 100 MHz by .noise | at least 50 | 51.36 | 52.18 | 52.28 | 50.92 | ff_hot | +0.917 | dB | schematic |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.48 | 52.3 | 52.4 | 51.06 | ff_hot | -4.94 | dB | extracted |
+| Dynamic range at code 15, stretch (stretch) | at least 56 | 51.36 | 52.18 | 52.28 | 50.92 | ff_hot | -5.08 | dB | schematic |
+| Supply power at code 15 | at most 7 | 5.721 |  |  |  | tt | +1.28 | mW | extracted |
+| Supply power at code 15 | at most 7 | 5.721 |  |  |  | tt | +1.28 | mW | schematic |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 258.8 | 300.7 | 317.7 | 214.8 | ss_hot | +682 | ns | extracted |
+| Wake-up at code 0, power-down release to output within 1% | at most 1000 | 246.6 | 286.7 | 301.8 | 200.6 | ss_hot | +698 | ns | schematic |
+| Supply current in power-down | at most 3 |  |  |  | 2.108 | ff_hot | +0.892 | uA | extracted |
+| Supply current in power-down | at most 3 |  |  |  | 2.114 | ff_hot | +0.886 | uA | schematic |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 27.64 |  |  |  | tt | +2.64 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband over 200 MHz stopband | at least 25 | 26.6 |  |  |  | tt | +1.6 | dB | schematic |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.475 | 2.257 | 2.301 | ss_hot | +0.357 | dB | extracted |
+| Whole filter at code 15, 1 MHz passband gain at full scale | 1.9 to 3.9 | 2.51 | 2.475 | 2.257 | 2.301 | ss_hot | +0.357 | dB | schematic |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.779 | 4.908 | 4.56 | 4.357 | ss_cold | +5.09 | % | extracted |
+| Step overshoot of the two-integrator loop, codes 0 and 15 | at most 10 | 4.534 | 4.673 | 4.321 | 4.154 | ss_cold | +5.33 | % | schematic |
+| Model against transistors, cutoff at every code | at most 5 | 0.5949 | 0.558 | 0.5422 | 0.6199 | ff_hot | +4.38 | % | model, extracted blocks |
+| Model against transistors, cutoff at every code | at most 5 | 0.2674 | 0.2421 | 0.2647 | 0.3425 | ff_hot | +4.66 | % | model, schematic blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 43.19 | 42.76 | 30.49 | 40.48 | ss_hot | +6.49 | MHz | model, extracted blocks |
+| Model's cutoff at code 15, held to the transistors' limit | at least 24 | 45.49 | 44.9 | 31.98 | 42.82 | ss_hot | +7.98 | MHz | model, schematic blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.541 | 2.504 | 2.312 | 2.415 | ss_hot | +0.412 | dB | model, extracted blocks |
+| Model's H(0) at code 15, held to the passband-gain limits | 1.9 to 3.9 | 2.541 | 2.504 | 2.312 | 2.415 | ss_hot | +0.412 | dB | model, schematic blocks |
+| THD at code 0 under mismatch, against its -37.5 dBc budget (stretch) | at most -37.5 | -37.13 |  | -34.78 |  | ss_hot | -2.72 | dBc | extracted |
+| THD at code 0 under mismatch, against its -37.5 dBc budget (stretch) | at most -37.5 | -42.07 |  | -39.67 |  | ss_hot | +2.17 | dBc | schematic |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.48 | 52.3 | 52.39 | 51.05 | ff_hot | +1.05 | dB | model, extracted blocks |
+| Model's dynamic range at code 15, held to the noise bench's limit | at least 50 | 51.35 | 52.18 | 52.28 | 50.94 | ff_hot | +0.936 | dB | model, schematic blocks |
+| Cutoff at code 15, the whole macro extracted | at least 24 | 42.93 | 42.57 | 30.36 | 40.19 | ss_hot | +6.36 | MHz | whole macro extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 44.14 | 43.93 | 31.43 | 41.49 | ss_hot | +7.43 | MHz | extracted |
+| Integrator unity-gain frequency at code 15, extracted, into the next stage's node A | at least 24 | 46.1 | 45.76 | 32.71 | 43.45 | ss_hot | +8.71 | MHz | schematic |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.35 | 61.05 | 36.27 | 33.55 | ff_hot | +13.5 |  | extracted |
+| Integrator DC gain, worst code, m = 0 | at least 20 | 55.35 | 61.05 | 36.27 | 33.55 | ff_hot | +13.5 |  | schematic |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.45 | 42.2 | 23.04 | 14.93 | ff_hot | -5.07 |  | extracted |
+| Integrator DC gain, worst code, m = 1/2 | at least 20 | 36.45 | 42.2 | 23.04 | 14.93 | ff_hot | -5.07 |  | schematic |
+| Residual common-mode current of the worse tap pair at code 15, extracted | at most 40 | 15.11 | 22.76 | 29.25 | 5.743 | ss_hot | +10.8 | uA | extracted |
+| Integrator DC gain on the extracted replica's vbi, worst code, m = 0 | at least 20 | 55.35 | 61.05 | 36.27 | 33.55 | ff_hot | +13.5 | A/A | extracted |
+| vbp within 1% of its final value after power-down release, code 0 | at most 200 | 107.2 | 110.9 | 126.2 | 103 | ss_hot | +73.8 | ns | extracted |
 <!-- results: end -->
 
-Runs: `.ci/run` on a fresh clone of 79655b7 (`make signoff`) and `make schematic` on 79655b7. hibquad is SIGNOFF OPEN: every row holds at every corner with every leaf extracted except THD at code 0 under mismatch, which misses in 1 of its 8 samples (-35.33 dBc at tt, -33.29 dBc at ss_hot) and stands in `signoff/pending`, and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.95 at ff_hot, open after seven recorded attempts. The other leaves and the macro are SIGNOFF PASS. Of the stretch rows, the 30 MHz cutoff and the 56 dB dynamic range are missed, and the spread rows are in `doc/records/spread.md`. `signoff/pending` lists every open item.
+Runs: `.ci/run` on a fresh clone of 9aaf182 (`make signoff`) and `make schematic` on c8b2a07, whose hibquad is the same circuit. hibquad is SIGNOFF OPEN: every row holds at every corner with every leaf extracted except THD at code 0 under mismatch, which misses in 1 of its 8 samples (-37.13 dBc at tt, -34.78 dBc at ss_hot; 2 of 32 samples at ss_hot) and stands in `signoff/pending`, and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.93 at ff_hot, printed as unmet after seven recorded attempts. The other leaves and the macro are SIGNOFF PASS. Of the stretch rows, the 30 MHz cutoff is met and the 56 dB dynamic range is missed, and the spread rows are in `doc/records/spread.md`. `signoff/pending` lists every open item.
 
 ## Cutoff over temperature, supply and process
 
@@ -133,14 +135,14 @@ The outputs are current outputs, and the next stage sets their voltage. The gain
 
 | Corner | Process, supply, temperature | Gain at vdd/2 (dB) | Lowest pin level (V) | Highest pin level (V) |
 |---|---|---|---|---|
-| ss_hot | ss, 1.08 V, 105 C | 2.314 | 0.343 | 0.842 |
+| ss_hot | ss, 1.08 V, 105 C | 2.313 | 0.343 | 0.842 |
 | x_ff_low | ff, 1.08 V, 105 C | 2.254 | 0.352 | 0.830 |
-| x_sf | sf, 1.08 V, 105 C | 2.254 | 0.348 | 0.836 |
-| x_fs | fs, 1.08 V, 105 C | 2.378 | 0.347 | 0.835 |
+| x_sf | sf, 1.08 V, 105 C | 2.253 | 0.348 | 0.837 |
+| x_fs | fs, 1.08 V, 105 C | 2.378 | 0.347 | 0.836 |
 | x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 2.254 | 0.352 | 0.830 |
-| x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 2.314 | 0.343 | 0.842 |
+| x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 2.313 | 0.343 | 0.842 |
 
-The figures are from `make compliance` on b7c31cc with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets.
+The figures are from `make compliance` on c8b2a07 with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets.
 
 ## Power-down and wake-up
 
@@ -156,14 +158,14 @@ Figure `wakeup0.png` shows the differential output current at code 0 with the fu
 
 | Parameter, code 15, every leaf extracted | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| C_eff at A1 (pF) | 6.55 | 7.03 | 7.15 | 6.11 |
-| C_eff at A2 (pF) | 6.35 | 6.83 | 6.95 | 5.91 |
-| Integrator 1 DC gain, gm_u/g | 34.5 | 35.8 | 22.9 | 21.6 |
+| C_eff at A1 (pF) | 6.47 | 6.95 | 7.07 | 6.02 |
+| C_eff at A2 (pF) | 6.27 | 6.76 | 6.88 | 5.82 |
+| Integrator 1 DC gain, gm_u/g | 34.5 | 35.6 | 22.8 | 21.6 |
 | Tap-a pole (GHz) | 4.4 | 4.7 | 3.5 | 3.9 |
-| Q | 0.706 | 0.707 | 0.697 | 0.694 |
-| Cutoff, model against ac bench | +0.61% | +0.57% | +0.57% | +0.65% |
+| Q | 0.706 | 0.708 | 0.697 | 0.694 |
+| Cutoff, model against ac bench | +0.59% | +0.54% | +0.54% | +0.62% |
 
-The figures come from the model bench of the same `signoff run` in `.ci/run` on 79655b7 (`spec/model/CORNER/model.csv`). The model is high by 0.39 to 0.67% at every code and corner, well inside the 5% of model_fc.
+The figures come from the model bench of the same `signoff run` in `.ci/run` on 9aaf182 (`spec/model/CORNER/model.csv`). The model is high by 0.34 to 0.62% at every code and corner, well inside the 5% of model_fc.
 
 ## Layout
 

@@ -30,25 +30,25 @@ With ideal integrators of unity-gain frequency wu, H(s) = f0 f o / ((s + d0)(s^2
 
 ## Performance
 
-Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer. THD under mismatch uses 8 fixed-seed samples at tt and ss_hot. The integrator and CMFF variants are simulated from their schematics with estimated wire loads, and hq_bias and hq_dynbias from their extracted layouts. The figures are from `signoff sim signoff/hibquad3.toml` on 126f8cf and the model row from the model bench on d91cf15 (`signoff sim signoff/hibquad3.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0`).
+Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V, -40 C; ss_hot 1.08 V, 105 C; ff_hot 1.32 V, 105 C) unless its limit names fewer. THD under mismatch uses 8 fixed-seed samples at tt and ss_hot. The integrator and CMFF variants are simulated from their schematics with estimated wire loads, and hq_bias and hq_dynbias from their extracted layouts. The figures are from `signoff run signoff/hibquad3.toml` on c8b2a07, with the power and power-down figures at the corners that their rows do not judge from `signoff sim signoff/hibquad3.toml power pdown --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same tree.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Cutoff at code 15 | at least 24 | 38.83 | 38.35 | 27.22 | 36.40 | MHz |
-| Cutoff at code 0 | | 11.32 | 11.36 | 7.96 | 10.80 | MHz |
-| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.43 | 3.37 | 3.42 | 3.37 | |
-| THD at code 0, 1 MHz, full scale | at most -36 | -44.99 | -42.31 | -40.11 | -46.96 | dBc |
-| THD at code 0 under mismatch, worst of 8 | at most -36 | -40.52 | | -37.01 | | dBc |
-| Dynamic range at code 15, 10 kHz to 100 MHz | at least 50 | 51.21 | 52.04 | 52.23 | 50.78 | dB |
-| Supply power at code 15 | at most 7 at tt | 6.73 | 5.26 | 5.50 | 8.23 | mW |
-| Wake-up at code 0 | at most 1000 | 537 | 638 | 625 | 453 | ns |
-| Supply current in power-down | at most 3 at ff_hot | 0.03 | 0.0003 | 0.25 | 2.60 | uA |
-| Rejection, 1 MHz over 200 MHz at code 15 | at least 35 at tt | 42.21 | 43.08 | 51.49 | 42.99 | dB |
+| Cutoff at code 15 | at least 24 | 38.97 | 38.51 | 27.34 | 36.49 | MHz |
+| Cutoff at code 0 | | 11.35 | 11.41 | 7.99 | 10.82 | MHz |
+| Cutoff at code 15 over cutoff at code 0 | at least 3 | 3.43 | 3.38 | 3.42 | 3.37 | |
+| THD at code 0, 1 MHz, full scale | at most -36 | -44.81 | -42.13 | -39.97 | -46.74 | dBc |
+| THD at code 0 under mismatch, worst of 8 | at most -36 | -39.51 | | -36.53 | | dBc |
+| Dynamic range at code 15, 10 kHz to 100 MHz | at least 50 | 51.25 | 52.07 | 52.26 | 50.82 | dB |
+| Supply power at code 15 | at most 7 at tt | 6.66 | 5.21 | 5.45 | 8.15 | mW |
+| Wake-up at code 0 | at most 1000 | 539 | 640 | 627 | 455 | ns |
+| Supply current in power-down | at most 3 at ff_hot | 0.03 | 0.0003 | 0.25 | 2.55 | uA |
+| Rejection, 1 MHz over 200 MHz at code 15 | at least 35 at tt | 42.15 | 43.01 | 51.41 | 42.95 | dB |
 | Passband gain at code 15, 1 MHz, full scale | 5 to 7 | 5.97 | 5.96 | 5.75 | 5.78 | dB |
-| Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.95 | 6.38 | 6.03 | % |
-| Model against transistors, cutoff at every code | at most 5 | 0.80 | 0.84 | 0.81 | 0.87 | % |
+| Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.96 | 6.39 | 6.04 | % |
+| Model against transistors, cutoff at every code | at most 5 | 0.81 | 0.85 | 0.82 | 0.88 | % |
 
-The power-down current does not yet hold the leakage of the calibration logic, which is not built. The stretch rows of 30 MHz at code 15 and 56 dB of dynamic range are missed (27.22 MHz at ss_hot, 50.78 dB at ff_hot).
+The power-down current does not yet hold the leakage of the calibration logic, which is not built. The stretch rows of 30 MHz at code 15 and 56 dB of dynamic range are missed (27.34 MHz at ss_hot, 50.82 dB at ff_hot), and THD under mismatch is 0.97 dB short of its -37.5 dBc budget at ss_hot (the stretch row thd0_mismatch_budget).
 
 ## Output compliance
 
@@ -56,14 +56,14 @@ The outputs are current outputs, and the next stage sets their voltage. The comp
 
 | Corner | Process, supply, temperature | Gain at vdd/2 (dB) | Lowest pin level (V) | Highest pin level (V) |
 |---|---|---|---|---|
-| ss_hot | ss, 1.08 V, 105 C | 5.806 | 0.314 | 0.864 |
-| x_ff_low | ff, 1.08 V, 105 C | 5.733 | 0.322 | 0.855 |
-| x_sf | sf, 1.08 V, 105 C | 5.732 | 0.319 | 0.860 |
-| x_fs | fs, 1.08 V, 105 C | 5.855 | 0.318 | 0.859 |
-| x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 5.733 | 0.322 | 0.855 |
-| x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 5.806 | 0.314 | 0.864 |
+| ss_hot | ss, 1.08 V, 105 C | 5.808 | 0.313 | 0.865 |
+| x_ff_low | ff, 1.08 V, 105 C | 5.738 | 0.321 | 0.856 |
+| x_sf | sf, 1.08 V, 105 C | 5.735 | 0.318 | 0.861 |
+| x_fs | fs, 1.08 V, 105 C | 5.858 | 0.317 | 0.860 |
+| x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 5.738 | 0.321 | 0.856 |
+| x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 5.808 | 0.313 | 0.865 |
 
-The figures are from `make compliance` on 126f8cf (`benches/hibquad3/crossings.toml`). The capacitance corners read the same because the gain at 100 kHz does not depend on them.
+The figures are from `make compliance` on c8b2a07 (`benches/hibquad3/crossings.toml`). The capacitance corners read the same because the gain at 100 kHz does not depend on them.
 
 ## Not built yet
 

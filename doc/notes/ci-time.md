@@ -45,7 +45,6 @@ The first cut of the wakeup lever kept the 5.2 us run and let the steps grow to 
 
 The planted fault that holds vbi low (`tests/faults/dynbias_pd_from_pdb.patch`) reruns wake0 at every corner, and its run at ss_cold set the wall time of that first CI run: 652 s, against about 70 s at the other corners. Most of it went in the 200 ns before release, where the faulted filter in power-down took 1,364 time points with many rejected steps. With pd released at 50 ns the same faulted run took 243 s and still fails wake0 (no t_wake, the output dead).
 
-
 ## Wider array fingers
 
 The PMOS array family now uses 8u/1u source fingers in place of 4u/1u (array units 32u in 4 fingers, codeb0 half units 16u in 2, the replica units alike, the vbp diode 136u in 17) and one-finger 8u/0.13u switches. W and L are unchanged, so the schematics are the same circuit, but every extracted finger is one device. hq_int's array is redrawn as four rows of nine, with every group's centroid still on the array centre.
@@ -95,3 +94,21 @@ The mismatch draws are made device by device, so a new device list draws other d
 Every leaf is DRC clean and LVS matched in its own configuration, and the flat macro is DRC clean, LVS matched, passes its LEF check and holds fc15_macro (30.36 MHz at ss_hot), each from `signoff run signoff/NAME.toml -j 1` on the same tree: hq_int SIGNOFF OPEN (int_dc_gain_half, pending as before, 14.93 at ff_hot), hq_dynbias, hq_bias and hibquad_macro SIGNOFF PASS. The hq_int run took 6.84 CPU-minutes, hq_dynbias 2.29, hq_bias 0.99 and hibquad_macro 4.51. The core is 98.08 x 139.52 um, inside its 160 x 160 um budget, and the macro 292.98 x 206.94 um.
 
 Not run: a whole `.ci/run` or `make signoff`, so the CI total with this change is not measured, and the noise, power, pdown, wakeup, step, offset and model benches, the ss_cold corner of the filter benches and hibquad3's configuration were not rerun. The schematic runs (`make schematic`, `make blocks`) and the long records were not rerun either, and the datasheet's performance tables still come from the CI run on 79655b7.
+
+## CI with hibquad3
+
+`.ci/run` on a fresh clone of 9aaf182, with an empty HOME and hibquad3's configuration in it, took 1,288 s of wall time (21 minutes) and 8,246 s of CPU time, user plus sys (137 CPU-minutes), on 8 cores. Every configuration ran side by side after 134 s of tests: hq_bias 60 s, hq_dynbias 161 s, hq_cmff 166 s, hibquad_macro 257 s, hq_int 372 s, hibquad3 694 s and hibquad 1,151 s (its spec 924 s and its two planted faults 226 s). That is within the 200 CPU-minute budget by 63 CPU-minutes and within the 30-minute wall budget by 9 minutes. On a 2-core machine it would take about 69 minutes, if the CPU time splits evenly over both cores.
+
+Each lever, in the order of the plan, with what it gave:
+
+| Lever | Measured by | Before | After |
+|---|---|---|---|
+| Fewer, wider array fingers (8u/1u) | the single runs of "Wider array fingers" above, CPU-minutes | lowpass 8.50, thd 1.49, ac (3 runs) 4.14, thd under mismatch (18 runs) 20.64 | 4.27, 0.86, 2.70, 12.49 |
+| lowpass, step and wakeup shortened, each checked against its longer deck | "Where it went" above, CPU-minutes a run at tt | lowpass 15.0, step 10.6, wakeup 5.4 | 8.3, 3.8, 1.6 |
+| The four 16-sample stretch rows moved to `make record-spread` | `make record-spread` | about 60 CPU-minutes in CI | none in CI |
+| Faults on short benches | the faults' runs in this CI run | the two faults of hibquad take 226 s of wall time | unchanged |
+| Whole CI | `.ci/run` on fresh clones | 318 CPU-minutes (d0b7ae3, every leaf drawn), 164 (79655b7, without hibquad3) | 137 with hibquad3 (9aaf182) |
+
+The faults were already on short benches, so that lever gave nothing. The planted fault that holds vbi low fails wake0 on the wakeup bench, about 1.6 CPU-minutes a run. The fault that draws tap a with four fingers in schematic and layout alike (which LVS cannot see) is caught by model_h0, the model bench's row that holds the model's H(0) against the transistors' limits. Whether a row of a shorter bench would also catch it was not run, so the fault stays on the model bench.
+
+hibquad3's own configuration, timed by itself on c8b2a07 (`signoff run signoff/hibquad3.toml -j 4`, beside another run of four jobs), took 30.1 CPU-minutes (1,791 s user and 17 s sys) and 8 minutes of wall time. Its variants are simulated from their schematics, about ten times faster than an extracted integrator, so when hq_int3 and hq_cmff3 are drawn and extracted its cost will rise, by about the ratio of hibquad's filter benches to their schematic runs.

@@ -38,6 +38,8 @@ The sense pairs are no lever. Raising the floor while cutting I_u keeps I_B(15),
 
 So the chosen point costs the THD-under-mismatch budget at ss_hot and meets every limit. In the committed circuit the fixed half units have their own device names, so the mismatch draws differ from the copy's: the locked 8 samples read -40.52 dBc at tt and -37.01 dBc at ss_hot at worst (sample 6), 0.49 dB short of the budget (`signoff sim signoff/hibquad3.toml thd --corner tt,ss_hot --samples 8` on 126f8cf).
 
+On the 8u/1u array (hq_int3's array fingers follow hq_int's, c8b2a07) every device of the array is another device, so the draws changed again: the locked 8 samples read -39.51 dBc at tt and -36.53 dBc at ss_hot at worst (sample 7), 0.97 dB short of the budget and inside the -36 dBc limit (`signoff run signoff/hibquad3.toml` on c8b2a07). The stretch row thd0_mismatch_budget prints that figure against -37.5 dBc. The same run, with the variants' wire loads taken from the extracted 8u/1u hq_int, reads fc15 27.34 MHz at ss_hot and 6.66 mW at tt.
+
 ## The chosen point
 
 | Item | Value |

@@ -1,6 +1,6 @@
 # THD under mismatch at code 0
 
-The row now holds: the worst of the 8 extracted samples is -37.87 dBc (sample 6) after the code-0 current was raised (attempt 4 below), and the other seven read -42.2 to -46.7 dBc (`signoff run signoff/hibquad.toml` on f956c94, extracted core, SIGNOFF PASS). The history follows.
+The row misses: on 9aaf182 (every leaf extracted, the PMOS array family on 8u/1u fingers) the worst of the 8 locked samples is -34.78 dBc at ss_hot and -37.13 dBc at tt, both in sample 3 (`signoff run signoff/hibquad.toml` in `.ci/run` on a fresh clone), and over 32 samples 2 of 32 are over the -36 dBc limit at ss_hot and none at tt. It stands in `signoff/pending`. It held on f956c94 at tt (attempt 4 below) and on d0b7ae3 at both corners, each time in another draw of the dies. The history follows.
 
 Nominal THD at code 0 was -40.2 dBc at tt in the first cut, but `thd0_mismatch` read -34.2 dBc in the worst of its 8 mismatch samples, and 3 of the 8 exceeded -36 dBc (`signoff run signoff/hibquad.toml` on d2094a8, schematic). In the worst samples the output carried a DC offset of about 10 uA against a 16.5 uA signal.
 
@@ -71,4 +71,15 @@ With the array on 8u/1u fingers (branch wt-array, not on main yet), the locked r
 | 6 | floor of 2.5 units (two fingers a side) | -43.54 dBc | -40.96 dBc | 3.65 uA | 3.22 |
 | control | two fingers a side whose switches are held off, no current | -42.06 dBc | -39.24 dBc | 3.30 uA | |
 
-The control carries no current and still moves the worst sample by 4.5 dB and the DC sigma from 9.45 to 3.30 uA, so the gain of attempts 5 and 6 is almost all in the draws, not in the floor. Adding devices to a subcircuit draws every device of it again, and the spread of the output DC between such draws is far wider than 8 samples can resolve. The floor lever itself, read against the control, is worth about 1 to 2 dB, and both attempts fall below the 3.5 fc-ratio budget. The row stays in signoff/pending. The cause of the wide spread between draws of the extracted netlist (9.45 against 3.30 uA sigma for the same circuit) has not been found, and a 32-sample run of both netlists is the next check.
+The control carries no current and still moves the worst sample by 4.5 dB and the DC sigma from 9.45 to 3.30 uA, so the gain of attempts 5 and 6 is almost all in the draws, not in the floor. Adding devices to a subcircuit draws every device of it again, and the spread of the output DC between such draws is far wider than 8 samples can resolve. The floor lever itself, read against the control, is worth about 1 to 2 dB, and both attempts fall below the 3.5 fc-ratio budget. The row stays in signoff/pending. The cause of the wide spread between draws of the extracted netlist (9.45 against 3.30 uA sigma for the same circuit) has not been found, and the 32-sample run below is that check on the netlist as merged.
+
+## 32 samples on the 8u/1u array
+
+The thd bench with 32 samples at tt and ss_hot on the merged tree (`signoff sim signoff/hibquad.toml thd --corner tt,ss_hot --samples 32 -j 4` on c8b2a07, every leaf extracted; samples 1 to 8 are the locked row's and read as in CI, 50 CPU-minutes):
+
+| Corner | Mean | Sigma | Worst | Over -36 dBc | Over -37.5 dBc |
+|---|---|---|---|---|---|
+| tt | -44.08 dBc | 2.70 dB | -36.55 dBc (sample 29) | 0 of 32 | 2 of 32 |
+| ss_hot | -40.70 dBc | 2.13 dB | -34.63 dBc (sample 29) | 2 of 32 (samples 29 and 3) | 3 of 32 |
+
+So the row misses in the tail: at ss_hot about one die in 16 is over the limit, and the 8 locked samples happen to hold one of them. The two bad dies are the same at both corners (samples 3 and 29 are the two worst at tt too), which fits the mechanism above, a die's own offset. The sample sigma of 8 draws is itself spread widely: for a true sigma near 7 uA (16-sample figures of 6.85 to 7.75 uA), the sigma of 8 normal samples lies between 0.49 and 1.51 times it in 95% of draws (3.4 to 10.6 uA), so the 9.45 uA of the copy is an ordinary draw and the 3.30 uA of the control one at the low edge, and neither needs another cause. The mends left are the offset trim of the architecture, which takes the offset out at its source, and judging any other lever on 32 samples at ss_hot, since 8 cannot tell a 1 dB gain from a new draw.
