@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point osc-table logic logic-synth test pytest signoff clean FORCE
 
 all: tables table
 
@@ -205,6 +205,29 @@ design-point: macro
 	$(PYTHON) model/design_point.py table --runs $(DESIGN)/runs --extracted $(DESIGN)/extracted/spec/model_blocks \
 	  --power $(DESIGN)/power/spec/power_groups/tt/run.log \
 	  --csv doc/records/hibquad3-design-points.csv --md $(DESIGN)/points.md
+
+# CALIBRATION LOGIC
+# hq_cal's f_osc table from the hibquad3 model's node runs at four corners (about 10 CPU-min);
+# OSC_RUNS=folder reads a model run already made there
+OSC_RUNS ?= build/osc-model
+OSC_JOBS ?= 1
+OSC_MODEL = $(strip $(SIGNOFF) sim signoff/hibquad3.toml model --corner $(CORNERS) --samples 0 -j $(OSC_JOBS) --out $(OSC_RUNS))
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+osc-table: macro
+	@mkdir -p build
+	@[ -d $(OSC_RUNS)/spec/model ] || $(OSC_MODEL) > $(OSC_RUNS).log 2>&1 || { tail -n 20 $(OSC_RUNS).log; exit 1; }
+	$(PYTHON) model/osc_table.py --runs $(OSC_RUNS)/spec/model --out logic/osc_table.txt \
+	  --source "$(OSC_MODEL)" --commit $$(git describe --always --dirty)
+
+logic:
+	$(PYTHON) logic/run_benches.py --strict --out build/logic
+
+logic-synth:
+	@mkdir -p build/logic
+	cp $(STDCELL_LIB) build/logic/stdcell.lib
+	yosys -q -s logic/synth.ys > build/logic/synth.log 2>&1 || { tail -n 20 build/logic/synth.log; exit 1; }
+	@grep -E "cells$$|dfrbp|Chip area" build/logic/synth_stat.txt
 
 # LAYOUT
 # every leaf's GDS is rebuilt every time, in a few seconds; the macro places them
