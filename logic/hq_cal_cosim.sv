@@ -22,9 +22,15 @@ module hq_cal_cosim (
   );
 
   // WINDOW LOG
-  // one line a window, the last of a calibration being the held pair's; the lock bench reads them
-  always @(posedge core.clk_gated)
+  // a line a window, then the held pair's own count when it was counted (trim 0 under the
+  // range is held uncounted); the lock bench reads the last "hq_cal count" line
+  always @(posedge core.clk_gated) begin
     if (core.state == core.COUNTING && core.last_period)
-      $display("hq_cal count = %0d code = %0d trim = %0d", core.timer, core.code_trial, core.trim_trial);
+      $display("hq_cal window code = %0d trim = %0d count = %0d", core.code_trial, core.trim_trial, core.timer);
+    if (core.state == core.CHOOSING && core.trim_phase) begin
+      if (core.fast_nearer) $display("hq_cal count = %0d", core.count_rejected);
+      else if (core.kept_valid) $display("hq_cal count = %0d", core.count_kept);
+    end
+  end
 
 endmodule
