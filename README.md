@@ -137,11 +137,12 @@ The long records use the model, each from its own block runs: `make record-tempe
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
 - `make record-temperature` runs the model over temperature, supply and process at every code, and `make record-mismatch` the cutoff spread under mismatch from the model and from the whole filter, with THD at code 0 and the output offset over 32 samples of the whole filter. Both are too long for CI and write `doc/records/`.
 - `make plots` draws the datasheet's plots into `doc/` with `doc/plots.py`, from the last `signoff run` (`RUN=` takes another spec folder) and the records in `doc/records`. It fails, naming the file, for every plot whose input is missing.
+- `make logic` runs hq_cal's self-checking bench at the four corners of the model's f_osc table and its reset test in Icarus, `make osc-table` writes that table (`logic/osc_table.txt`) from the hibquad3 model's node runs, and `make logic-synth` maps hq_cal onto the kit's standard cells with yosys. `doc/notes/hq_cal.md` describes the logic and its results.
 - `make blocks` runs the block benches (integrator, dynamic bias, CMFF) at the four corners, `make crossings` runs the benches at the crossings into `doc/crossings.md`, and `make sizing-report` prints the device sizes read off the gm/ID tables.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, gdstk and the klayout module (which runs the kit's PCells for the layout), matplotlib for the plots, pytest for the tests, and `signoff`, the sign-off command that judges the benches against the locked limits. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-off.
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog and yosys for the calibration logic, Python 3 with NumPy, gdstk and the klayout module (which runs the kit's PCells for the layout), matplotlib for the plots, pytest for the tests, and `signoff`, the sign-off command that judges the benches against the locked limits. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-off.
 
 ## Layout of the repository
 
@@ -151,6 +152,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 | benches/ | ngspice decks of the locked rows, `blocks/` for block benches, `model/` for the model's node runs, `post/` for waveform measurements |
 | sizing/ | gm/ID sweeps and tables |
 | model/ | the filter model, its bench and its long records |
+| logic/ | hibquad3's calibration logic hq_cal, its d_cosim wrapper, its Icarus benches and the f_osc table they read |
 | layout/ | one gdstk script a leaf, their shared drawing primitives, the macro's assembly and LEF, the macro's LVS netlist and routing-share readers, the script of the pictures |
 | signoff/ | sign-off configurations of the filter, each leaf and the macro, the copied limits, the pending list |
 | tests/ | tests of the measurement, sizing and table code, planted faults |
