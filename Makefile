@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point osc-table logic logic-synth test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point osc-table logic logic-gates logic-synth test pytest signoff clean FORCE
 
 all: tables table
 
@@ -222,6 +222,10 @@ osc-table: macro
 
 logic:
 	$(PYTHON) logic/run_benches.py --strict --out build/logic
+
+# the same benches on the netlist of logic-synth, zero delay
+logic-gates: logic-synth
+	$(PYTHON) logic/run_benches.py --strict --gates build/logic/hq_cal_synth.v --out build/logic-gates
 
 logic-synth:
 	@mkdir -p build/logic

@@ -3,7 +3,8 @@
 
 Prints failures (summed over the corners) and unknown_outputs. A bench that does not
 compile, crashes or leaves its figure unprinted fails the run (exit 1); failing checks
-are figures, so the run still exits 0 unless --strict.
+are figures, so the run still exits 0 unless --strict. --gates runs both on a synthesised
+netlist with the kit's cell models, without their timing.
 """
 
 import argparse
@@ -20,6 +21,8 @@ RESET = "logic/tb_hq_cal_reset.sv"
 TABLE = "logic/osc_table.txt"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TIMEOUT = 300
+CELL_MODELS = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+               "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
 
 
 class BenchError(Exception):
@@ -50,14 +53,25 @@ def main(argv=None):
     parser.add_argument("--table", default=TABLE)
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--strict", action="store_true", help="exit 1 on any failure or unknown output too")
+    parser.add_argument("--gates", type=Path, help="a synthesised netlist of hq_cal in place of the RTL")
     args = parser.parse_args(argv)
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
+    compile_flags = ["iverilog", "-g2012", "-Wall"]
+    sources = RTL
     try:
+        if args.gates:
+            kit = os.environ.get("PDK_ROOT")
+            models = [Path(kit or "") / model for model in CELL_MODELS]
+            missing = [str(path) for path in [args.gates, *models] if not kit or not path.is_file()]
+            if missing:
+                raise BenchError(f"no such file: {', '.join(missing) or 'PDK_ROOT unset'}")
+            compile_flags = ["iverilog", "-g2012", "-gno-specify", "-DGATE_LEVEL"]
+            sources = [str(path) for path in [args.gates, *models]]
         bench = out / "tb_hq_cal.vvp"
         reset = out / "tb_hq_cal_reset.vvp"
-        run(["iverilog", "-g2012", "-Wall", "-o", str(bench), *RTL, BENCH], out / "compile.log")
-        run(["iverilog", "-g2012", "-Wall", "-o", str(reset), *RTL, RESET], out / "compile_reset.log")
+        run([*compile_flags, "-o", str(bench), *sources, BENCH], out / "compile.log")
+        run([*compile_flags, "-o", str(reset), *sources, RESET], out / "compile_reset.log")
         failures = 0
         for corner in args.corners.split(","):
             text = run(["vvp", "-n", str(bench), f"+corner={corner}", f"+table={args.table}"], out / f"bench_{corner}.log")

@@ -121,12 +121,15 @@ module tb_hq_cal;
   endtask
 
   // CONSTANTS AGAINST THE TABLE
+  // a synthesised netlist has no parameters, so GATE_LEVEL leaves this check out
   task automatic check_constants;
+`ifndef GATE_LEVEL
     if (dut.COARSE_PERIODS != 4 || dut.TRIM_PERIODS != 10) fail("window lengths differ from the table's");
     if (dut.COARSE_KEEP != coarse_keep || dut.COARSE_PAIR != coarse_pair)
       fail($sformatf("coarse constants %0d %0d, table %0d %0d", dut.COARSE_KEEP, dut.COARSE_PAIR, coarse_keep, coarse_pair));
     if (dut.TRIM_KEEP != trim_keep || dut.TRIM_PAIR != trim_pair)
       fail($sformatf("trim constants %0d %0d, table %0d %0d", dut.TRIM_KEEP, dut.TRIM_PAIR, trim_keep, trim_pair));
+`endif
   endtask
 
   // CALIBRATION

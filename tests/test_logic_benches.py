@@ -40,3 +40,8 @@ def test_a_bench_that_prints_no_figure_fails_the_run(tmp_path, monkeypatch, caps
     monkeypatch.setattr(run_benches, "RESET", str(silent))
     assert run_benches.main(["--out", str(tmp_path), "--corners", "tt"]) == 1
     assert "unknown_outputs" in capsys.readouterr().err
+
+
+def test_a_missing_netlist_fails_the_gate_level_run(tmp_path, capsys):
+    assert run_benches.main(["--out", str(tmp_path), "--gates", str(tmp_path / "none.v")]) == 1
+    assert "none.v" in capsys.readouterr().err
