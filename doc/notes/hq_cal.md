@@ -93,7 +93,7 @@ f_lin is the frequency at which A1's admittance is real with int1's damping at +
 
 ## Synthesis
 
-`make logic-synth` (yosys `synth`, then dfflibmap and abc on the typical Liberty, `logic/synth.ys`) gives 389 cells, 79 of them flops (sg13g2_dfrbpq_1), 6833 um2 of cell area, and no latch or clock-gate cell. The asynchronously set flops (trial code and trim at 8, the bit index at 3) are mapped to reset flops with inverters. `make logic-gates` runs both benches on that netlist with the kit's Verilog cell models and no timing (`-gno-specify`), without the check of the constants, which a netlist does not carry. On 11f0eac plus this target it gave the same figures as the RTL at every corner, failures = 0 and unknown_outputs = 0.
+`make logic-synth` (yosys `synth`, then dfflibmap and abc on the typical Liberty, `logic/synth.ys`) gives 389 cells, 79 of them flops (sg13g2_dfrbpq_1), 6833 um2 of cell area, and no latch or clock-gate cell. The asynchronously set flops (trial code and trim at 8, the bit index at 3) are mapped to reset flops with inverters. `make logic-gates` runs both benches on that netlist with the kit's Verilog cell models and no timing (`-gno-specify`), without the check of the constants, which a netlist does not carry. On 4cf572e it gave the same figures as the RTL at every corner, failures = 0 and unknown_outputs = 0.
 
 ## Not done
 
