@@ -27,7 +27,7 @@ class Design:
 DESIGNS = {
     "hibquad": Design(hibquad.HIBQUAD, blocks.CELLS, blocks.NODES_DECK, blocks.FILTER_DECK,
                       hibquad.BIAS_FILE, blocks.NODE_COLUMNS),
-    "hibquad3": Design(hibquad.HIBQUAD3, ("hq_int3", "hq_cmff3", "hq_dynbias", "hq_bias"),
+    "hibquad3": Design(hibquad.HIBQUAD3, ("hq_int3", "hq_cmff3", "hq_dynbias", "hq_bias", "hq_xbar", "hq_cmp", "hq_trim"),
                        blocks.ROOT / "benches/hibquad3/nodes.sp", blocks.ROOT / "benches/hibquad3/ac.sp",
                        blocks.ROOT / "benches/hibquad3/bias.sp",
                        {node: ("v", "tap_a", "tap_b") for node in hibquad.HIBQUAD3.nodes}),

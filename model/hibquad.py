@@ -589,8 +589,11 @@ def device_group(name):
         return "passive"
     if block.startswith("xcm"):
         return "cmff"
-    if block in ("xbias", "xdyn", "xpx"):
+    if block in ("xbias", "xdyn", "xpx", "xtrim"):
         return "bias"
+    # the crossbar's switches sit in int1's tap path, the idle comparator's gates on node A1
+    if block in ("xbar", "xcmp"):
+        return "mirror"
     raise ModelError(f"noise vector {name} belongs to no group")
 
 

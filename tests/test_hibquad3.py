@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,10 +13,11 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import bias_law  # noqa: E402
 
 TOP = ROOT / "ip" / "hibquad3.sp"
+TRIM = ROOT / "ip" / "hq_trim.sp"
 BIAS = ROOT / "benches" / "hibquad3" / "bias.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CELLS = ("hq_int3", "hq_cmff3", "hq_bias", "hq_dynbias")
+CELLS = ("hq_int3", "hq_cmff3", "hq_bias", "hq_dynbias", "hq_xbar", "hq_cmp", "hq_trim")
 
 # UNIT CURRENT
 # hq_bias's vbp diode is 136u of array fingers at 8 x 12 uA, N more 8u fingers on vbp share
@@ -23,58 +25,91 @@ CELLS = ("hq_int3", "hq_cmff3", "hq_bias", "hq_dynbias")
 IREF_DIODE = 96e-6
 DIODE_FINGERS = 17
 FLOOR = 2.5                                  # hq_int3's fixed units, in I_u
+MID_SCALE = 8
 
 
-def extra_diode_fingers(text):
-    found = re.findall(r"^\.param\b.*\bextra_diode_fingers\s*=\s*(\d+)\b", text, re.M | re.I)
-    if len(found) != 1:
-        raise ValueError(f"expected one extra_diode_fingers, found {len(found)}")
-    return int(found[0])
+def trim_fingers(text, trim=MID_SCALE):
+    """8u fingers of hq_trim on vbp at a trim: fixed diodes, and each gate gk on while bit k is low."""
+    fingers = 0.0
+    found = 0
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("xd") or words[5] != "sg13_lv_pmos":
+            continue
+        width = re.search(r"\bw=(\d+(?:\.\d+)?)u\b", line)
+        if width is None or words[1] != "vbp" or words[3] != "vdd":
+            raise ValueError(f"cannot read {line.strip()!r}")
+        gate = words[2]
+        if gate == "vbp":
+            on = True
+        elif re.fullmatch(r"g[0-3]", gate):
+            on = not (trim >> int(gate[1])) & 1
+        else:
+            raise ValueError(f"{words[0]}: gate {gate} is neither vbp nor a trim bit")
+        fingers += float(width.group(1)) / 8 if on else 0
+        found += 1
+    if found == 0:
+        raise ValueError("no diode fingers on vbp")
+    return fingers
 
 
-def bias_from_top(text):
-    """ib0 and ib15 that the netlist's N sets: I_B(code) = (2.5 + code) I_u."""
-    unit = 2 * IREF_DIODE / (DIODE_FINGERS + extra_diode_fingers(text))
+def bias_from_trim(text, trim=MID_SCALE):
+    """ib0 and ib15 that the trim cell sets: I_B(code) = (2.5 + code) I_u."""
+    unit = 2 * IREF_DIODE / (DIODE_FINGERS + trim_fingers(text, trim))
     return {"ib0": FLOOR * unit, "ib15": (FLOOR + 15) * unit}
 
 
-def check_bias(top_text, bias_path):
-    expected = bias_from_top(top_text)
+def check_bias(trim_text, bias_path):
+    expected = bias_from_trim(trim_text)
     law = bias_law.read(bias_path)
     for name, value in expected.items():
         if abs(law[name] / value - 1) > 1e-4:
-            raise AssertionError(f"{bias_path}: {name} is {law[name]:.5g}, the netlist's N gives {value:.5g}")
+            raise AssertionError(f"{bias_path}: {name} is {law[name]:.5g}, the trim cell gives {value:.5g}")
 
 
-def test_bias_file_follows_the_netlist():
-    check_bias(TOP.read_text(), BIAS)
+def test_bias_file_follows_the_trim_cell():
+    check_bias(TRIM.read_text(), BIAS)
 
 
-def test_unit_current_of_the_first_design_point():
-    assert bias_from_top(".param extra_diode_fingers=0\n")["ib15"] == pytest.approx(17.5 * 192e-6 / 17)
-    assert bias_from_top(".param extra_diode_fingers=7\n")["ib0"] == pytest.approx(20e-6)
-    assert bias_from_top(".param extra_diode_fingers=17\n")["ib15"] == pytest.approx(17.5 * 96e-6 / 17)
+def test_mid_scale_gives_the_seven_fingers_of_the_chosen_point():
+    assert trim_fingers(TRIM.read_text()) == pytest.approx(7)
+    assert bias_from_trim(TRIM.read_text())["ib0"] == pytest.approx(20e-6)
 
 
-@pytest.mark.parametrize("fingers", [2, 8])
-def test_a_changed_n_fails_against_the_bias_file(fingers):
-    text = re.sub(r"extra_diode_fingers=\d+", f"extra_diode_fingers={fingers}", TOP.read_text())
-    with pytest.raises(AssertionError, match="netlist's N"):
-        check_bias(text, BIAS)
+def test_trim_law_is_monotonic_at_about_two_percent_a_step():
+    units = [2 * IREF_DIODE / (DIODE_FINGERS + trim_fingers(TRIM.read_text(), trim)) for trim in range(16)]
+    steps = np.diff(units) / np.array(units[:-1])
+    assert np.all(steps > 0.015) and np.all(steps < 0.03)
+    assert units[MID_SCALE] == pytest.approx(8e-6)
 
 
-def test_a_bias_file_for_another_n_fails(tmp_path):
+def test_the_top_level_ties_the_trim_to_mid_scale():
+    line = next(line for line in TOP.read_text().splitlines() if line.startswith("xfilter "))
+    nets = line.split()[1:]
+    assert nets[8:14] == ["vss", "vss", "vss", "vdd", "vss", "vss"]     # trim0..trim3, calm, kick
+
+
+@pytest.mark.parametrize("old, new", [("w=4u l=1u ng=1\nxd1", "w=8u l=1u ng=1\nxd1"),
+                                      ("xdf vbp vbp vdd vdd sg13_lv_pmos w=24u", "xdf vbp vbp vdd vdd sg13_lv_pmos w=32u")])
+def test_a_changed_trim_cell_fails_against_the_bias_file(old, new):
+    text = TRIM.read_text()
+    assert old in text
+    with pytest.raises(AssertionError, match="trim cell"):
+        check_bias(text.replace(old, new), BIAS)
+
+
+def test_a_bias_file_for_another_trim_fails(tmp_path):
     other = tmp_path / "bias.sp"
     other.write_text(".param ib0=26.667u ib15=186.67u\n")
     with pytest.raises(AssertionError, match="ib0"):
-        check_bias(TOP.read_text(), other)
-    check_bias(re.sub(r"extra_diode_fingers=\d+", "extra_diode_fingers=1", TOP.read_text()), other)
+        check_bias(TRIM.read_text(), other)
 
 
-@pytest.mark.parametrize("text", ["", ".param extra_diode_fingers=two\n", ".param extra_diode_fingers=1\n.param extra_diode_fingers=2\n"])
-def test_a_missing_or_garbled_n_fails(text):
+@pytest.mark.parametrize("text", ["", "xd0 vbp g7 vdd vdd sg13_lv_pmos w=4u l=1u\n",
+                                  "xd0 vbp g0 vdd vdd sg13_lv_pmos w=four l=1u\n"])
+def test_a_missing_or_garbled_trim_cell_fails(text):
     with pytest.raises(ValueError):
-        bias_from_top(text)
+        trim_fingers(text)
 
 
 # VARIANTS AGAINST HQ_INT
@@ -145,7 +180,7 @@ def test_parameters_reach_every_device(tmp_path):
     transistor_run("benches/hibquad3/power.sp", tmp_path, control=control)
     sizes = {}
     for line in (tmp_path / "listing.txt").read_text().splitlines():
-        found = re.match(r"\s*\d+ : n\.xdut\.(\w+\.\w+)\.nsg13_lv_[np]mos .* w=\s*(\S+)\s+l=.* nf=\s*(\S+)", line)
+        found = re.match(r"\s*\d+ : n\.xdut\.xfilter\.(\w+\.\w+)\.nsg13_lv_[np]mos .* w=\s*(\S+)\s+l=.* nf=\s*(\S+)", line)
         if found:
             sizes[found.group(1)] = (float(found.group(2)), float(found.group(3)))
 
@@ -166,10 +201,10 @@ def test_parameters_reach_every_device(tmp_path):
         device(f"{instance}.xpap", out_a, 14e-6)
         device(f"{instance}.xpbn", out_b, 14e-6)
 
-    # unit current trim: seven 8u/1u fingers on vbp
-    trim = re.findall(r"\s*\d+ : n\.xdut\.xpx\.nsg13_lv_pmos .* w=\s*(\S+)\s+l=.* nf=\s*(\S+)",
-                      (tmp_path / "listing.txt").read_text())
-    assert [(float(width), float(fingers)) for width, fingers in trim] == [(pytest.approx(56e-6), 7)]
+    # unit current trim: 28u fixed and 4u to 32u switched, on 8u/1u and 4u/1u fingers
+    for name, width, fingers in [("xtrim.xdf", 24e-6, 3), ("xtrim.xdh", 4e-6, 1), ("xtrim.xd0", 4e-6, 1),
+                                 ("xtrim.xd1", 8e-6, 2), ("xtrim.xd2", 16e-6, 4), ("xtrim.xd3", 32e-6, 8)]:
+        assert sizes[name] == (pytest.approx(width), fingers), name
 
 
 # BAD BENCH INPUTS

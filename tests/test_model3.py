@@ -17,7 +17,7 @@ from records import noise_deck_dr_db  # noqa: E402
 
 DESIGN = bench.DESIGNS["hibquad3"]
 STANDIN = ROOT / "tests" / "cases" / "model_standin3.sp"
-TOP = ROOT / "ip" / "hibquad3.sp"
+TOP = ROOT / "ip" / "hq3_filter.sp"
 FIXTURE = ROOT / "benches" / "hibquad3" / "fixture.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 GM = 2e-3
@@ -163,7 +163,8 @@ def test_the_hibquad3_node_deck_wires_the_cells_as_the_top_level_does():
     top = instances(TOP)
     deck = instances(DESIGN.nodes_deck, ammeters=True)
     assert deck == top
-    assert {"xint0", "xint1", "xint2", "xcm0", "xcm1", "xcm2", "xbias", "xdyn", "xpx", "xwa1p", "xrvbi"} <= set(deck)
+    assert {"xint0", "xint1", "xint2", "xcm0", "xcm1", "xcm2", "xbias", "xdyn", "xtrim", "xbar", "xcmp", "xwa1p",
+            "xrvbi"} <= set(deck)
 
 
 def test_the_hibquad3_node_deck_keeps_the_fixture():
@@ -188,7 +189,7 @@ def run_bench(folder, netlist=STANDIN, args=()):
 
 
 def standin_integrators(code):
-    """The stand-in's integrators as wired by ip/hibquad3.sp, its wire loads and the bench's source."""
+    """The stand-in's integrators as wired by ip/hq3_filter.sp, its wire loads and the bench's source."""
     sense = float(parameter("sense_fingers"))
     feedback = float(parameter("feedback_fingers"))
     output = float(parameter("output_fingers_b")) + float(parameter("output_fingers_c"))

@@ -3,10 +3,13 @@ hibquad3 model node runs, each node A driven with the other two held
 .include ip/hq_dynbias.sp
 .include ip/hq_int3.sp
 .include ip/hq_cmff3.sp
-.include ip/hibquad3.sp
+.include ip/hq_xbar.sp
+.include ip/hq_cmp.sp
+.include ip/hq_trim.sp
+.include ip/hq3_filter.sp
 .include benches/hibquad3/bias.sp
 
-* The filter as ip/hibquad3.sp wires it, on its own .params, with ammeters at every tap
+* The filter as ip/hq3_filter.sp wires it, on its own .params, with ammeters at every tap
 * landing. One node A is driven while the other two are held at zero differential ac
 * voltage by 1 F, which is open at dc, so the operating point is the whole filter's.
 .param b0=0 b1=0 b2=0 b3=0 drive0=1 drive1=0 drive2=0
@@ -36,14 +39,21 @@ rc2 code2 code2_drive 1k
 rc3 code3 code3_drive 1k
 rpd pd pd_drive 1k
 
+* LOCK PINS
+* trim at mid-scale, calibration off, as ip/hibquad3.sp ties them
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vdd}
+vcalm calm 0 0
+vkick kick 0 0
+
 * BIAS
 xbias iref pd code0 code1 code2 code3 vbp codeb0 codeb1 codeb2 codeb3 pdb vdd vss hq_bias
 xdyn vbp codeb0 codeb1 codeb2 codeb3 pd vbi vdd vss hq_dynbias
 
 * UNIT CURRENT TRIM
-.if (extra_diode_fingers > 0)
-xpx vbp vbp vdd vdd sg13_lv_pmos w={8u*extra_diode_fingers} l=1u ng={extra_diode_fingers}
-.endif
+xtrim trim0 trim1 trim2 trim3 vbp vdd vss hq_trim
 
 * SECTION, INTEGRATOR 0, NODE A0 = INP, INN
 * taps b and c land together, so one ammeter pair holds d0 and its CMFF output
@@ -57,10 +67,11 @@ vtb0p inp tb0p 0
 vtb0n inn tb0n 0
 
 * BIQUAD, INTEGRATOR 1, NODE A1 = AP1, AN1
-xint1 ap1 an1 ta1p ta1n tb1p tb1n tb1p tb1n vbp vbi codeb0 codeb1 codeb2 codeb3 pd vdd vss hq_int3
+xint1 ap1 an1 ta1p ta1n xb1p xb1n tb1p tb1n vbp vbi codeb0 codeb1 codeb2 codeb3 pd vdd vss hq_int3
 + tap_a=5 tap_b=3 tap_c=4 mim={mim_side}
 xcm1 ap1 an1 vbi ta1p ta1n tb1p tb1n pdb vdd vss hq_cmff3
 + sense={sense_fingers} diode={2*sense_fingers} out_a=5 out_b=7
+xbar xb1p xb1n tb1p tb1n calm vdd vss hq_xbar
 vta1p an2 ta1p 0
 vta1n ap2 ta1n 0
 vtb1p ap1 tb1p 0
@@ -75,8 +86,11 @@ xcm2 ap2 an2 vbi ta2p ta2n outp outn pdb vdd vss hq_cmff3
 vta2p ap1 ta2p 0
 vta2n an1 ta2n 0
 
+* COMPARATOR AND RELAY, IDLE
+xcmp ap1 an1 calm kick vbp codeb0 codeb1 codeb2 codeb3 osc vdd vss hq_cmp
+
 * WIRE LOADS, VARIANTS
-* as in ip/hibquad3.sp
+* as in ip/hq3_filter.sp
 xwa0 inp inn cparasitic c=80f
 xwa0p inp vss cparasitic c={140f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}
 xwa0n inn vss cparasitic c={140f + 6.8f*7 + 4.4f*7 + 2.3f*sense_fingers}

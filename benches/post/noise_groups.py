@@ -110,6 +110,9 @@ def top_net(net):
         return net
     if depth == 1:
         return net.split(".", 1)[1]
+    # hibquad3's nets sit one level down, in its filter cell
+    if depth == 2 and net.split(".")[1] == "xfilter":
+        return net.rsplit(".", 1)[1]
     return None
 
 

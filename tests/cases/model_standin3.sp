@@ -1,4 +1,4 @@
-* Ideal stand-ins for hibquad3's four cells, with answers known in closed form, so that the
+* Ideal stand-ins for hibquad3's cells, with answers known in closed form, so that the
 * hibquad3 node runs, readers and fits can be checked without the kit. Not a model of hibquad3.
 *
 * Each integrator: 2.5 pF floating between its nodes A (C_eff 5 pF), 100 kOhm from each
@@ -53,10 +53,18 @@ rvbp vbp vss 1meg noisy=0
 rvbi vbi vss 1meg noisy=0
 .ends hq_dynbias
 
-* the top level's unit current trim
-.subckt sg13_lv_pmos d g s b w=1u l=1u ng=1
-rdev d s 1g noisy=0
-.ends sg13_lv_pmos
+.subckt hq_xbar obp obn ap an calm vdd vss
+vsp ap obp 0
+vsn an obn 0
+.ends hq_xbar
+
+.subckt hq_cmp ap an calm kick vbp codeb0 codeb1 codeb2 codeb3 osc vdd vss
+rosc osc vss 1meg noisy=0
+.ends hq_cmp
+
+.subckt hq_trim trim0 trim1 trim2 trim3 vbp vdd vss
+rtrim vbp vss 1meg noisy=0
+.ends hq_trim
 
 .subckt cparasitic plus minus c=0
 c1 plus minus {c}
