@@ -14,7 +14,7 @@ xenn o1p calm d1n vss sg13_lv_nmos w=4u l=0.13u
 
 * FIRST LOAD
 * diode beside a cross-coupled pair of half its width: gain of two over the diode alone,
-* no hysteresis. ap above an pulls o1n down
+* and a loop gain of one half, so it never latches. ap above an pulls o1n down
 xl1dp o1p o1p vdd vdd sg13_lv_pmos w=4u l=0.13u
 xl1dn o1n o1n vdd vdd sg13_lv_pmos w=4u l=0.13u
 xl1xp o1p o1n vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -31,7 +31,10 @@ xl2xp o2p o2n vss vss sg13_lv_nmos w=1u l=0.13u
 xl2xn o2n o2p vss vss sg13_lv_nmos w=1u l=0.13u
 
 * DECISION NODE
-* o2n's copy through a PMOS mirror against o2p's copy, so x is high while ap is above an
+* o2p's copy through a PMOS mirror against o2n's copy, so x is high while ap is above an.
+* This high-impedance node sets most of the delay: on stand-in nodes A driven at 40 MHz and
+* m = 0.13, a crossing reaches osc 1.05 ns later rising and 0.84 ns falling at tt, code 15,
+* and 2.0 ns rising at ss_cold, against the 0.3 ns budget
 xs3n m3 o2p vss vss sg13_lv_nmos w=4u l=0.13u
 xs3m m3 m3 vdd vdd sg13_lv_pmos w=8u l=0.13u
 xs3o x m3 vdd vdd sg13_lv_pmos w=8u l=0.13u
