@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point logic-cells test pytest signoff clean FORCE
 
 all: tables table
 
@@ -218,6 +218,15 @@ macro: layout
 
 layout-plot: macro
 	@for cell in $(LEAVES) hibquad; do $(PYTHON) layout/plot.py build/gds/$$cell.gds --out doc/$${cell}_layout.png || exit 1; done
+
+# HQ_CAL AS STANDARD CELLS
+# yosys maps hq_cal onto the kit's cells for the power-down deck with the clock running
+# (benches/hibquad3/pdown_lock.sp). Until logic/hq_cal.sv lands, the stand-in of the lock
+# bench's tests is synthesised in its place, and the netlist's header names its source.
+LOGIC_SOURCES ?= $(or $(wildcard logic/hq_cal.sv),tests/cases/lock/hq_cal_standin.sv)
+logic-cells:
+	@[ -f logic/hq_cal.sv ] || echo "logic-cells: no logic/hq_cal.sv, so the stand-in $(LOGIC_SOURCES) is synthesised"
+	$(PYTHON) benches/hibquad3/cells.py $(LOGIC_SOURCES) --out build/logic/hq_cal_cells.sp
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

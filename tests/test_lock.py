@@ -13,7 +13,7 @@ BENCHES = ROOT / "benches" / "hibquad3"
 CASES = ROOT / "tests" / "cases" / "lock"
 PROBE = ROOT / "tests" / "cases" / "cosim"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-STANDINS = ("--logic", str(CASES / "hq_cal_standin.sv"),
+STANDINS = ("--logic", str(CASES / "hq_cal_standin.sv"), "--logic", str(CASES / "hq_cal_cosim_standin.sv"),
             "--swap", f"ip/hibquad3.sp={CASES / 'hibquad3_standin.sp'}",
             "--swap", f"ip/hq3_filter.sp={CASES / 'hq3_filter_standin.sp'}")
 
@@ -137,8 +137,8 @@ def test_the_lock_bench_fails_on_a_missing_logic_source(tmp_path):
 
 def test_the_lock_bench_fails_when_the_logic_prints_no_count(tmp_path):
     quiet = tmp_path / "quiet.sv"
-    quiet.write_text((CASES / "hq_cal_standin.sv").read_text().replace('"hq_cal count = %0d"', '"count %0d"'))
-    args = [arg.replace(str(CASES / "hq_cal_standin.sv"), str(quiet)) for arg in STANDINS]
+    quiet.write_text((CASES / "hq_cal_cosim_standin.sv").read_text().replace('"hq_cal count = %0d"', '"count %0d"'))
+    args = [arg.replace(str(CASES / "hq_cal_cosim_standin.sv"), str(quiet)) for arg in STANDINS]
     done, figures = run_lock(tmp_path, (*args, "--targets", "24"))
     assert done.returncode != 0 and "no 'hq_cal count = N' line" in done.stderr
     assert "err24_pct" not in figures
@@ -189,7 +189,7 @@ def test_the_lock_decks_keep_the_fixture(deck):
 
 
 def test_the_cosim_view_lists_the_bit_table_of_the_stand_in():
-    text = (CASES / "hq_cal_standin.sv").read_text()
+    text = (CASES / "hq_cal_cosim_standin.sv").read_text()
     rows = dict(re.findall(r"^// \| (\d+(?::\d+)?) \| (\w+) \|", text, re.M))
     view = (BENCHES / "hq_cal_cosim.sp").read_text().replace("\n+", " ")
     inputs = re.search(r"^ain \[([^\]]+)\]", view, re.M).group(1).split()

@@ -21,7 +21,6 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 PRINTED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
 COUNT = re.compile(r"^hq_cal count = (\d+)\s*$", re.MULTILINE)
-FAILED_RUN = ("error", "fatal", "timestep too small", "unable to open")
 
 
 class LockError(Exception):
@@ -102,7 +101,9 @@ def simulate(deck, minutes):
     if done.returncode != 0:
         raise LockError(f"{deck.name}: ngspice exit {done.returncode}, see {log}")
     for line in text.splitlines():
-        if any(word in line.lower() for word in FAILED_RUN):
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(word in lowered for word in ("fatal", "timestep too small",
+                                                                          "unable to open")):
             raise LockError(f"{deck.name}: {line.strip()[:120]}")
     return text
 

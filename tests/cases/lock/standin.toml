@@ -22,7 +22,7 @@ hbt = "bcs"
 
 [[bench]]
 name = "lock"
-command = "python3 benches/hibquad3/lock.py --code-pins 8 --logic tests/cases/lock/hq_cal_standin.sv --swap ip/hibquad3.sp=tests/cases/lock/hibquad3_standin.sp --swap ip/hq3_filter.sp=tests/cases/lock/hq3_filter_standin.sp"
+command = "python3 benches/hibquad3/lock.py --code-pins 8 --logic tests/cases/lock/hq_cal_standin.sv --logic tests/cases/lock/hq_cal_cosim_standin.sv --swap ip/hibquad3.sp=tests/cases/lock/hibquad3_standin.sp --swap ip/hq3_filter.sp=tests/cases/lock/hq3_filter_standin.sp"
 
 [[spec]]
 name = "lock"
