@@ -14,7 +14,7 @@ LIBERTY = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS = KIT / "spice/sg13g2_stdcell.spice"
 TOP = "hq_cal"
 
-# the ports of hq_cal's SPICE views, in order; benches/hibquad3/hq_cal_cosim.sp has the same
+# ports of both SPICE views of hq_cal, in the order of benches/hibquad3/hq_cal_cosim.sp
 PORTS = ("clk", "rst_n", "cal", "sel", "pd", "osc", "code_pin0", "code_pin1", "code_pin2", "code_pin3",
          "code0", "code1", "code2", "code3", "trim0", "trim1", "trim2", "trim3", "calm", "kick", "done",
          "vdd", "vss")
@@ -28,7 +28,7 @@ class CellsError(Exception):
 
 
 def synthesise(sources, liberty, folder):
-    """hq_cal mapped onto the kit's cells by yosys; its JSON netlist."""
+    """The JSON netlist of hq_cal mapped onto the kit's cells by yosys."""
     if shutil.which("yosys") is None:
         raise CellsError("yosys is not installed")
     missing = [str(path) for path in (*sources, liberty) if not Path(path).exists()]

@@ -1,6 +1,6 @@
 * hq_cal in Icarus through d_cosim, with the ports of its standard-cell netlist.
-* hq_cal.vvp is compiled beside the deck from hq_cal_cosim; its bit table sets the node order
-* below, and the first node of each bracketed list is the vector's MSB.
+* hq_cal.vvp is compiled beside the deck from hq_cal_cosim, whose bit table sets the node order
+* below. The first node of each bracketed list is the vector's MSB.
 .subckt hq_cal clk rst_n cal sel pd osc code_pin0 code_pin1 code_pin2 code_pin3
 + code0 code1 code2 code3 trim0 trim1 trim2 trim3 calm kick done vdd vss
 

@@ -89,7 +89,7 @@ def compose(deck, folder, header, netlist, swaps, parameters):
 
 
 def simulate(deck, minutes):
-    """ngspice on one deck in its own folder; the log's text."""
+    """The log of ngspice on one deck, run in the deck's folder."""
     log = deck.with_suffix(".log")
     with open(log, "w", encoding="ascii", errors="replace") as handle:
         try:
@@ -123,7 +123,7 @@ def printed(text, names, deck):
 # ONE LOCK
 
 def lock(target, settings):
-    """Calibrate at the clock of one target, then the ac response at what is held; the figures by name."""
+    """Figures of a calibration at one target's clock and of the ac response at what is held."""
     folder = settings.folder / f"lock{target}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / VVP).unlink(missing_ok=True)

@@ -5,7 +5,7 @@ hibquad3 calibration of the cutoff lock with hq_cal in Icarus
 .include benches/hibquad3/fixture_lock.sp
 
 * CALIBRATION SETTINGS
-* set by benches/hibquad3/lock.py; the code pins matter only while sel is low
+* Set by benches/hibquad3/lock.py. The code pins matter only while sel is low.
 .param f_clk=48e6 t_cal=0.5u t_limit=30u code_pins=0
 .csparam t_cal={t_cal} t_limit={t_limit} half={vdd/2}
 

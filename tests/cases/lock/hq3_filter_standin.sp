@@ -1,7 +1,7 @@
 * Behavioural stand-in for hq3_filter, with answers known in closed form, so that the lock
 * bench's frame can be run before the analog core exists. Not a model of hibquad3.
 * Cutoff fc = 2.3 MHz x (2.5 + code) x (1 + 0.02 (trim - 8)), a second-order Butterworth
-* response with H(0) = 1.4; in calibration, once kicked, osc is a square wave at 1.015 fc.
+* response with H(0) = 1.4. In calibration, once kicked, osc is a square wave at 1.015 fc.
 .param standin_unit=2.3e6 standin_osc_ratio=1.015
 
 .subckt hq3_filter inp inn outp outn code0 code1 code2 code3 trim0 trim1 trim2 trim3
