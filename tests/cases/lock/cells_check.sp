@@ -42,12 +42,15 @@ ctrim1 trim1 0 10f
 ctrim2 trim2 0 10f
 ctrim3 trim3 0 10f
 ccalm calm 0 10f
+edelay done_copy 0 done 0 1
+rdelay done_copy done_late 10k
+cdelay done_late 0 5p
 ckick kick 0 10f
 cdone done 0 10f
 
 .control
-save done calm kick code0 code1 code2 code3 trim0 trim1 trim2 trim3
-stop when v(done) > $&half
+save done done_late calm kick code0 code1 code2 code3 trim0 trim1 trim2 trim3
+stop when v(done_late) > $&half
 tran 1n 4u
 let last = length(time) - 1
 let done_end = v(done)[last] gt half
