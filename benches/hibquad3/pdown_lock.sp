@@ -17,7 +17,7 @@ isn 0 inn 0
 * CLOCK AND LOGIC PINS
 * 48 MHz with 1 ns edges, out of reset, held code selected, no calibration.
 * The clock starts at 3.9 us, just ahead of the measured window: its edges set the time step,
-* and 4 us of them would take about five times the CPU time for the same figure.
+* and 4 us of them would take about four times the CPU time for the same figure.
 vclk clk_drive 0 pulse(0 {vdd} 3.9u 1n 1n {0.5/48e6 - 1n} {1/48e6})
 vrst rst_n_drive 0 {vdd}
 vcal cal_drive 0 0
