@@ -15,7 +15,7 @@ CROSSING_BENCHES := ac thd noise lowpass wakeup pdown blk_int blk_cmff
 TABLE := build/typical.md
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-temperature record-mismatch design-point osc-table logic logic-gates logic-synth logic-cells test pytest signoff clean FORCE
+.PHONY: all table tables sizing-report blocks crossings compliance schematic results plots layout macro layout-plot record-spread record-lock record-temperature record-mismatch design-point osc-table logic logic-gates logic-synth logic-cells test pytest signoff clean FORCE
 
 all: tables table
 
@@ -154,6 +154,27 @@ record-spread: macro
 	    cat build/records/spread/spec/table.md; } > doc/records/spread.md
 	@cat doc/records/spread.md
 
+# CUTOFF LOCK
+# the closed loop of hibquad3 at the four corners, out of CI for its CPU budget (about 16
+# CPU-minutes a calibration, five calibrations); signoff sim exits 1 when a row misses
+LOCK := benches/lock.toml
+RECORD_LOCK = $(strip $(SIGNOFF) sim $(LOCK) lock --corner $(CORNERS) --samples 0 -j 4 --out build/records/lock)
+
+record-lock: macro
+	@mkdir -p build/records
+	@start=$$(date +%s); status=0; $(RECORD_LOCK) > build/records/lock.log 2>&1 || status=$$?; \
+	  wall=$$(( $$(date +%s) - start )); [ $$status -le 1 ] && [ -s build/records/lock/spec/table.md ] \
+	  || { tail -n 20 build/records/lock.log; exit 1; }; \
+	  commit=$$(git describe --always --dirty); \
+	  { echo "# Cutoff lock"; echo; \
+	    echo "The lock bench (\`benches/hibquad3/lock.py\`) calibrates the whole hibquad3 in one ngspice transient with hq_cal in Icarus through d_cosim, clk at 48 MHz at every corner and at 32 MHz at tt as well, then runs the ac deck at the held code and trim. One calibration costs about 16 CPU-minutes, so the bench is not in CI: \`make record-lock\` runs it from \`benches/lock.toml\` and writes this page. hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim are simulated from their schematics with estimated wire loads, hq_bias and hq_dynbias extracted."; echo; \
+	    echo "Written by \`make record-lock\` on commit $$commit, which ran (exit status $$status, $$(( wall / 60 )) min wall):"; echo; \
+	    echo '```'; echo "$(RECORD_LOCK)"; echo '```'; echo; \
+	    echo "Figures of each corner, as the bench printed them:"; echo; \
+	    echo '```'; grep -E '^lock (tt|ss_cold|ss_hot|ff_hot):' build/records/lock.log; echo '```'; echo; \
+	    cat build/records/lock/spec/table.md; } > doc/records/lock.md
+	@cat doc/records/lock.md
+
 record-temperature: layout
 	@mkdir -p build/records; rm -f build/records/temperature-*.status
 	@start=$$(date +%s); status=0; $(RECORD_TEMPERATURE_MODEL) > build/records/temperature-model.log 2>&1 || status=$$?; \
@@ -207,17 +228,18 @@ design-point: macro
 	  --csv doc/records/hibquad3-design-points.csv --md $(DESIGN)/points.md
 
 # CALIBRATION LOGIC
-# hq_cal's f_osc table from the hibquad3 model's node runs at four corners (about 10 CPU-min);
-# OSC_RUNS=folder reads a model run already made there
+# hq_cal's f_osc table from the oscillation bench at four corners (about 30 CPU-min): the model's
+# node runs for every code and trim, the transistors' fc/f_osc at codes 0, 7 and 15;
+# OSC_RUNS=folder reads an oscillation run already made there
 OSC_RUNS ?= build/osc-model
 OSC_JOBS ?= 1
-OSC_MODEL = $(strip $(SIGNOFF) sim signoff/hibquad3.toml model --corner $(CORNERS) --samples 0 -j $(OSC_JOBS) --out $(OSC_RUNS))
+OSC_MODEL = $(strip $(SIGNOFF) sim signoff/hibquad3.toml osc --corner $(CORNERS) --samples 0 -j $(OSC_JOBS) --out $(OSC_RUNS))
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 osc-table: macro
 	@mkdir -p build
-	@[ -d $(OSC_RUNS)/spec/model ] || $(OSC_MODEL) > $(OSC_RUNS).log 2>&1 || { tail -n 20 $(OSC_RUNS).log; exit 1; }
-	$(PYTHON) model/osc_table.py --runs $(OSC_RUNS)/spec/model --out logic/osc_table.txt \
+	@[ -d $(OSC_RUNS)/spec/osc ] || $(OSC_MODEL) > $(OSC_RUNS).log 2>&1 || { tail -n 20 $(OSC_RUNS).log; exit 1; }
+	$(PYTHON) model/osc_table.py --runs $(OSC_RUNS)/spec/osc --measured --out logic/osc_table.txt \
 	  --source "$(OSC_MODEL)" --commit $$(git describe --always --dirty)
 
 logic:
@@ -248,7 +270,7 @@ layout-plot: macro
 
 # HQ_CAL AS STANDARD CELLS
 # yosys maps hq_cal onto the kit's cells for the power-down deck with the clock running
-# (benches/hibquad3/pdown_lock.sp). Until logic/hq_cal.sv lands, the stand-in of the lock
+# (benches/hibquad3/pdown.sp). Until logic/hq_cal.sv lands, the stand-in of the lock
 # bench's tests is synthesised in its place, and the netlist's header names its source.
 LOGIC_SOURCES ?= $(or $(wildcard logic/hq_cal.sv),tests/cases/lock/hq_cal_standin.sv)
 logic-cells:
@@ -262,7 +284,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration side by side, each printed whole when it ends
-signoff: macro
+signoff: macro logic-cells
 	@$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=run-%)
 
 run-%: FORCE

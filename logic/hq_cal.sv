@@ -18,20 +18,20 @@ module hq_cal (
 
   // CONSTANTS
   // A window of n periods of osc/4 counts 4n f_clk/f_osc clk cycles. Locked, fc = f_clk/2,
-  // so with r = f_osc/f_lin and k = fc/f_lin (f_lin: where A1's admittance is real in
-  // calibration) the count is 8n k/r whatever f_clk is. r = 0.990, and k runs from 0.9543
-  // to 1.0012 over the best settings for f_clk of 32 to 52 MHz at the four corners
-  // (logic/osc_table.txt), so k = 0.9778 midway and the target is 3.160 counts a period:
-  // 31.61 for the coarse window, 79.01 for the trim window. A count above the target (keep)
+  // so the count is 8n fc/f_osc whatever f_clk is. Measured on the transistors (the
+  // oscillation bench at codes 0, 7 and 15, logic/osc_table.txt), fc/f_osc runs from 0.9847
+  // to 1.0415 over the best settings for f_clk of 32 to 52 MHz at the four corners, so it is
+  // taken as 1.0131 midway and the target is 8.105 counts a period: 32.42 for the coarse
+  // window, 81.05 for the trim window. A count above the target (keep)
   // is at or below the target frequency and keeps its bit. Of a slow and a fast setting,
   // the fast one is nearer when their counts add up to more than twice the target (pair).
   // Four windows of 12 periods take 12 us at f_clk = 32 MHz, so the trim window has 10.
   localparam int COARSE_PERIODS = 4;
   localparam int TRIM_PERIODS   = 10;
-  localparam int COARSE_KEEP    = 32;
-  localparam int COARSE_PAIR    = 64;
-  localparam int TRIM_KEEP      = 80;
-  localparam int TRIM_PAIR      = 159;
+  localparam int COARSE_KEEP    = 33;
+  localparam int COARSE_PAIR    = 65;
+  localparam int TRIM_KEEP      = 82;
+  localparam int TRIM_PAIR      = 163;
   localparam int SETTLE_FIRST   = 32;   // clk cycles, start-up from the kick
   localparam int SETTLE         = 12;
   localparam int KICK_FROM      = 2;

@@ -83,10 +83,27 @@ def test_trim_law_is_monotonic_at_about_two_percent_a_step():
     assert units[MID_SCALE] == pytest.approx(8e-6)
 
 
-def test_the_top_level_ties_the_trim_to_mid_scale():
-    line = next(line for line in TOP.read_text().splitlines() if line.startswith("xfilter "))
-    nets = line.split()[1:]
-    assert nets[8:14] == ["vss", "vss", "vss", "vdd", "vss", "vss"]     # trim0..trim3, calm, kick
+def instance_nets(text, name):
+    """The nets of one instance, its continuation lines joined."""
+    joined = text.replace("\n+", " ")
+    return next(line for line in joined.splitlines() if line.startswith(name + " ")).split()[1:-1]
+
+
+def test_the_top_level_drives_the_filter_from_the_logic():
+    text = TOP.read_text()
+    filter_nets = instance_nets(text, "xfilter")
+    logic_nets = instance_nets(text, "xlogic")
+    # hq3_filter: ... code0-3 trim0-3 calm kick pd iref osc; hq_cal: ... code0-3 trim0-3 calm kick done
+    assert filter_nets[4:14] == logic_nets[10:20]
+    assert filter_nets[16] == logic_nets[5] == "osc"
+
+
+def test_the_idle_view_of_the_logic_holds_the_trim_at_mid_scale():
+    text = (ROOT / "benches" / "hibquad3" / "hq_cal_idle.sp").read_text()
+    ties = {words[1]: words[3:] for words in (line.split() for line in text.splitlines())
+            if len(words) >= 4 and words[0][0] in "ev"}
+    assert ties["trim3"][0] == "vdd" and all(ties[name][0] == "0" for name in ("trim0", "trim1", "trim2", "calm", "kick"))
+    assert [ties[f"code{bit}"][0] for bit in range(4)] == [f"code_pin{bit}" for bit in range(4)]
 
 
 @pytest.mark.parametrize("old, new", [("w=4u l=1u ng=1\nxd1", "w=8u l=1u ng=1\nxd1"),

@@ -17,6 +17,19 @@ STANDINS = ("--logic", str(CASES / "hq_cal_standin.sv"), "--logic", str(CASES / 
             "--swap", f"ip/hibquad3.sp={CASES / 'hibquad3_standin.sp'}",
             "--swap", f"ip/hq3_filter.sp={CASES / 'hq3_filter_standin.sp'}")
 
+
+
+def standins_with_filter(tmp_path, text):
+    """STANDINS with another stand-in filter, which the stand-in top includes by name."""
+    filter_path = tmp_path / "filter_standin.sp"
+    filter_path.write_text(text)
+    top = tmp_path / "top_standin.sp"
+    top.write_text((CASES / "hibquad3_standin.sp").read_text().replace(
+        ".include hq3_filter_standin.sp", f".include {filter_path}"))
+    return [arg.replace(str(CASES / "hq3_filter_standin.sp"), str(filter_path))
+               .replace(str(CASES / "hibquad3_standin.sp"), str(top)) for arg in STANDINS]
+
+
 spec = importlib.util.spec_from_file_location("lock", BENCHES / "lock.py")
 lock = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lock)
@@ -108,9 +121,8 @@ def test_the_lock_bench_runs_16_mhz_only_at_typical(tmp_path):
 
 def test_a_calibration_without_done_prints_a_figure_that_fails(tmp_path):
     # no kick, so the stand-in never oscillates and its logic gives up with done low
-    still = tmp_path / "still.sp"
-    still.write_text((CASES / "hq3_filter_standin.sp").read_text().replace("i = 10u*u(v(kick)", "i = 0*u(v(kick)"))
-    args = [arg.replace(str(CASES / "hq3_filter_standin.sp"), str(still)) for arg in STANDINS]
+    args = standins_with_filter(tmp_path, (CASES / "hq3_filter_standin.sp").read_text().replace(
+        "i = 10u*u(v(kick)", "i = 0*u(v(kick)"))
     done, figures = run_lock(tmp_path, (*args, "--targets", "24", "--limit-us", "25"))
     assert done.returncode == 0, done.stderr
     assert "done never rose within 25 us" in done.stderr
@@ -145,9 +157,8 @@ def test_the_lock_bench_fails_when_the_logic_prints_no_count(tmp_path):
 
 
 def test_the_lock_bench_fails_when_a_simulation_fails(tmp_path):
-    broken = tmp_path / "broken.sp"
-    broken.write_text((CASES / "hq3_filter_standin.sp").read_text().replace(".subckt hq3_filter", ".subckt hq3_gone"))
-    args = [arg.replace(str(CASES / "hq3_filter_standin.sp"), str(broken)) for arg in STANDINS]
+    args = standins_with_filter(tmp_path, (CASES / "hq3_filter_standin.sp").read_text().replace(
+        ".subckt hq3_filter", ".subckt hq3_gone"))
     done, figures = run_lock(tmp_path, (*args, "--targets", "24"))
     assert done.returncode != 0 and "lock: " in done.stderr
     assert "err24_pct" not in figures
@@ -181,11 +192,22 @@ def fixture_lines():
             if line.strip() and not line.startswith(("*", "xdut "))]
 
 
-@pytest.mark.parametrize("deck", ["fixture_lock.sp", "lock_ac.sp"])
-def test_the_lock_decks_keep_the_fixture(deck):
-    lines = set((BENCHES / deck).read_text().splitlines())
+LOGIC_PIN_LINES = ("rclk ", "rrst ", "rcal ", "rsel ", "cdone ")
+
+
+def test_the_lock_ac_deck_keeps_the_fixture_but_the_logic_pins():
+    # lock_ac.sp holds hq3_filter, which has no clk, rst_n, cal, sel or done
+    lines = set((BENCHES / "lock_ac.sp").read_text().splitlines())
     for line in fixture_lines():
-        assert line in lines, line
+        if not line.startswith(LOGIC_PIN_LINES):
+            assert line in lines, line
+
+
+def test_the_cosim_wrappers_share_one_bit_table():
+    def table(path):
+        return [line for line in path.read_text().splitlines() if line.startswith("// |")]
+    standin, logic = table(CASES / "hq_cal_cosim_standin.sv"), table(ROOT / "logic" / "hq_cal_cosim.sv")
+    assert len(logic) == 9 and logic == standin
 
 
 def test_the_cosim_view_lists_the_bit_table_of_the_stand_in():

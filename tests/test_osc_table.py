@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -119,3 +120,49 @@ def test_a_ratio_far_from_one_is_refused(tmp_path, capsys):
     out = tmp_path / "table.txt"
     assert osc_table.main(["--runs", str(tmp_path), "--corners", "tt", "--ratio", "0.099", "--out", str(out)]) == 1
     assert "ratio" in capsys.readouterr().err
+
+
+# MEASURED f_osc
+
+def write_measured(folder, ratios):
+    lines = ["osc: some other line"] + [f"fc_over_fosc{code} = {value}" for code, value in zip((0, 7, 15), ratios)]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("ratios", [(1.00, 1.02, 1.05), (1.05, 1.02, 1.00)])
+def test_measured_fc_over_fosc_sets_the_oscillation_and_the_target(tmp_path, ratios):
+    write_measured(write_corner(tmp_path / "tt"), ratios)
+    out = tmp_path / "table.txt"
+    assert osc_table.main(["--runs", str(tmp_path), "--corners", "tt", "--measured", "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    rows = {(int(code), int(trim)): [float(value) for value in rest]
+            for corner, code, trim, *rest in (line.split() for line in lines if not line.startswith("#"))}
+    # at trim 8 the measured codes carry their own ratio exactly
+    for code, ratio in zip((0, 7, 15), ratios):
+        f_osc, fc = rows[code, 8][2], rows[code, 8][3]
+        assert fc / f_osc == pytest.approx(ratio, rel=2e-6)      # the table's six digits
+    # between them the ratio is linear in the log of the units: code 3 at trim 8
+    x0, x7, x3 = (math.log(2.5 + code) for code in (0, 7, 3))
+    expected = ratios[0] + (ratios[1] - ratios[0]) * (x3 - x0) / (x7 - x0)
+    assert rows[3, 8][3] / rows[3, 8][2] == pytest.approx(expected, rel=2e-6)
+    # the target count is 8 n times fc/f_osc midway over the best settings
+    used = [rows[code, trim][3] / rows[code, trim][2] for code, trim in rows]
+    header = [line for line in lines if line.startswith("# fc/f_osc at the best settings")][0]
+    low, high = map(float, re.search(r"MHz: (\S+) to (\S+), midway", header).groups())
+    assert min(used) - 1e-6 <= low <= high <= max(used) + 1e-6
+    target = [line for line in lines if line.startswith("# window 10 ")][0].split()
+    assert float(target[5]) == pytest.approx(80 * (low + high) / 2, rel=1e-4)
+    assert "q = fc/f_osc of the oscillation bench" in lines[1]
+
+
+@pytest.mark.parametrize("text, words", [(None, "command.log"), ("fc_over_fosc0 = 1.0\nfc_over_fosc7 = 1.01\n", "fc_over_fosc15"),
+                                         ("fc_over_fosc0 = 1.0\nfc_over_fosc7 = one\nfc_over_fosc15 = 1.02\n", "fc_over_fosc7"),
+                                         ("fc_over_fosc0 = 0.3\nfc_over_fosc7 = 1.01\nfc_over_fosc15 = 1.02\n", "not near 1")])
+def test_a_missing_or_garbled_oscillation_run_fails(tmp_path, capsys, text, words):
+    folder = write_corner(tmp_path / "tt")
+    if text is not None:
+        (folder / "command.log").write_text(text)
+    out = tmp_path / "table.txt"
+    assert osc_table.main(["--runs", str(tmp_path), "--corners", "tt", "--measured", "--out", str(out)]) == 1
+    assert words in capsys.readouterr().err
+    assert not out.exists()

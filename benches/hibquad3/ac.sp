@@ -1,6 +1,7 @@
 hibquad3 ac response at every code
 .include ip/hibquad3.sp
 .include benches/hibquad3/fixture.sp
+.include benches/hibquad3/idle.sp
 .include benches/hibquad3/bias.sp
 
 .param b0=0 b1=0 b2=0 b3=0

@@ -1,3 +1,6 @@
+* The bench around hibquad3: supplies, reference current, input and output loads, and every
+* control pin through 1 kOhm from its *_drive node, which the deck drives. Decks that leave the
+* calibration idle include idle.sp as well.
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -31,5 +34,12 @@ rc1 code1 code1_drive 1k
 rc2 code2 code2_drive 1k
 rc3 code3 code3_drive 1k
 rpd pd pd_drive 1k
+rclk clk clk_drive 1k
+rrst rst_n rst_n_drive 1k
+rcal cal cal_drive 1k
+rsel sel sel_drive 1k
 
-xdut inp inn outp outn code0 code1 code2 code3 pd iref vdd vss hibquad3
+* DONE LOAD
+cdone done 0 10f
+
+xdut inp inn outp outn code0 code1 code2 code3 pd iref clk rst_n cal sel done vdd vss hibquad3

@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -13,6 +14,8 @@ LOCK_DECK = ROOT / "benches/hibquad3/lock.sp"
 AC_DECK = ROOT / "benches/hibquad3/lock_ac.sp"
 LOGIC = (ROOT / "logic/hq_cal.sv", ROOT / "logic/hq_cal_cosim.sv")
 COSIM_TOP = "hq_cal_cosim"
+COSIM_VIEW = "benches/hibquad3/hq_cal_cosim.sp"
+COSIM_BUILT = "$ROOT/build/logic/hq_cal.vvp"      # the view's path, which signoff fills in for plain decks
 VVP = "hq_cal.vvp"
 CLOCKS = {"24": 48e6, "16": 32e6}          # by the target cutoff in MHz, f_clk/2
 TYPICAL_TARGETS = ("24", "16")
@@ -128,10 +131,18 @@ def lock(target, settings):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / VVP).unlink(missing_ok=True)
     (folder / VVP).symlink_to(settings.vvp)
+    swaps = dict(settings.swaps)
+    if COSIM_VIEW not in swaps:
+        # the view with its Icarus program in this folder, compiled from today's sources
+        text = (ROOT / COSIM_VIEW).read_text(encoding="ascii")
+        if COSIM_BUILT not in text:
+            raise LockError(f"{COSIM_VIEW} does not name {COSIM_BUILT}")
+        (folder / "hq_cal_cosim.sp").write_text(text.replace(COSIM_BUILT, VVP), encoding="ascii")
+        swaps[COSIM_VIEW] = str(folder / "hq_cal_cosim.sp")
     frequency = CLOCKS[target]
     timing = (f"f_clk={frequency:g} t_cal={settings.cal_us:g}u t_limit={settings.limit_us:g}u"
               f" code_pins={settings.code_pins}")
-    deck = compose(LOCK_DECK, folder, settings.header, settings.netlist, settings.swaps, {"f_clk": timing})
+    deck = compose(LOCK_DECK, folder, settings.header, settings.netlist, swaps, {"f_clk": timing})
     text = simulate(deck, settings.minutes)
     end = printed(text, ("t_end_us", "done_end", "code_held", "trim_held", "cal_time_us"), deck.name)
     counts = COUNT.findall(text)
@@ -147,7 +158,7 @@ def lock(target, settings):
         return figures
     code, trim = int(end["code_held"]), int(end["trim_held"])
 
-    deck = compose(AC_DECK, folder, settings.header, settings.netlist, settings.swaps,
+    deck = compose(AC_DECK, folder, settings.header, settings.netlist, swaps,
                    {"code": f"code={code} trim={trim}"})
     cutoff = printed(simulate(deck, settings.minutes), ("fc_mhz",), deck.name)["fc_mhz"]
     if not cutoff > 0:
@@ -194,8 +205,10 @@ def main(argv=None):
         sources = settings.logic or [path for path in LOGIC if path.exists()] or [LOGIC[0]]
         settings.vvp = compile_logic(sources, settings.folder)
         figures = {}
-        for target in targets:
-            figures.update(lock(target, settings))
+        # one ngspice a target, side by side: a calibration takes about 16 CPU-minutes
+        with ThreadPoolExecutor(max_workers=len(targets)) as pool:
+            for found in pool.map(lambda target: lock(target, settings), targets):
+                figures.update(found)
     except (LockError, OSError, ValueError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,7 @@
 hibquad3 calibration of the cutoff lock with hq_cal in Icarus
 .include ip/hibquad3.sp
-.include ip/hq3_filter.sp
 .include benches/hibquad3/hq_cal_cosim.sp
-.include benches/hibquad3/fixture_lock.sp
+.include benches/hibquad3/fixture.sp
 
 * CALIBRATION SETTINGS
 * Set by benches/hibquad3/lock.py. The code pins matter only while sel is low.

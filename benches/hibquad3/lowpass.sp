@@ -1,6 +1,7 @@
 hibquad3 passband and stopband at code 15, full scale
 .include ip/hibquad3.sp
 .include benches/hibquad3/fixture.sp
+.include benches/hibquad3/idle.sp
 .include benches/hibquad3/bias.sp
 
 * CODE 15, AWAKE

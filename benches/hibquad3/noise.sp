@@ -1,6 +1,7 @@
 hibquad3 dynamic range at code 15
 .include ip/hibquad3.sp
 .include benches/hibquad3/fixture.sp
+.include benches/hibquad3/idle.sp
 .include benches/hibquad3/bias.sp
 .csparam ib15 = {ib15}
 

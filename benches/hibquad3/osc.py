@@ -117,7 +117,7 @@ def main(argv=None):
             w0_hz = cutoffs[code] * ratio[code]
             if not w0_hz > 0:
                 raise OscError(f"no cutoff at code {code} from the ac bench")
-            figures[code] = dict(found, w0_hz=w0_hz)
+            figures[code] = dict(found, w0_hz=w0_hz, fc_hz=cutoffs[code])
     except (OscError, blocks.BlockError, hibquad.ModelError, OSError, ValueError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
@@ -127,6 +127,8 @@ def main(argv=None):
         print(f"fosc{code}_mhz = {found['fosc_hz'] / 1e6:.5g}")
         print(f"w0_{code}_mhz = {found['w0_hz'] / 1e6:.5g}")
         print(f"fosc_ratio{code} = {found['fosc_hz'] / found['w0_hz']:.5g}")
+        # the ratio that the lock's target count stands for
+        print(f"fc_over_fosc{code} = {found['fc_hz'] / found['fosc_hz']:.5g}")
         print(f"m{code} = {found['m']:.4g}")
         print(f"startup{code}_ns = {found['startup_s'] * 1e9:.4g}")
     worst = max(abs(found["fosc_hz"] / found["w0_hz"] - 1) for found in figures.values())

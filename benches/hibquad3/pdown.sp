@@ -1,5 +1,6 @@
-hibquad3 supply current in power-down
+hibquad3 supply current in power-down, reference clock running, hq_cal as standard cells
 .include ip/hibquad3.sp
+.include build/logic/hq_cal_cells.sp
 .include benches/hibquad3/fixture.sp
 .include benches/hibquad3/bias.sp
 
@@ -12,22 +13,35 @@ vpd pd_drive 0 {vdd}
 isp 0 inp 0
 isn 0 inn 0
 
+* CLOCK AND LOGIC PINS
+* 48 MHz with 1 ns edges, out of reset, held code selected, no calibration.
+* The clock starts at 3.9 us, just ahead of the measured window: its edges set the time step,
+* and 4 us of them would take about four times the CPU time for the same figure.
+vclk clk_drive 0 pulse(0 {vdd} 3.9u 1n 1n {0.5/48e6 - 1n} {1/48e6})
+vrst rst_n_drive 0 {vdd}
+vcal cal_drive 0 0
+vsel sel_drive 0 {vdd}
+
 .control
-save vdd#branch code0 code1 code2 code3 pd vdd viref#branch
-tran 2n 5u
+save vdd#branch code0 code1 code2 code3 pd vdd viref#branch clk
+tran 20n 5u
 meas tran idd avg vdd#branch from=4u to=5u
 
 * BENCH INPUTS
-* every control pin within 5% of vdd of its level and 10 uA or more into iref, or no figures
+* every control pin within 5% of vdd of its level, the clock toggling and 10 uA or more into
+* iref, or no figures
 meas tran rail avg v(vdd) from=4u to=5u
 meas tran pin0 avg v(code0) from=4u to=5u
 meas tran pin1 avg v(code1) from=4u to=5u
 meas tran pin2 avg v(code2) from=4u to=5u
 meas tran pin3 avg v(code3) from=4u to=5u
 meas tran pinpd avg v(pd) from=4u to=5u
+meas tran clock_high max v(clk) from=4u to=5u
+meas tran clock_low min v(clk) from=4u to=5u
 meas tran reference avg viref#branch from=4u to=5u
 let pins = (abs(pin0 - rail) gt 0.05*rail) + (abs(pin1 - rail) gt 0.05*rail)
 let pins = pins + (abs(pin2 - rail) gt 0.05*rail) + (abs(pin3 - rail) gt 0.05*rail)
+let pins = pins + (abs(clock_high - rail) gt 0.05*rail) + (abs(clock_low) gt 0.05*rail)
 let bad = pins + (abs(pinpd - rail) gt 0.05*rail) + (reference lt 10u)
 if bad gt 0
   echo "bench inputs out of range: no figures"

@@ -1,6 +1,7 @@
 hibquad3 step response at codes 0 and 15
 .include ip/hibquad3.sp
 .include benches/hibquad3/fixture.sp
+.include benches/hibquad3/idle.sp
 .include benches/hibquad3/bias.sp
 
 .param b=0

@@ -1,6 +1,7 @@
 hibquad3 THD at code 0, 1 MHz at full scale
 .include ip/hibquad3.sp
 .include benches/hibquad3/fixture.sp
+.include benches/hibquad3/idle.sp
 .include benches/hibquad3/bias.sp
 
 * CODE 0, AWAKE

@@ -1,6 +1,7 @@
 hibquad3 wake-up at code 0 from power-down
 .include ip/hibquad3.sp
 .include benches/hibquad3/fixture.sp
+.include benches/hibquad3/idle.sp
 .include benches/hibquad3/bias.sp
 
 * CODE 0, PD RELEASED AT 50 NS
