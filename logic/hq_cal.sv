@@ -35,7 +35,7 @@ module hq_cal (
   localparam int SETTLE_FIRST   = 32;   // clk cycles, start-up from the kick
   localparam int SETTLE         = 12;
   localparam int KICK_FROM      = 2;
-  localparam int KICK_UNTIL     = 6;
+  localparam int KICK_UNTIL     = 3;    // one clk cycle: a kick of 83 ns left A1 latched at ff_hot (doc/notes/hibquad3-lock-latch.md)
   localparam int TIMER_LIMIT    = 255;  // no osc/4 edge within this many cycles ends the calibration
 
   typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, CHOOSING} state_t;

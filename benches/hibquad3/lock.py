@@ -146,16 +146,15 @@ def lock(target, settings):
     text = simulate(deck, settings.minutes)
     end = printed(text, ("t_end_us", "done_end", "code_held", "trim_held", "cal_time_us"), deck.name)
     counts = COUNT.findall(text)
-    if not counts:
-        raise LockError(f"{deck.name}: the logic printed no 'hq_cal count = N' line")
-
-    figures = {f"count{target}": int(counts[-1])}
     if end["done_end"] != 1:
-        # -1 can never pass a lone max, and no held code stands for a failed calibration
+        # -1 can never pass a lone max, and no held code stands for a failed calibration; a
+        # calibration that never counted a window has no count line, and its count is 0
         print(f"lock: done never rose within {settings.limit_us:g} us at f_clk = {frequency / 1e6:g} MHz",
               file=sys.stderr)
-        figures.update({f"err{target}_pct": -1, f"cal{target}_us": -1})
-        return figures
+        return {f"count{target}": int(counts[-1]) if counts else 0, f"err{target}_pct": -1, f"cal{target}_us": -1}
+    if not counts:
+        raise LockError(f"{deck.name}: the logic printed no 'hq_cal count = N' line")
+    figures = {f"count{target}": int(counts[-1])}
     code, trim = int(end["code_held"]), int(end["trim_held"])
 
     deck = compose(AC_DECK, folder, settings.header, settings.netlist, swaps,

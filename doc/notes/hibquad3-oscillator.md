@@ -4,7 +4,7 @@ In calibration hq3_filter swaps int1's 3-finger damping pair (hq_xbar), so the b
 
 ## Results
 
-`signoff sim signoff/hibquad3.toml osc --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on the tree of commit 9d1c6a4's parent with osc.py printing fc_over_fosc (the same circuit), hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim from their schematics, hq_bias and hq_dynbias extracted:
+`signoff sim signoff/hibquad3.toml osc --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on the tree of 06f117e with the fc_over_fosc lines of fb15273's osc.py added (fb15273 has the same hq3_filter), hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim from their schematics, hq_bias and hq_dynbias extracted:
 
 | Corner | f_osc/w0 at codes 0, 7, 15 | fc/f_osc at codes 0, 7, 15 | m at codes 0, 7, 15 | Start-up (ns) |
 |---|---|---|---|---|

@@ -23,16 +23,15 @@ hq_cal (`logic/hq_cal.sv`) sets hibquad3's cutoff to f_clk/2. While cal is high 
 
 osc is divided by 4 in its own domain (reset while calm is low), and the divided clock is taken into clk by two flops and an edge detector. A step settles for a fixed number of clk cycles, waits for a divided edge, and counts clk cycles up to the edge that closes a fixed number of divided periods. The coarse window has 4 periods and the trim window 10.
 
-A window of n divided periods counts 4n f_clk/f_osc. Locked, fc = f_clk/2, so with r = f_osc/f_lin and k = fc/f_lin the count is 8n k/r, whatever f_clk is. The constants come from `logic/osc_table.txt`:
+A window of n divided periods counts 4n f_clk/f_osc. Locked, fc = f_clk/2, so the count is 8n fc/f_osc, whatever f_clk is. The constants come from `logic/osc_table.txt`:
 
 | Constant | Value | From |
 |---|---|---|
-| r | 0.990 | the architecture's relay runs with 0.05/wu of comparator delay |
-| k | 0.9778 | midway between 0.9543 and 1.0012, fc/f_lin at the best settings for f_clk of 32 to 52 MHz at the four corners |
-| target, coarse window | 31.61 counts | keep at 32 or more, pair sum 64 |
-| target, trim window | 79.01 counts | keep at 80 or more, pair sum 159 |
+| fc/f_osc | 1.0131 | midway between 0.9847 and 1.0415, its extremes over the best settings for f_clk of 32 to 52 MHz at the four corners, with f_osc from the oscillation bench (below) |
+| target, coarse window | 32.42 counts | keep at 33 or more, pair sum 65 |
+| target, trim window | 81.05 counts | keep at 82 or more, pair sum 163 |
 
-A count over the target means a setting at or below the target frequency, which keeps its bit. Of the last kept and the last fast setting, the fast one is held when their counts add up to more than twice the target. The bench fails if the RTL's constants differ from the table's header.
+The first constants took fc/f_osc as k/r from the model, with r = 0.990 from the architecture's relay runs and k = 0.9778 (target 31.61 and 79.01 counts). The oscillation bench then measured the transistors' f_osc 4.5 to 5.4% under w0, because hq_cmp's delay is about 1 ns rather than the 0.3 ns budgeted, and fc/f_osc from 0.973 to 1.050 (`doc/notes/hibquad3-oscillator.md`). With the first constants the lock would have held the cutoff about 3% high on average, so the table now takes f_osc from those measurements (`make osc-table`, `model/osc_table.py --measured`) and the constants follow it.
 
 The architecture's 12-period window was cut to 10 because four trim windows of 12 periods take 12 us at f_clk = 32 MHz. With 12 periods and the same settling, the bench measured 20.20 us at ss_hot and 32 MHz and 19.57 to 19.63 us at the other corners (a copy under /tmp with the constants for 12 periods, not committed). With 10 periods one count is 1.3% instead of 1%.
 
@@ -48,7 +47,7 @@ The architecture's 12-period window was cut to 10 because four trim windows of 1
 
 The code is searched by successive approximation from 8 with the trim at 8. The last kept trial is the searched value and the last fast trial is that value plus one, so the nearer of the two is taken as the code of the trim search. That matters at low codes, where the trim (0.84 to 1.14 of I_u) does not reach the next code upward. The trim search runs the same way from 8 at that code, and the nearer of its last two settings is held. With no kept trial the value is 0, which is not counted and is held as the end of the range. Eight windows are counted.
 
-SETTLE and SETTLE_FIRST are our guesses until the oscillation bench gives the settling after a code step and the start-up after the kick.
+SETTLE_FIRST (32 cycles, 0.67 us at 48 MHz) covers the start-up that the oscillation bench measured after the kick, 0.37 us at most (ss_hot, code 0). SETTLE (12 cycles) after a code or trim step was not measured on its own; the lock bench's whole calibrations (`doc/records/lock.md`) are the check of it.
 
 ## Edge cases
 
@@ -68,7 +67,16 @@ At every f_clk from 32 to 52 MHz in 1 MHz steps it checks that done rises, that 
 
 `logic/tb_hq_cal_reset.sv` puts rst_n low with no clock edge, then with the clock running, cal high and osc toggling, then releases it and runs a calibration with no oscillation, and counts every output bit that is not 0 or 1 under every sel and pd.
 
-Results of `make logic` (`python3 logic/run_benches.py --strict`) on 11f0eac:
+Results of `make logic` (`python3 logic/run_benches.py --strict`) on fb15273, with the table and constants from the measured f_osc:
+
+| Corner | Worst cutoff error | Longest calibration |
+|---|---|---|
+| tt | 1.85% | 17.88 us |
+| ss_cold | 3.32% | 18.41 us |
+| ss_hot | 2.17% | 18.45 us |
+| ff_hot | 3.54% | 18.35 us |
+
+failures = 0 and unknown_outputs = 0, and `make logic-gates` gives the same on the yosys netlist. The worst errors come from the spread of the measured fc/f_osc over the corners (±2.8%), over the 3% budget at ss_cold and ff_hot and inside the 5% row. Earlier, with the model's table and constants, on 11f0eac:
 
 | Corner | Held = best by f_osc | Worst excess over the best | Worst cutoff error | Longest calibration |
 |---|---|---|---|---|
@@ -83,13 +91,13 @@ failures = 0 and unknown_outputs = 0. A stopped clock ended the calibration 10.5
 
 ## The cutoff against f_osc
 
-The worst cutoff errors come from k, not from the count. In the model, fc/f_lin runs from 0.939 (ff_hot, code 0) to 1.001 (ss_cold), and from 0.954 to 1.001 over the settings that the lock uses. The model's Q is lowest at ff_hot (0.86 at code 15 against 0.90 at ss_cold), which lowers the cutoff against w0, while f_lin is set by the loop's gain and hardly by its damping. A constant target can only split that spread, so up to 2.3% of error is left before the trim and count steps. The architecture's 3% budget gives f_osc against w0 1%, and this spread is not in it. The oscillation bench's measured f_osc/f_lin at codes 0, 7 and 15 at every corner will show whether the transistors agree.
+This section describes the model's table, before f_osc was measured. The worst cutoff errors come from k, not from the count. In the model, fc/f_lin runs from 0.939 (ff_hot, code 0) to 1.001 (ss_cold), and from 0.954 to 1.001 over the settings that the lock uses. The model's Q is lowest at ff_hot (0.86 at code 15 against 0.90 at ss_cold), which lowers the cutoff against w0, while f_lin is set by the loop's gain and hardly by its damping. A constant target can only split that spread, so up to 2.3% of error is left before the trim and count steps. The architecture's 3% budget gives f_osc against w0 1%, and this spread is not in it. The oscillation bench's measured f_osc/f_lin at codes 0, 7 and 15 at every corner will show whether the transistors agree.
 
 f_lin is the frequency at which A1's admittance is real with int1's damping at +0.2, which the relay's phase sets. For ideal integrators it is w0. With the model's losses and tap poles it lies 0.5 to 1.8% under the model's w0, which carries the full damping of the filter. The table keeps both.
 
 ## Table
 
-`make osc-table` runs `signoff sim signoff/hibquad3.toml model` at the four corners (about 10 CPU-min; it reuses build/osc-model when that exists) and `model/osc_table.py`, which writes f_w0, f_lin, f_osc and fc for every code and trim. A trim scales every current of the array by 1 + 0.02 (trim - 8), so code c at trim t has the current of (2.5 + c)(1 + 0.02 (t - 8)) units, and each figure is interpolated in log-log over the units between the model's codes, the end segments extended. The committed table was written on dcab2ff from the node runs of `signoff sim signoff/hibquad3.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1` on 9324590 (546 s wall), schematic variants with hq_bias and hq_dynbias extracted, fc_error_pct of 0.81 to 0.88%.
+`make osc-table` runs the oscillation bench at the four corners (`signoff sim signoff/hibquad3.toml osc`, about 8 CPU-minutes a corner; it reuses build/osc-model when that exists) and `model/osc_table.py --measured`, which writes f_w0, f_lin, f_osc and fc for every code and trim. f_w0, f_lin and fc come from the model's node runs that the oscillation bench makes at each corner. f_osc is fc/q, with q the bench's fc/f_osc at codes 0, 7 and 15, linear in the log of the units between them. A trim scales every current of the array by 1 + 0.02 (trim - 8), so code c at trim t has the current of (2.5 + c)(1 + 0.02 (t - 8)) units, and each model figure is interpolated in log-log over the units between the model's codes, the end segments extended. The committed table was written from `signoff sim signoff/hibquad3.toml osc --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on the hq3_filter of 06f117e (the circuit of fb15273), schematic variants with hq_bias and hq_dynbias extracted.
 
 ## Synthesis
 
