@@ -170,7 +170,7 @@ record-lock: macro
 	    echo "The lock bench (\`benches/hibquad3/lock.py\`) calibrates the whole hibquad3 in one ngspice transient with hq_cal in Icarus through d_cosim, clk at 48 MHz at every corner and at 32 MHz at tt as well, then runs the ac deck at the held code and trim. One calibration costs about 16 CPU-minutes, so the bench is not in CI: \`make record-lock\` runs it from \`benches/lock.toml\` and writes this page. hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim are simulated from their schematics with estimated wire loads, hq_bias and hq_dynbias extracted."; echo; \
 	    echo "Written by \`make record-lock\` on commit $$commit, which ran (exit status $$status, $$(( wall / 60 )) min wall):"; echo; \
 	    echo '```'; echo "$(RECORD_LOCK)"; echo '```'; echo; \
-	    echo "Figures of each corner, as the bench printed them:"; echo; \
+	    echo "Figures of each corner, as the bench printed them. The row lock_typical is judged at tt only (its err16_pct); signoff sim judges a row at every corner it is given, so the table below shows it as not measured."; echo; \
 	    echo '```'; grep -E '^lock (tt|ss_cold|ss_hot|ff_hot):' build/records/lock.log; echo '```'; echo; \
 	    cat build/records/lock/spec/table.md; } > doc/records/lock.md
 	@cat doc/records/lock.md

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G5 from a review of the drawn core's runs and the model, Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version, K1 to K5 from a review of the release, and S4 and S5 from a review of the plan for hibquad3 and its cutoff lock. That review's S1 to S3 are the lock's and come with it; its S4 and S5 are not the S1 above. Figures per corner are in the results table of the README.
+The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G5 from a review of the drawn core's runs and the model, Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version, K1 to K5 from a review of the release, and S4 and S5 from a review of the plan for hibquad3 and its cutoff lock. That review's S1 to S3 are the lock's; its S1 stands here as S1 (lock), to keep it apart from the S1 above. Figures per corner are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,21 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - moderate
      - Both datasheets give the output compliance, the range of the pins' level over which the gain at code 15 stays within 0.5 dB of its value at vdd/2, at ss_hot and the low-supply hot crossings: about 0.35 to 0.83 V for hibquad and 0.32 to 0.86 V for hibquad3 at 1.08 V and 105 C.
      - Existing: ``make compliance`` (``benches/compliance.sp`` and ``benches/hibquad3/compliance.sp``, on b7c31cc and 126f8cf).
+   * - S1 (lock)
+     - The calibration oscillator as planned could not settle: negative damping made of taps that saturate like every other tap stays negative until the nodes clip, and a symmetric netlist with noiseless devices never starts; a cross-coupled pair of the taps' own range never settles at low codes.
+     - serious
+     - int1's 3-finger damping pair is swapped by hq_xbar in calibration (damping +0.2), a comparator on A1 (hq_cmp) steers about I_B(code)/50 into A1 in phase with its voltage, and a kick starts it. The oscillation settles at m = 0.09 to 0.14 and starts within 0.37 us at codes 0, 7 and 15 at every corner, but f_osc lies 4.5 to 5.4% under w0 (the comparator's delay is about 1 ns, not 0.3 ns), so the lock's target count is taken from the measured fc/f_osc. A kick of 83 ns left the loop latched at ff_hot, because a steady relay current leaves a steady voltage of its own sign on A1; the kick is now one clk cycle (``doc/notes/hibquad3-oscillator.md``, ``doc/notes/hibquad3-lock-latch.md``).
+     - Existing: the oscillation bench (``osc``, at tt in ``signoff run signoff/hibquad3.toml``, at the four corners in ``make osc-table``), and the lock bench at every corner in ``make record-lock`` on ab9cb24. The latch state is still there; leaving it is not built.
+   * - S2
+     - No 4-bit search holds the lock rows: the cutoff steps by about 0.6/(code + 2), up to 21% between codes 1 and 2.
+     - serious
+     - A 4-bit trim of I_u (hq_trim, 2% of current a step, trim 8 outside calibration); hq_cal searches the code with the trim at 8, then the trim, and holds the nearer of the last two counts.
+     - Existing: ``make record-lock`` on ab9cb24: err24_pct 0.31% (tt), 3.24% (ss_cold), 1.28% (ss_hot), 0.71% (ff_hot), err16_pct 0.24% at tt, inside the 5% row; the 2% stretch is missed at ss_cold. Not in CI, for its CPU time (``signoff/pending``).
+   * - S3
+     - A window of clk cycles counts the divided oscillation only about 24 times in 4 us, so one count is 4 to 6%.
+     - serious
+     - Reciprocal counting in hq_cal: clk cycles over 4 divided periods in the code search and 10 in the trim search, about 81 counts at lock, so one count is 1.3%.
+     - Existing: ``make logic`` (failures 0 at the four corners of the table, worst cutoff error 3.68%, calibrations at most 18.35 us), and the calibration times of ``make record-lock``, 12.5 to 12.8 us at 48 MHz and 18.0 us at 32 MHz, inside the 20 us budget.
    * - S4
      - The power estimate left out the CMFF sense pairs and the replica: from the built netlists the biquad draws 22 I_B and hibquad3 38 I_B, about 9.9 mW, and holding 7 mW by I_B alone costs dynamic range and the code-0 inversion level.
      - serious

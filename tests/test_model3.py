@@ -168,10 +168,11 @@ def test_the_hibquad3_node_deck_wires_the_cells_as_the_top_level_does():
 
 
 def test_the_hibquad3_node_deck_keeps_the_fixture():
+    # the node deck holds hq3_filter, which has no clk, rst_n, cal, sel or done
     lines = set(DESIGN.nodes_deck.read_text().splitlines())
     for line in FIXTURE.read_text().splitlines():
-        if line.strip() and not line.startswith(("*", "xdut ")):
-            assert line in lines
+        if line.strip() and not line.startswith(("*", "xdut ", "rclk ", "rrst ", "rcal ", "rsel ", "cdone ")):
+            assert line in lines, line
 
 
 # END TO END ON THE STAND-IN

@@ -89,7 +89,7 @@ Every leaf is drawn, and each is also signed off alone by its own configuration 
 
 ## hibquad3
 
-hibquad3 is the third-order version: a first-order lossy section on node A0 ahead of hibquad's biquad on A1 and A2, all three integrators at one unity-gain frequency, so the response is a real pole at 1.4 wu and, at the chosen g = 1.6, a pole pair with w0 = 1.26 wu and Q = 0.90, H(0) = 2.09 and the cutoff at 1.22 wu (ideal integrators). It shares hq_bias and hq_dynbias with hibquad and has hibquad's pins in this cut. The cutoff lock (its clk, rst_n, cal, sel and done pins, the crossbar, comparator and calibration logic) is not built yet and stands in `signoff/pending`. The integrators are hq_int3 and the CMFF stages hq_cmff3, variants of hq_int and hq_cmff with their tap fingers, CMFF outputs and MIM side as subcircuit parameters, and hq_int3 has a floor of 2.5 units where hq_int has 2. Neither variant is drawn yet, so they are simulated from their schematics with wire loads estimated from the extracted leaves (`ip/hibquad3.sp`).
+hibquad3 is the third-order version: a first-order lossy section on node A0 ahead of hibquad's biquad on A1 and A2, all three integrators at one unity-gain frequency, so the response is a real pole at 1.4 wu and, at the chosen g = 1.6, a pole pair with w0 = 1.26 wu and Q = 0.90, H(0) = 2.09 and the cutoff at 1.22 wu (ideal integrators). It shares hq_bias and hq_dynbias with hibquad, has hibquad's pins and those of its cutoff lock (clk, rst_n, cal, sel and done), and is the filter hq3_filter (`ip/hq3_filter.sp`) with the calibration logic hq_cal beside it (`ip/hibquad3.sp`). The integrators are hq_int3 and the CMFF stages hq_cmff3, variants of hq_int and hq_cmff with their tap fingers, CMFF outputs and MIM side as subcircuit parameters, and hq_int3 has a floor of 2.5 units where hq_int has 2. Neither variant is drawn yet, so they are simulated from their schematics with wire loads estimated from the extracted leaves (`ip/hibquad3.sp`).
 
 ```
                        +-- d0 = 1.4 --+      +-- d = 1.4 (3 + 4) --+
@@ -117,9 +117,48 @@ Tap weights are in unit fingers of 2u/0.3u (5 fingers = 1). int1's damping is tw
 | Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.96 | 6.39 | 6.04 | % |
 | Model against transistors, cutoff at every code | at most 5 | 0.81 | 0.85 | 0.82 | 0.88 | % |
 
-Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff run signoff/hibquad3.toml` on c8b2a07 (in a clean clone, after its `.ci/run` of 9aaf182), and the parenthesised power and power-down figures from `signoff sim signoff/hibquad3.toml power pdown --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same tree, all with hq_int3 and hq_cmff3 from their schematics, their wire loads estimated from the extracted hq_int and hq_cmff, and hq_bias and hq_dynbias extracted. The power-down figure does not yet hold the calibration logic's leakage, which the locked row counts once the logic exists. The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.321 to 0.856 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on c8b2a07). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
+Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff run signoff/hibquad3.toml` on c8b2a07 (in a clean clone, after its `.ci/run` of 9aaf182), and the parenthesised power and power-down figures from `signoff sim signoff/hibquad3.toml power pdown --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same tree, all with hq_int3 and hq_cmff3 from their schematics, their wire loads estimated from the extracted hq_int and hq_cmff, and hq_bias and hq_dynbias extracted. The figures of this table are of the filter before the lock's parts; with the crossbar, comparator, trim and logic in place and idle, `signoff run signoff/hibquad3.toml` on ab9cb24's circuit holds every filter row at every corner, the least margins fc15 27.36 MHz at ss_hot, fc_ratio 3.38 at ff_hot, THD at code 0 -39.84 dBc and under mismatch -36.74 dBc (sample 6) at ss_hot, dr15 50.85 dB at ff_hot, power 6.63 mW at tt, wake-up 642 ns at ss_cold, overshoot 7.03% at ss_cold and the model 0.91% at ff_hot. The power-down row with the logic as standard cells misses, 14.72 uA at ff_hot (the lock's table below). The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.321 to 0.856 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on c8b2a07). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
 
 The weakest row is THD under mismatch at ss_hot, inside its limit but 0.97 dB short of the -37.5 dBc budget (the stretch row thd0_mismatch_budget). The 7 mW at tt holds the unit current down, and with it the code-0 inversion level, which the higher floor of hq_int3 partly gives back at the cost of fc ratio (`doc/notes/hibquad3-design-point.md`).
+
+### Cutoff lock
+
+```
+                 +------------------------- hq3_filter ----------------------------+
+ code[3:0] ----> |  hq_bias + hq_trim (4-bit trim of I_u) --> arrays of int0..int2    |
+                 |  int1's 3-finger damping pair --> hq_xbar (swapped while calm)   |
+                 |  node A1 --> hq_cmp (comparator and relay, on while calm) --> osc |
+                 +------^------------^---------------------------------------|-----+
+                        | code_used, | calm, kick                            | osc
+                        | trim[3:0]  |                                       v
+ clk, rst_n, cal, sel, pd ------> hq_cal (logic/hq_cal.sv): osc/4, synchroniser, reciprocal counter,
+                                  code search with trim 8, trim search, held code and trim --> done
+```
+
+In calibration the biquad oscillates near its w0: hq_xbar swaps int1's 3-finger damping pair (damping +1.4 to +0.2), and hq_cmp, a comparator on A1, steers a relay current of about I_B(code)/50 into A1 in phase with its voltage, after a one-cycle kick. hq_cal divides the comparator's output by 4, counts clk cycles over 4 divided periods for each of four trials of the code (trim 8), then over 10 for each of four trials of the trim, and holds the nearer of the last two. Its target count is one constant, 8 n fc/f_osc, because at lock fc = f_clk/2 whatever f_clk is; fc/f_osc is taken from the oscillation bench's transistors (`doc/notes/hibquad3-oscillator.md`, `doc/notes/hq_cal.md`).
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | reference clock, 32 to 52 MHz, needed only while calibrating; the cutoff locks to f_clk/2 |
+| rst_n | in | low resets the logic: held code 0, trim 8, done low |
+| cal | in | a rising edge starts a calibration, low aborts it at once |
+| sel | in | 1: the held code and trim set the cutoff; 0: the code pins, with the trim at 8 |
+| done | out | high while a calibrated code is held |
+
+In power-down (pd high) the clock is gated inside hq_cal and the held code and trim are kept. The input must carry no signal while calibrating.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Locked cutoff error at f_clk = 48 MHz (err24_pct) | at most 5 | 0.31 | 3.24 | 1.28 | 0.71 | % |
+| Held code and trim at 48 MHz | | 5, 9 | 6, 6 | 12, 6 | 6, 6 | |
+| Calibration time at 48 MHz | budget 20 | 12.5 | 12.7 | 12.8 | 12.6 | us |
+| Locked cutoff error at f_clk = 32 MHz (err16_pct) | at most 5 at tt | 0.24 | | | | % |
+| Calibration time at 32 MHz | budget 20 | 18.0 | | | | us |
+| f_osc against w0, worst of codes 0, 7 and 15 (fosc_error) | stretch, at most 1 | 4.46 | (5.45) | (5.07) | (5.30) | % |
+| Supply current in power-down, clk running, logic as standard cells | at most 3 at ff_hot | | | | 14.72 | uA |
+| Logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | |
+
+The lock figures are from `make record-lock` on ab9cb24 (`doc/records/lock.md`), the whole hibquad3 in ngspice with hq_cal in Icarus through d_cosim, hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim from their schematics and hq_bias and hq_dynbias extracted. Every corner holds the 5% limit; the 2% stretch is missed at ss_cold. The lock bench is not in CI: one calibration costs about 17 CPU-minutes, and the five took 91, which CI's 200 CPU-minute budget cannot hold, so the lock rows stand in `signoff/pending` with these figures. The oscillation figures are from `signoff sim signoff/hibquad3.toml osc` at the four corners on the hq3_filter of 06f117e (CI runs it at tt). The power-down figure is from `signoff run signoff/hibquad3.toml` on ab9cb24's circuit, hq_cal as 392 cells; it misses by about five times and stands in `signoff/pending`. Before the one-cycle kick the 416 cells gave 14.83 uA, 10.30 uA of it the logic's leakage (`doc/notes/hibquad3-pdown-logic.md`). The logic figures are from `make logic` on ab9cb24 and the same `signoff run`. The kit's OpenROAD flow for hq_cal (rows slack_setup, slack_hold and route) is not built yet.
 
 ## Filter model
 
@@ -137,7 +176,7 @@ The long records use the model, each from its own block runs: `make record-tempe
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
 - `make record-temperature` runs the model over temperature, supply and process at every code, and `make record-mismatch` the cutoff spread under mismatch from the model and from the whole filter, with THD at code 0 and the output offset over 32 samples of the whole filter. Both are too long for CI and write `doc/records/`.
 - `make plots` draws the datasheet's plots into `doc/` with `doc/plots.py`, from the last `signoff run` (`RUN=` takes another spec folder) and the records in `doc/records`. It fails, naming the file, for every plot whose input is missing.
-- `make logic` runs hq_cal's self-checking bench at the four corners of the model's f_osc table and its reset test in Icarus, `make osc-table` writes that table (`logic/osc_table.txt`) from the hibquad3 model's node runs, and `make logic-synth` maps hq_cal onto the kit's standard cells with yosys. `doc/notes/hq_cal.md` describes the logic and its results.
+- `make logic` runs hq_cal's self-checking bench at the four corners of the model's f_osc table and its reset test in Icarus, `make osc-table` writes that table (`logic/osc_table.txt`) from the oscillation bench at the four corners (the model's node runs, and the transistors' fc/f_osc at codes 0, 7 and 15), `make logic-synth` maps hq_cal onto the kit's standard cells with yosys, and `make logic-cells` writes those cells as the SPICE netlist that the power-down deck includes (`build/logic/hq_cal_cells.sp`, never committed; `make test` writes it first). `make record-lock` runs the closed-loop lock bench at the four corners (about 90 CPU-minutes) and writes `doc/records/lock.md`. `doc/notes/hq_cal.md` describes the logic and its results.
 - `make blocks` runs the block benches (integrator, dynamic bias, CMFF) at the four corners, `make crossings` runs the benches at the crossings into `doc/crossings.md`, and `make sizing-report` prints the device sizes read off the gm/ID tables.
 
 ## Tools

@@ -1,6 +1,6 @@
 # hibquad3 datasheet
 
-hibquad3 is a fully differential, third-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices and cap_cmim. A first-order lossy section ahead of a biquad gives three poles from three cascode current-mirror integrators at one unity-gain frequency. A static 4-bit code sets their bias current, and so their gm, through a binary-weighted PMOS array in each integrator, and the dynamic bias replica of hibquad moves the cascode gate V_BI with the code. This first cut has hibquad's pins. The cutoff lock, with its clock and calibration pins, is not built yet.
+hibquad3 is a fully differential, third-order, current-mode low-pass filter for the analog video path, on IHP SG13G2 sg13_lv devices and cap_cmim. A first-order lossy section ahead of a biquad gives three poles from three cascode current-mirror integrators at one unity-gain frequency. A static 4-bit code sets their bias current, and so their gm, through a binary-weighted PMOS array in each integrator, and the dynamic bias replica of hibquad moves the cascode gate V_BI with the code. A cutoff lock sets the cutoff to half a reference clock: in calibration the biquad oscillates, and the logic hq_cal counts the oscillation against clk and searches the code and a 4-bit trim of the unit current.
 
 ## Pins
 
@@ -11,6 +11,11 @@ hibquad3 is a fully differential, third-order, current-mode low-pass filter for 
 | code0 to code3 | in | static cutoff code, code3 is the MSB, CMOS levels |
 | pd | in | power-down when high |
 | iref | in | 12 uA reference current into the macro |
+| clk | in | reference clock, 32 to 52 MHz, needed only while calibrating; the cutoff locks to f_clk/2 |
+| rst_n | in | low resets the logic: held code 0, trim 8, done low |
+| cal | in | a rising edge starts a calibration (the inputs carrying no signal), low aborts it at once |
+| sel | in | 1: the held code and trim set the cutoff; 0: code0 to code3, with the trim at mid-scale |
+| done | out | high while a calibrated code is held, CMOS levels |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Operating conditions
@@ -65,6 +70,10 @@ The outputs are current outputs, and the next stage sets their voltage. The comp
 
 The figures are from `make compliance` on c8b2a07 (`benches/hibquad3/crossings.toml`). The capacitance corners read the same because the gain at 100 kHz does not depend on them.
 
+## Cutoff lock
+
+A calibration takes 12.5 to 12.8 us at f_clk = 48 MHz and 18.0 us at 32 MHz. The locked cutoff lies within 0.31% (tt), 3.24% (ss_cold), 1.28% (ss_hot) and 0.71% (ff_hot) of f_clk/2 at 48 MHz, and within 0.24% at 32 MHz at tt (`make record-lock` on ab9cb24, `doc/records/lock.md`; variants from their schematics, hq_bias and hq_dynbias extracted). In power-down the clock is gated and the held code and trim are kept, but the supply current with the logic reads 14.72 uA at ff_hot (`signoff run signoff/hibquad3.toml` on ab9cb24's circuit), over the 3 uA limit (`doc/notes/hibquad3-pdown-logic.md`).
+
 ## Not built yet
 
-The cutoff lock (crossbar, relay comparator, trim of I_u, the calibration logic and its flow), the layouts of hq_int3, hq_cmff3 and the macro, and the extracted runs of the variants. Each stands in `signoff/pending`.
+The OpenROAD flow of the calibration logic, a supply switch for the logic in power-down, the layouts of hq_int3, hq_cmff3, the lock's cells and the macro, and the extracted runs of the variants. Each stands in `signoff/pending`, with the lock rows, whose bench is too long for CI.

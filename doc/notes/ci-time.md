@@ -112,3 +112,9 @@ Each lever, in the order of the plan, with what it gave:
 The faults were already on short benches, so that lever gave nothing. The planted fault that holds vbi low fails wake0 on the wakeup bench, about 1.6 CPU-minutes a run. The fault that draws tap a with four fingers in schematic and layout alike (which LVS cannot see) is caught by model_h0, the model bench's row that holds the model's H(0) against the transistors' limits. Whether a row of a shorter bench would also catch it was not run, so the fault stays on the model bench.
 
 hibquad3's own configuration, timed by itself on c8b2a07 (`signoff run signoff/hibquad3.toml -j 4`, beside another run of four jobs), took 30.1 CPU-minutes (1,791 s user and 17 s sys) and 8 minutes of wall time. Its variants are simulated from their schematics, about ten times faster than an extracted integrator, so when hq_int3 and hq_cmff3 are drawn and extracted its cost will rise, by about the ratio of hibquad's filter benches to their schematic runs.
+
+## The cutoff lock
+
+The lock's closed loop is the dearest run of the project: one calibration of hibquad3 with hq_cal in Icarus costs about 17 CPU-minutes on the schematic variants, 75 to 83 CPU-seconds a simulated microsecond, set by the comparator's and relay's edges (`doc/notes/hibquad3-lock-bench.md` gives what was tried). The lock rows need five calibrations (four corners at 48 MHz, tt at 32 MHz), and `make record-lock` on ab9cb24 spent 91 CPU-minutes on them (19 minutes of wall time, the targets of tt side by side). With CI at 137 CPU-minutes before the lock, that would be about 240, so the lock bench runs in `make record-lock` and its rows stand in `signoff/pending` with the recorded figures; no other locked row left CI.
+
+Two benches came into CI with the lock: the oscillation bench at tt only (about 8 CPU-minutes a corner; `make osc-table` runs all four) and the power-down deck with hq_cal as standard cells at ff_hot. The cells made the power-down run 18 CPU-minutes with 2 ns steps over 5 us; 20 ns steps before the clock starts gave the same figure to 0.03% in 15, and a mean over 12 whole clock periods (4 to 4.25 us) the same to 0.03% in 5.8.

@@ -1,12 +1,12 @@
 # The lock bench of hibquad3
 
-The rows lock, lock_stretch and lock_typical read the command bench `lock` (benches/hibquad3/lock.py). It calibrates the whole hibquad3 in one ngspice transient, with hq_cal in Icarus through d_cosim, and then runs an ac deck on hq3_filter at the code and trim that the logic holds. Neither hq3_filter nor hq_cal is on this branch yet, so the frame was built and proven on stand-ins of our own in tests/cases/lock, which keep the agreed interface.
+The rows lock, lock_stretch and lock_typical read the command bench `lock` (benches/hibquad3/lock.py). It calibrates the whole hibquad3 in one ngspice transient, with hq_cal in Icarus through d_cosim, and then runs an ac deck on hq3_filter at the code and trim that the logic holds. The frame was first built and proven on stand-ins of our own in tests/cases/lock, which keep the interface of the real cells and still serve its tests; since the merge it runs the real hibquad3 (section 'The real loop' below).
 
 ## How it works
 
 lock.py compiles hq_cal_cosim with Icarus into the run folder, then for each target:
 
-1. It writes benches/hibquad3/lock.sp with signoff's header and cells and runs it. The deck includes ip/hibquad3.sp, ip/hq3_filter.sp, the d_cosim view of hq_cal (benches/hibquad3/hq_cal_cosim.sp) and the fixture with the new pins (benches/hibquad3/fixture_lock.sp). clk runs at f_clk with 1 ns edges, rst_n is released at 0.1 us, sel is high and cal rises at 0.5 us. The transient stops about 35 ns after done rises, on a copy of done through an RC of 50 ns, or at 30 us of simulated time.
+1. It writes benches/hibquad3/lock.sp with signoff's header and cells and runs it. The deck includes ip/hibquad3.sp (which includes hq3_filter.sp), a copy of the d_cosim view of hq_cal (benches/hibquad3/hq_cal_cosim.sp) that names the Icarus program compiled into the run folder, and the fixture with the new pins (benches/hibquad3/fixture.sp). clk runs at f_clk with 1 ns edges, rst_n is released at 0.1 us, sel is high and cal rises at 0.5 us. The transient stops about 35 ns after done rises, on a copy of done through an RC of 50 ns, or at 30 us of simulated time.
 2. It reads the held code and trim from the top's nets code_used0 to code_used3 and trim0 to trim3 at the end, and the last count from the `hq_cal count = N` lines that the wrapper prints.
 3. It writes benches/hibquad3/lock_ac.sp with that code and trim on hq3_filter's pins (calm and kick low) and reads the cutoff at 100 points a decade.
 
@@ -24,19 +24,17 @@ The 48 MHz clock runs at every corner and the 32 MHz clock at tt as well. The fi
 
 When done never rises, the bench prints err24_pct = -1 and cal24_us = -1, which can never pass the row, and says so on stderr. A missing tool, source or printed figure, a failed compile, an ngspice error and a time-out each end the bench with a non-zero exit and no error figure.
 
-## What the merge needs
+## The real loop
 
-- ip/hibquad3.sp gets the pins of the architecture and names the nets from hq_cal to hq3_filter code_used0 to code_used3 and trim0 to trim3, as the stand-in top does. The bench probes them inside xdut.
-- hq_cal is instantiated with the port order of hq_cal_cosim.sp, which is also the order that `make logic-cells` writes (clk rst_n cal sel pd osc code_pin0-3 code0-3 trim0-3 calm kick done vdd vss).
-- The node lists in hq_cal_cosim.sp follow the stand-in's bit table (in[0] clk up to in[9:6] code_pin; out[3:0] code, out[7:4] trim, then calm, kick, done). If the logic's wrapper orders its bits otherwise, the two lists change with it.
-- The wrapper prints `hq_cal count = N` at the end of every count, and is found as logic/hq_cal.sv or logic/hq_cal_cosim.sv (lock.py --logic names other files).
-- Once fixture.sp has the new pins, fixture_lock.sp goes, and pdown_lock.sp takes the place of pdown.sp. The lock rows stay on the pending list until then.
+At the merge ip/hibquad3.sp took the stand-in top's shape: hq_cal drives hq3_filter's code_used0 to code_used3, trim0 to trim3, calm and kick, and the filter's comparator output osc goes back to it. The filter benches hold the logic at rest through its idle view (benches/hibquad3/hq_cal_idle.sp: code pins through, trim 8, calm, kick and done low), because an Icarus run under d_cosim cannot restart when a deck runs a second analysis ("This VVP simulation has already run and can not be reused" in the ac deck's second code); fixture_lock.sp became fixture.sp and pdown_lock.sp pdown.sp.
+
+One calibration at tt and 48 MHz took 17 CPU-minutes (`signoff sim signoff/hibquad3.toml lock --corner tt` on fb15273's parent tree), 75 to 83 CPU-seconds a simulated microsecond, three to four times the proxy below, because the comparator's and the relay's edges set the step. Copies of that deck run by hand gave: 3 ns steps instead of 1 ns, 74 CPU-seconds a microsecond; KLU, 74; reltol 1e-3, "Timestep too small" at 2.9 us. Five calibrations took 91 CPU-minutes in `make record-lock` on ab9cb24, so the bench left hibquad3.toml for benches/lock.toml and the rows stand in signoff/pending with its figures. The targets of one corner now run side by side, so tt takes the wall time of its longer calibration (about 35 minutes at 32 MHz), and the bench's time-out is 60 minutes.
 
 ## Power-down with the logic as standard cells
 
 `make logic-cells` synthesises logic/hq_cal.sv with yosys onto the kit's cells (Liberty typ 1.20 V 25 C, tie cells for constants) and writes build/logic/hq_cal_cells.sp. benches/hibquad3/cells.py writes the netlist itself from yosys's JSON, with each cell's pins in the order of sg13g2_stdcell.spice, because yosys's write_spice takes the pin order from the Liberty. Until logic/hq_cal.sv lands, the target synthesises the stand-in and says so.
 
-benches/hibquad3/pdown_lock.sp includes that netlist, holds pd high at code 15 and runs clk at 48 MHz. The clock starts at 3.9 us, just ahead of the measured window from 4 to 5 us. Its edges set the time step, and a clock over the whole 5 us would take about four times the CPU time (a 0.5 us run with the clock from the start took 140 CPU-s).
+benches/hibquad3/pdown.sp includes that netlist, holds pd high at code 15 and runs clk at 48 MHz. The clock starts at 3.9 us, just ahead of the measured window, now 12 clock periods from 4 to 4.25 us (doc/notes/hibquad3-pdown-logic.md). Its edges set the time step, and a clock over the whole 5 us would take about four times the CPU time (a 0.5 us run with the clock from the start took 140 CPU-s).
 
 ## What was run
 
@@ -50,11 +48,11 @@ Every figure below is from the stand-ins (behavioural hq3_filter, stand-in hq_ca
 | the same deck with the clock held low (by hand) | 3f763f0 | i_pd_ua = 2.25 | 75 s |
 | `python3 tests/cases/lock/run_standin.py tests/cases/lock/cpu_proxy.sp --swap ip/hibquad3.sp=ip/hibquad3.sp --logic ... --out build/cpu-proxy` | 5db633c | 2 us of today's hibquad3 schematic at tt with a 24 MHz swing on A0 and the 48 MHz clock into Icarus | 35 s (50 s on a loaded machine) |
 | `python3 tests/cases/lock/run_standin.py tests/cases/lock/cells_check.sp --logic ... --out build/cells-check/cosim2` | 2da93fd | d_cosim view: done, code 8, trim 9, kick 83.5 ns | 0.4 s |
-| `python3 tests/cases/lock/run_standin.py tests/cases/lock/cells_check.sp --swap benches/hibquad3/hq_cal_cosim.sp=build/logic/hq_cal_cells.sp --out build/cells-check/cells2` | 2da93fd | CELLS_RESULT | CELLS_CPU |
+| `python3 tests/cases/lock/run_standin.py tests/cases/lock/cells_check.sp --swap benches/hibquad3/hq_cal_cosim.sp=build/logic/hq_cal_cells.sp --out build/cells-check/cells2` | 2da93fd | not recorded: the run's result was not written down before the work stopped, and its folder is gone | not recorded |
 
 The lock bench itself takes 1.4 s at tt on the stand-ins, which says nothing of the real one. The proxy does: at 17 to 25 CPU-s per simulated microsecond, one calibration of about 20 us costs 6 to 8.5 CPU-min at tt on the schematic cores, and the bench's five calibrations (four corners at 48 MHz, tt at 32 MHz) 30 to 43 CPU-min, plus five short ac runs. That fits in the 63 free CPU-min with little to spare, before the comparator's fast edges are counted and before pdown_lock.sp adds about 6 CPU-min for the logic's cells at ff_hot. On extracted integrator variants, which run about ten times slower, the lock bench alone would exceed CI's whole budget.
 
-The power-down figure is the finding that matters most. The stand-in's 143 cells draw 4.32 uA at ff_hot with the clock running into its latch-based clock gate: 2.25 uA of leakage (about 16 nA a cell) and 2.07 uA that come with the clock, which drives the gate's latch and the AND behind it. hibquad3 draws 2.55 uA in power-down at ff_hot without logic, against a 3 uA limit, so the logic has about 0.45 uA. A clock blocked at the pin by a plain gate on pd, and few cells left powered in power-down, are what the logic will need. This comes from the stand-in, not from hq_cal.
+The power-down figure is the finding that matters most. The stand-in's 143 cells draw 4.32 uA at ff_hot with the clock running into its latch-based clock gate: 2.25 uA of leakage (about 16 nA a cell) and 2.07 uA that come with the clock, which drives the gate's latch and the AND behind it. hibquad3 draws 2.55 uA in power-down at ff_hot without logic, against a 3 uA limit, so the logic has about 0.45 uA. A clock blocked at the pin by a plain gate on pd, and few cells left powered in power-down, are what the logic will need. This came from the stand-in; hq_cal itself, 416 cells, reads 14.83 uA with the filter (doc/notes/hibquad3-pdown-logic.md).
 
 ## What failed, and the fixes
 
