@@ -118,3 +118,5 @@ hibquad3's own configuration, timed by itself on c8b2a07 (`signoff run signoff/h
 The lock's closed loop is the dearest run of the project: one calibration of hibquad3 with hq_cal in Icarus costs about 17 CPU-minutes on the schematic variants, 75 to 83 CPU-seconds a simulated microsecond, set by the comparator's and relay's edges (`doc/notes/hibquad3-lock-bench.md` gives what was tried). The lock rows need five calibrations (four corners at 48 MHz, tt at 32 MHz), and `make record-lock` on ab9cb24 spent 91 CPU-minutes on them (19 minutes of wall time, the targets of tt side by side). With CI at 137 CPU-minutes before the lock, that would be about 240, so the lock bench runs in `make record-lock` and its rows stand in `signoff/pending` with the recorded figures; no other locked row left CI.
 
 Two benches came into CI with the lock: the oscillation bench at tt only (about 8 CPU-minutes a corner; `make osc-table` runs all four) and the power-down deck with hq_cal as standard cells at ff_hot. The cells made the power-down run 18 CPU-minutes with 2 ns steps over 5 us; 20 ns steps before the clock starts gave the same figure to 0.03% in 15, and a mean over 12 whole clock periods (4 to 4.25 us) the same to 0.03% in 5.8.
+
+`.ci/run` on a fresh clone of a149cf4, with an empty HOME, took 1,149 s of wall time (19 minutes) and 8,120 s of CPU time, user plus sys (135 CPU-minutes), on 8 cores: hibquad3's configuration 980 s of wall time with the oscillation bench at tt and the power-down deck with the logic's cells in it, hibquad 1,036 s. 458 tests passed.
