@@ -14,8 +14,6 @@ LOCK_DECK = ROOT / "benches/hibquad3/lock.sp"
 AC_DECK = ROOT / "benches/hibquad3/lock_ac.sp"
 LOGIC = (ROOT / "logic/hq_cal.sv", ROOT / "logic/hq_cal_cosim.sv")
 COSIM_TOP = "hq_cal_cosim"
-COSIM_VIEW = "benches/hibquad3/hq_cal_cosim.sp"
-COSIM_BUILT = "$ROOT/build/logic/hq_cal.vvp"      # the view's path, which signoff fills in for plain decks
 VVP = "hq_cal.vvp"
 CLOCKS = {"24": 48e6, "16": 32e6}          # by the target cutoff in MHz, f_clk/2
 TYPICAL_TARGETS = ("24", "16")
@@ -131,18 +129,10 @@ def lock(target, settings):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / VVP).unlink(missing_ok=True)
     (folder / VVP).symlink_to(settings.vvp)
-    swaps = dict(settings.swaps)
-    if COSIM_VIEW not in swaps:
-        # the view with its Icarus program in this folder, compiled from today's sources
-        text = (ROOT / COSIM_VIEW).read_text(encoding="ascii")
-        if COSIM_BUILT not in text:
-            raise LockError(f"{COSIM_VIEW} does not name {COSIM_BUILT}")
-        (folder / "hq_cal_cosim.sp").write_text(text.replace(COSIM_BUILT, VVP), encoding="ascii")
-        swaps[COSIM_VIEW] = str(folder / "hq_cal_cosim.sp")
     frequency = CLOCKS[target]
     timing = (f"f_clk={frequency:g} t_cal={settings.cal_us:g}u t_limit={settings.limit_us:g}u"
               f" code_pins={settings.code_pins}")
-    deck = compose(LOCK_DECK, folder, settings.header, settings.netlist, swaps, {"f_clk": timing})
+    deck = compose(LOCK_DECK, folder, settings.header, settings.netlist, settings.swaps, {"f_clk": timing})
     text = simulate(deck, settings.minutes)
     end = printed(text, ("t_end_us", "done_end", "code_held", "trim_held", "cal_time_us"), deck.name)
     counts = COUNT.findall(text)
@@ -157,7 +147,7 @@ def lock(target, settings):
     figures = {f"count{target}": int(counts[-1])}
     code, trim = int(end["code_held"]), int(end["trim_held"])
 
-    deck = compose(AC_DECK, folder, settings.header, settings.netlist, swaps,
+    deck = compose(AC_DECK, folder, settings.header, settings.netlist, settings.swaps,
                    {"code": f"code={code} trim={trim}"})
     cutoff = printed(simulate(deck, settings.minutes), ("fc_mhz",), deck.name)["fc_mhz"]
     if not cutoff > 0:
