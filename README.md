@@ -117,7 +117,7 @@ Tap weights are in unit fingers of 2u/0.3u (5 fingers = 1). int1's damping is tw
 | Step overshoot, codes 0 and 15 | at most 10 | 6.73 | 6.96 | 6.39 | 6.04 | % |
 | Model against transistors, cutoff at every code | at most 5 | 0.81 | 0.85 | 0.82 | 0.88 | % |
 
-Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff run signoff/hibquad3.toml` on c8b2a07 (in a clean clone, after its `.ci/run` of 9aaf182), and the parenthesised power and power-down figures from `signoff sim signoff/hibquad3.toml power pdown --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same tree, all with hq_int3 and hq_cmff3 from their schematics, their wire loads estimated from the extracted hq_int and hq_cmff, and hq_bias and hq_dynbias extracted. The figures of this table are of the filter before the lock's parts; with the crossbar, comparator, trim and logic in place and idle, `signoff run signoff/hibquad3.toml` on ab9cb24's circuit holds every filter row at every corner, the least margins fc15 27.36 MHz at ss_hot, fc_ratio 3.38 at ff_hot, THD at code 0 -39.84 dBc and under mismatch -36.74 dBc (sample 6) at ss_hot, dr15 50.85 dB at ff_hot, power 6.63 mW at tt, wake-up 642 ns at ss_cold, overshoot 7.03% at ss_cold and the model 0.91% at ff_hot. The power-down row with the logic as standard cells misses, 14.72 uA at ff_hot (the lock's table below). The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.321 to 0.856 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on c8b2a07). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
+Figures in parentheses are at corners that the row does not judge. Every figure is from `signoff run signoff/hibquad3.toml` on c8b2a07 (in a clean clone, after its `.ci/run` of 9aaf182), and the parenthesised power and power-down figures from `signoff sim signoff/hibquad3.toml power pdown --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same tree, all with hq_int3 and hq_cmff3 from their schematics, their wire loads estimated from the extracted hq_int and hq_cmff, and hq_bias and hq_dynbias extracted. The figures of this table are of the filter before the lock's parts; with the crossbar, comparator, trim and logic in place and idle, `signoff run signoff/hibquad3.toml` on ab9cb24's circuit (the variants and the lock's cells from their schematics, hq_bias and hq_dynbias extracted; the same figures in `.ci/run` on a149cf4) holds every filter row at every corner, the least margins fc15 27.36 MHz at ss_hot, fc_ratio 3.38 at ff_hot, THD at code 0 -39.84 dBc and under mismatch -36.74 dBc (sample 6) at ss_hot, dr15 50.85 dB at ff_hot, power 6.63 mW at tt, wake-up 642 ns at ss_cold, overshoot 7.03% at ss_cold and the model 0.91% at ff_hot. The power-down row with the logic as standard cells misses, 14.72 uA at ff_hot (the lock's table below). The output compliance at 1.08 V and 105 C, at ss_hot and the five low-supply hot crossings, is 0.321 to 0.856 V on each pin for the gain at code 15 to stay within 0.5 dB (`make compliance`, `benches/hibquad3/compliance.sp`, on c8b2a07). The datasheet of hibquad3 is `doc/hibquad3_datasheet.md`.
 
 The weakest row is THD under mismatch at ss_hot, inside its limit but 0.97 dB short of the -37.5 dBc budget (the stretch row thd0_mismatch_budget). The 7 mW at tt holds the unit current down, and with it the code-0 inversion level, which the higher floor of hq_int3 partly gives back at the cost of fc ratio (`doc/notes/hibquad3-design-point.md`).
 
