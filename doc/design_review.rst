@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G5 from a review of the drawn core's runs and the model, Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version, K1 to K5 from a review of the release, and S4 and S5 from a review of the plan for hibquad3 and its cutoff lock. That review's S1 to S3 are the lock's; its S1 stands here as S1 (lock), to keep it apart from the S1 above. Figures per corner are in the results table of the README.
+The architecture was reviewed before any circuit existed. Each finding below is a failing case worked through by hand, with the fix that went into the plan and the bench or run that now covers it. "Existing" means the run is in the repository and was run on the current design; "to come" means it is not built yet and stands in ``signoff/pending``. Rows R1 to R13 come from the first review, S1 from a second reading of the plan, F1 to F5 from a review of the first cut's runs, P1 to P5 from a review of the plan for the drawn core and the model, D1 to D4 from a review of the replica change, which had simulations of its own, G1 to G5 from a review of the drawn core's runs and the model, Q1 to Q5 from a review of the plan for the release, the drawn macro and the third-order version, K1 to K5 from a review of the release, K6 from a reading of the datasheet, and S4 and S5 from a review of the plan for hibquad3 and its cutoff lock. That review's S1 to S3 are the lock's; its S1 stands here as S1 (lock), to keep it apart from the S1 above. Figures per corner are in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,11 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - moderate
      - Both datasheets give the output compliance, the range of the pins' level over which the gain at code 15 stays within 0.5 dB of its value at vdd/2, at ss_hot and the low-supply hot crossings: about 0.35 to 0.83 V for hibquad and 0.32 to 0.86 V for hibquad3 at 1.08 V and 105 C.
      - Existing: ``make compliance`` (``benches/compliance.sp`` and ``benches/hibquad3/compliance.sp``, on b7c31cc and 126f8cf).
+   * - K6
+     - The datasheet gave the design I_B as the bias carried, and said abutted macros cascade.
+     - minor
+     - It names the design value, and the code-0 input level below the output range at 105 C.
+     - None: documents only.
    * - S1 (lock)
      - The calibration oscillator as planned could not settle: negative damping made of taps that saturate like every other tap stays negative until the nodes clip, and a symmetric netlist with noiseless devices never starts; a cross-coupled pair of the taps' own range never settles at low codes.
      - serious

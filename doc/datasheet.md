@@ -20,8 +20,8 @@ hibquad is a fully differential, second-order, current-mode low-pass filter for 
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
 | Reference current | 12 uA |
-| Bias per unit device | I_B = (2 + code) x 192/17 uA: 22.6 uA at code 0, 192 uA at code 15 |
-| Full scale | I_B/2 peak on each input pin, antiphase |
+| Bias per unit device | Design value I_B = (2 + code) x 192/17 uA: 22.6 uA at code 0, 192 uA at code 15. The devices carry more than this, because the reference mirror's output drain sits at vbp and its input at V_GS |
+| Full scale | Half the design I_B peak on each input pin, antiphase: 11.3 uA at code 0, 96 uA at code 15, the current that the rows use |
 | Output load | 250 Ohm with 0.5 pF to vdd/2 on each pin |
 
 ## Transfer function
@@ -89,7 +89,7 @@ Each row is held at the four sign-off corners (tt is 1.2 V, 27 C; ss_cold 1.08 V
 | vbp within 1% of its final value after power-down release, code 0 | at most 200 | 107.2 | 110.9 | 126.2 | 103 | ss_hot | +73.8 | ns | extracted |
 <!-- results: end -->
 
-Runs: `.ci/run` on a fresh clone of 9aaf182 (`make signoff`) and `make schematic` on c8b2a07, whose hibquad is the same circuit. hibquad is SIGNOFF OPEN: every row holds at every corner with every leaf extracted except THD at code 0 under mismatch, which misses in 1 of its 8 samples (-37.13 dBc at tt, -34.78 dBc at ss_hot; 2 of 32 samples at ss_hot) and stands in `signoff/pending`, and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.93 at ff_hot, printed as unmet after seven recorded attempts. The other leaves and the macro are SIGNOFF PASS. Of the stretch rows, the 30 MHz cutoff is met and the 56 dB dynamic range is missed, and the spread rows are in `doc/records/spread.md`. `signoff/pending` lists every open item.
+Runs: `.ci/run` on a fresh clone of 9aaf182 (`make signoff`) and `make schematic` on c8b2a07, whose hibquad is the same circuit. hibquad is SIGNOFF OPEN: every row holds at every corner with every leaf extracted except THD at code 0 under mismatch, which misses in 1 of its 8 samples (-37.13 dBc at tt, -34.78 dBc at ss_hot; 2 of 32 samples at ss_hot; at an input peak of half the design I_B, which is below half the bias carried) and stands in `signoff/pending`, and both planted faults are caught. hq_int is SIGNOFF OPEN, so the drawn core is not signed off: int_dc_gain_half reads 14.93 at ff_hot, printed as unmet after seven recorded attempts. The other leaves and the macro are SIGNOFF PASS. Of the stretch rows, the 30 MHz cutoff is met and the 56 dB dynamic range is missed, and the spread rows are in `doc/records/spread.md`. `signoff/pending` lists every open item.
 
 ## Cutoff over temperature, supply and process
 
@@ -142,7 +142,7 @@ The outputs are current outputs, and the next stage sets their voltage. The gain
 | x_ff_wcs | ff, 1.08 V, 105 C, most capacitance | 2.254 | 0.352 | 0.830 |
 | x_ss_bcs | ss, 1.08 V, 105 C, least capacitance | 2.313 | 0.343 | 0.842 |
 
-The figures are from `make compliance` on c8b2a07 with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets.
+The figures are from `make compliance` on c8b2a07 with every leaf extracted (the extraction holds capacitance only, so the gain at 100 kHz is the schematic's, and the capacitance corners read the same). Two macros in cascade hold their gain if the node between them stays inside this range, which the next stage's input level sets. The macro's own input level is below this range at code 0 and 105 C with typical and fast devices, so a second hibquad at code 0 does not hold the gain there.
 
 ## Power-down and wake-up
 
@@ -169,7 +169,7 @@ The figures come from the model bench of the same `signoff run` in `.ci/run` on 
 
 ## Layout
 
-hibquad is handed over as a hard macro of 292.98 x 206.94 um (0.0606 mm2). The two integrators sit side by side along the top, integrator 1 on the input side, over a routing channel. Under the channel one row holds the CMFF stage of integrator 1, hq_bias, hq_dynbias and the CMFF stage of integrator 2, with hq_bias on the bottom edge, where the control pins are. The differential pairs run as pairs between vss shields, and vbp and vbi between shields of their own. vdd and vss run as 10.5 um TopMetal1 straps over the channel, pinned at both side edges. The inputs and outputs are on opposite edges at the same heights, so two macros cascade by abutment, and their supply straps then meet too. `doc/hibquad_layout.md` describes the floorplan, and each leaf has a page of its own (`doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md`, `doc/hq_bias_layout.md`).
+hibquad is handed over as a hard macro of 292.98 x 206.94 um (0.0606 mm2). The two integrators sit side by side along the top, integrator 1 on the input side, over a routing channel. Under the channel one row holds the CMFF stage of integrator 1, hq_bias, hq_dynbias and the CMFF stage of integrator 2, with hq_bias on the bottom edge, where the control pins are. The differential pairs run as pairs between vss shields, and vbp and vbi between shields of their own. vdd and vss run as 10.5 um TopMetal1 straps over the channel, pinned at both side edges. The inputs and outputs are on opposite edges at the same heights, so the pins and supply straps of two abutted macros line up. `doc/hibquad_layout.md` describes the floorplan, and each leaf has a page of its own (`doc/hq_int_layout.md`, `doc/hq_cmff_layout.md`, `doc/hq_dynbias_layout.md`, `doc/hq_bias_layout.md`).
 
 ![hibquad layout](hibquad_layout.png)
 

@@ -10,7 +10,7 @@ The macro is 292.98 x 206.94 um (0.0606 mm2, budget 0.08 mm2). The two integrato
 
 - Every leaf brings its ports to the channel on Metal4 stubs, and the channel has one Metal3 track a net at 1 um. A stub is extended to its net's track and meets it through one via. The script checks that no two Metal4 verticals of different nets come within 0.25 um.
 - The differential pairs inp/inn, ap2/an2 and outp/outn run on adjacent tracks over one span, each pair with a vss shield on both sides. vbp and vbi run between vss shields, away from the tap outputs. The shields are tied at both ends of the channel to the vss rail.
-- The inputs are on the left edge and the outputs on the right edge at the same heights, so two macros cascade by abutment, outp onto inp and outn onto inn. The supply rails meet at the same abutment.
+- The inputs are on the left edge and the outputs on the right edge at the same heights, so the pins and supply straps of two abutted macros line up, outp on inp and outn on inn.
 - vdd and vss are Metal5 rails under TopMetal1 straps over the whole channel, 10.5 um wide, and are pinned at both side edges. Each leaf's supply stub meets its rail through a via array.
 - The leaves carry no text in the macro, so their port labels cannot name nets of the flat macro. The flat extraction names every top-level net as the schematic does (inp, inn, ap2, an2, vbp, vbi, codeb0 to codeb3, pdb) and every leaf's inner net by its instance.
 
