@@ -125,15 +125,15 @@ Two benches came into CI with the lock: the oscillation bench at tt only (about 
 
 `.ci/run` on two fresh clones of e6e0fc6, whose tree differs from 193a0f3 only in documents, took 2,307 s of wall time (38 minutes) and 15,805 s of CPU time, user plus sys (263 CPU-minutes), and then 2,197 s (36 minutes) and 15,486 s (258 CPU-minutes), on 8 cores of an Intel Xeon at 2.00 GHz. Both runs were green, and 458 tests passed. That is over the budget of 200 CPU-minutes and 30 minutes. On the machine of the session before, 193a0f3 took 1,186 s and 138 CPU-minutes.
 
-The runs themselves cost more CPU time on this machine. Timed alone on the same tree with `signoff sim signoff/hibquad.toml BENCH --corner tt --samples 0 -j 1`:
+The runs themselves cost more CPU time on this machine. Timed alone with `signoff sim signoff/hibquad.toml BENCH --corner tt --samples 0 -j 1`, against the figures of "Wider array fingers" above on the tree of 09c54f1. Since 09c54f1, hibquad's netlists, layout scripts and these decks are unchanged; `git diff 09c54f1` of ip/, layout/ and benches/*.sp touches only hibquad3's files, and signoff/hibquad.toml gains only the power_groups bench:
 
-| Run | Here (CPU-min) | Table "Wider array fingers" (CPU-min) | Ratio |
+| Run | Here (CPU-min) | 09c54f1, "Wider array fingers" (CPU-min) | Ratio |
 |---|---|---|---|
 | thd | 1.46 | 0.86 | 1.70 |
 | lowpass | 7.48 | 4.27 | 1.75 |
 | `signoff run signoff/hq_bias.toml -j 1` | 1.12 | 0.99 | 1.13 |
 
-Load does not account for it. The wakeup bench at tt took 70 CPU-seconds alone, 73 to 82 with eight runs side by side, and 68 to 73 with 24 runs side by side.
+Load does not account for it. The wakeup bench at tt took 70 s of user time alone, 73 to 82 s a run with eight runs side by side, and 68 to 73 s with 24 side by side.
 
 The tests took 285 s in CI and 231 s alone. One test took 123 s, test_ac_with_a_floating_code_pin_fails_the_cutoff in tests/test_hibquad3.py. The ngspice runs of its transistor_run take two threads, at about 180% CPU, because the kit's .spiceinit that it copies sets no num_threads.
 
