@@ -233,7 +233,7 @@ design-point: macro
 # OSC_RUNS=folder reads an oscillation run already made there
 OSC_RUNS ?= build/osc-model
 OSC_JOBS ?= 1
-OSC_MODEL = $(strip $(SIGNOFF) sim signoff/hibquad3.toml osc --corner $(CORNERS) --samples 0 -j $(OSC_JOBS) --out $(OSC_RUNS))
+OSC_MODEL = $(strip $(SIGNOFF) sim benches/osc.toml osc --corner $(CORNERS) --samples 0 -j $(OSC_JOBS) --out $(OSC_RUNS))
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 osc-table: macro
@@ -278,7 +278,9 @@ logic-cells:
 	$(PYTHON) benches/hibquad3/cells.py $(LOGIC_SOURCES) --out build/logic/hq_cal_cells.sp
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+# the tests beside the sign-off runs: each test works in its own tmp_path and reads nothing of build/
+test:
+	@$(MAKE) --no-print-directory -O -j 2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

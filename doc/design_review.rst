@@ -236,7 +236,7 @@ The architecture was reviewed before any circuit existed. Each finding below is 
      - The calibration oscillator as planned could not settle: negative damping made of taps that saturate like every other tap stays negative until the nodes clip, and a symmetric netlist with noiseless devices never starts; a cross-coupled pair of the taps' own range never settles at low codes.
      - serious
      - int1's 3-finger damping pair is swapped by hq_xbar in calibration (damping +0.2), a comparator on A1 (hq_cmp) steers about I_B(code)/50 into A1 in phase with its voltage, and a kick starts it. The oscillation settles at m = 0.09 to 0.14 and starts within 0.37 us at codes 0, 7 and 15 at every corner, but f_osc lies 4.5 to 5.4% under w0 (the comparator's delay is about 1 ns, not 0.3 ns), so the lock's target count is taken from the measured fc/f_osc. A kick of 83 ns left the loop latched at ff_hot, because a steady relay current leaves a steady voltage of its own sign on A1; the kick is now one clk cycle (``doc/notes/hibquad3-oscillator.md``, ``doc/notes/hibquad3-lock-latch.md``).
-     - Existing: the oscillation bench (``osc``, at tt in ``signoff run signoff/hibquad3.toml``, at the four corners in ``make osc-table``), and the lock bench at every corner in ``make record-lock`` on ab9cb24. The latch state is still there; leaving it is not built.
+     - Existing: the oscillation bench (``osc``, at the four corners in ``make osc-table``, ``benches/osc.toml``), and the lock bench at every corner in ``make record-lock`` on ab9cb24. The latch state is still there; leaving it is not built.
    * - S2
      - No 4-bit search holds the lock rows: the cutoff steps by about 0.6/(code + 2), up to 21% between codes 1 and 2.
      - serious

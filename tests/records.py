@@ -25,6 +25,8 @@ def figures_of(result):
 
 def noise_deck_dr_db(deck, folder):
     """dr_db that a composed noise deck prints when ngspice runs it in folder."""
+    init = folder / ".spiceinit"  # one thread: ngspice takes two unless told
+    init.write_text((init.read_text() if init.exists() else "") + "\nset num_threads=1\n")
     noise = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                            timeout=300, env=dict(os.environ, HOME=str(folder)))
     return float(re.search(r"^dr_db = (\S+)$", noise.stdout, re.M).group(1))

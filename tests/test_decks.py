@@ -50,6 +50,7 @@ def simulate(name, tmp_path, standin=STANDIN, bias=None):
     lines = (ROOT / bench["deck"]).read_text().splitlines()
     deck = [lines[0], f".param vdd={VDD}", ".temp 27", ".option method=gear reltol=1e-4", *lines[1:]]
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")  # ngspice takes two threads unless told
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
     figures = {key: float(value) for key, value in FIGURE.findall(result.stdout) if "(" not in key}

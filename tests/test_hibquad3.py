@@ -185,7 +185,8 @@ def transistor_run(deck, folder, drop=(), fixture_drop=(), control=None):
     if control is not None:
         body = body[:body.index(".control")] + control
     (folder / "run.sp").write_text("\n".join([lines[0], *header(), *body]) + "\n")
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    # the kit's .spiceinit, and one thread: ngspice takes two when num_threads is not set
+    (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
                             env=dict(os.environ, PDK="ihp-sg13g2", HOME=str(folder)))
     figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}

@@ -65,6 +65,7 @@ def test_d_cosim_runs_icarus_between_bridges(tmp_path):
     tools()
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "probe.vvp"), str(PROBE / "probe.sv")], check=True)
     shutil.copy(PROBE / "probe.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")  # ngspice takes two threads unless told
     done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     figures = {key: float(value) for key, value in FIGURE.findall(done.stdout)}
     assert done.returncode == 0, done.stdout[-2000:]

@@ -154,11 +154,11 @@ In power-down (pd high) the clock is gated inside hq_cal and the held code and t
 | Calibration time at 48 MHz | budget 20 | 12.5 | 12.7 | 12.8 | 12.6 | us |
 | Locked cutoff error at f_clk = 32 MHz (err16_pct) | at most 5 at tt | 0.24 | | | | % |
 | Calibration time at 32 MHz | budget 20 | 18.0 | | | | us |
-| f_osc against w0, worst of codes 0, 7 and 15 (fosc_error) | stretch, at most 1 | 4.46 | (5.45) | (5.07) | (5.30) | % |
+| f_osc against w0, worst of codes 0, 7 and 15 (fosc_error) | stretch, at most 1 | 4.46 | 5.45 | 5.07 | 5.30 | % |
 | Supply current in power-down, clk running, logic as standard cells | at most 3 at ff_hot | | | | 14.72 | uA |
 | Logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | |
 
-The lock figures are from `make record-lock` on ab9cb24 (`doc/records/lock.md`), the whole hibquad3 in ngspice with hq_cal in Icarus through d_cosim, hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim from their schematics and hq_bias and hq_dynbias extracted. Every corner holds the 5% limit; the 2% stretch is missed at ss_cold. The lock bench is not in CI: one calibration costs about 17 CPU-minutes, and the five took 91, which CI's 200 CPU-minute budget cannot hold, so the lock rows stand in `signoff/pending` with these figures. The oscillation figures are from `signoff sim signoff/hibquad3.toml osc` at the four corners on the hq3_filter of 06f117e (CI runs it at tt). The power-down figure is from `signoff run signoff/hibquad3.toml` on ab9cb24's circuit, hq_cal as 392 cells; it misses by about five times and stands in `signoff/pending`. Before the one-cycle kick the 416 cells gave 14.83 uA, 10.30 uA of it the logic's leakage (`doc/notes/hibquad3-pdown-logic.md`). The logic figures are from `make logic` on ab9cb24 and the same `signoff run`. The kit's OpenROAD flow for hq_cal (rows slack_setup, slack_hold and route) is not built yet.
+The lock figures are from `make record-lock` on ab9cb24 (`doc/records/lock.md`), the whole hibquad3 in ngspice with hq_cal in Icarus through d_cosim, hq_int3, hq_cmff3, hq_xbar, hq_cmp and hq_trim from their schematics and hq_bias and hq_dynbias extracted. Every corner holds the 5% limit; the 2% stretch is missed at ss_cold. The lock bench is not in CI: one calibration costs about 17 CPU-minutes, and the five took 91, which CI's 200 CPU-minute budget cannot hold, so the lock rows stand in `signoff/pending` with these figures. The oscillation figures are from `signoff sim signoff/hibquad3.toml osc` at the four corners on the hq3_filter of 06f117e; the bench and its row now run in `make osc-table` (`benches/osc.toml`), not in CI. The power-down figure is from `signoff run signoff/hibquad3.toml` on ab9cb24's circuit, hq_cal as 392 cells; it misses by about five times and stands in `signoff/pending`. Before the one-cycle kick the 416 cells gave 14.83 uA, 10.30 uA of it the logic's leakage (`doc/notes/hibquad3-pdown-logic.md`). The logic figures are from `make logic` on ab9cb24 and the same `signoff run`. The kit's OpenROAD flow for hq_cal (rows slack_setup, slack_hold and route) is not built yet.
 
 ## Filter model
 
@@ -171,7 +171,7 @@ The long records use the model, each from its own block runs: `make record-tempe
 ## Commands
 
 - `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side on the schematics (78 s on 8 cores). `make TABLE_NETLIST=` runs it on the extracted core, which takes about ten minutes.
-- `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`, side by side, with the wall time of each.
+- `make test` runs the project's own tests beside `signoff run` on every configuration in `signoff/`, all side by side, with the wall time of each configuration.
 - `make layout` draws the four leaves into `build/gds/` from their scripts in `layout/`, and `make macro` places them into the macro, `build/gds/hibquad.gds` and `build/lef/hibquad.lef`, with its LVS schematic `build/lvs/hibquad.sp`. `make layout-plot` redraws the layout pictures in `doc/` from those GDS files. `make test` draws everything first. The views handed over are the GDS and LEF from `make macro`, the SPICE netlists in `ip/`, the model in `model/` and the datasheet.
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
 - `make record-temperature` runs the model over temperature, supply and process at every code, and `make record-mismatch` the cutoff spread under mismatch from the model and from the whole filter, with THD at code 0 and the output offset over 32 samples of the whole filter. Both are too long for CI and write `doc/records/`.

@@ -21,4 +21,4 @@ f_osc lies 4.5 to 5.4% under w0, against the 1% budget of the stretch row fosc_e
 
 What the lock needs is not f_osc = w0 but fc/f_osc that is the same at every setting it uses, because its target count is one constant: 8 n fc/f_osc for a window of n periods of osc/4. The first constant took fc/f_osc from the model and the architecture's 0.990 (0.988); on these transistors it runs from 0.973 to 1.050, so the lock would have held the cutoff about 3% high on average. `make osc-table` now runs this bench at the four corners and `model/osc_table.py --measured` builds hq_cal's table with f_osc = fc/q, q being the measured fc/f_osc interpolated between codes 0, 7 and 15. Over the best settings for f_clk of 32 to 52 MHz at the four corners q runs from 0.985 to 1.041, so the target is taken at 1.013 midway: 32.42 counts for the coarse window and 81.05 for the trim window (`logic/hq_cal.sv`, `logic/osc_table.txt`). The ±2.8% left is the spread of the comparator's delay and of the filter's Q over corners, most of it ss_cold against ff_hot at the same code. A faster comparator would shrink it; that is the next lever if the lock row is missed.
 
-The bench costs about 8 CPU-minutes a corner (7.7 at tt), so CI runs it at tt only (the row's corners) and `make osc-table` at the four corners.
+The bench costs about 8 CPU-minutes a corner (7.7 at tt; 15.4 at tt on the slower machine of `doc/notes/ci-time.md`), so it runs with its row in `make osc-table` at the four corners (`benches/osc.toml`), not in CI.

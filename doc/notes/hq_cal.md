@@ -97,7 +97,7 @@ f_lin is the frequency at which A1's admittance is real with int1's damping at +
 
 ## Table
 
-`make osc-table` runs the oscillation bench at the four corners (`signoff sim signoff/hibquad3.toml osc`, about 8 CPU-minutes a corner; it reuses build/osc-model when that exists) and `model/osc_table.py --measured`, which writes f_w0, f_lin, f_osc and fc for every code and trim. f_w0, f_lin and fc come from the model's node runs that the oscillation bench makes at each corner. f_osc is fc/q, with q the bench's fc/f_osc at codes 0, 7 and 15, linear in the log of the units between them. A trim scales every current of the array by 1 + 0.02 (trim - 8), so code c at trim t has the current of (2.5 + c)(1 + 0.02 (t - 8)) units, and each model figure is interpolated in log-log over the units between the model's codes, the end segments extended. The committed table was written from `signoff sim signoff/hibquad3.toml osc --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on the hq3_filter of 06f117e (the circuit of fb15273), schematic variants with hq_bias and hq_dynbias extracted.
+`make osc-table` runs the oscillation bench at the four corners (`signoff sim benches/osc.toml osc`, about 8 CPU-minutes a corner; it reuses build/osc-model when that exists) and `model/osc_table.py --measured`, which writes f_w0, f_lin, f_osc and fc for every code and trim. f_w0, f_lin and fc come from the model's node runs that the oscillation bench makes at each corner. f_osc is fc/q, with q the bench's fc/f_osc at codes 0, 7 and 15, linear in the log of the units between them. A trim scales every current of the array by 1 + 0.02 (trim - 8), so code c at trim t has the current of (2.5 + c)(1 + 0.02 (t - 8)) units, and each model figure is interpolated in log-log over the units between the model's codes, the end segments extended. The committed table was written from `signoff sim signoff/hibquad3.toml osc --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on the hq3_filter of 06f117e (the circuit of fb15273), schematic variants with hq_bias and hq_dynbias extracted.
 
 ## Synthesis
 
