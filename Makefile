@@ -278,9 +278,7 @@ logic-cells:
 	$(PYTHON) benches/hibquad3/cells.py $(LOGIC_SOURCES) --out build/logic/hq_cal_cells.sp
 
 # TESTS AND SIGN-OFF
-# the tests beside the sign-off runs: each test works in its own tmp_path and reads nothing of build/
-test:
-	@$(MAKE) --no-print-directory -O -j 2 pytest signoff
+test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

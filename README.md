@@ -171,7 +171,7 @@ The long records use the model, each from its own block runs: `make record-tempe
 ## Commands
 
 - `make` builds the gm/ID tables and prints the table of the whole filter at the typical corner, with its eight benches run side by side on the schematics (78 s on 8 cores). `make TABLE_NETLIST=` runs it on the extracted core, which takes about ten minutes.
-- `make test` runs the project's own tests beside `signoff run` on every configuration in `signoff/`, all side by side, with the wall time of each configuration.
+- `make test` runs the project's own tests and `signoff run` on every configuration in `signoff/`, side by side, with the wall time of each.
 - `make layout` draws the four leaves into `build/gds/` from their scripts in `layout/`, and `make macro` places them into the macro, `build/gds/hibquad.gds` and `build/lef/hibquad.lef`, with its LVS schematic `build/lvs/hibquad.sp`. `make layout-plot` redraws the layout pictures in `doc/` from those GDS files. `make test` draws everything first. The views handed over are the GDS and LEF from `make macro`, the SPICE netlists in `ip/`, the model in `model/` and the datasheet.
 - `make schematic` runs the benches on the schematics at every corner, and `make results` writes the results table of this page and of the datasheet from that run and the last `signoff run`.
 - `make record-temperature` runs the model over temperature, supply and process at every code, and `make record-mismatch` the cutoff spread under mismatch from the model and from the whole filter, with THD at code 0 and the output offset over 32 samples of the whole filter. Both are too long for CI and write `doc/records/`.

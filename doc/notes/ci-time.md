@@ -135,6 +135,32 @@ The runs themselves cost more CPU time on this machine. Timed alone with `signof
 
 Load does not account for it. The wakeup bench at tt took 70 s of user time alone, 73 to 82 s a run with eight runs side by side, and 68 to 73 s with 24 side by side.
 
-The tests took 285 s in CI and 231 s alone. One test took 123 s, test_ac_with_a_floating_code_pin_fails_the_cutoff in tests/test_hibquad3.py. The ngspice runs of its transistor_run take two threads, at about 180% CPU, because the kit's .spiceinit that it copies sets no num_threads.
+The tests took 285 s in CI and 231 s alone. One test took 123 s, test_ac_with_a_floating_code_pin_fails_the_cutoff in tests/test_hibquad3.py. Its ngspice ran with two threads, at about 180% CPU: ngspice takes two when num_threads is not set, and neither the kit's .spiceinit, which transistor_run copies, nor the tests' other decks set it. Every ngspice run of the tests now sets num_threads=1. That test then took 201 s of wall time and 201 s of CPU time, against 116 s and 211 s before.
 
-The budget is not mended here.
+Where the CPU time of CI goes is shown below. Each figure is one run at tt, user plus sys, from `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1`, with the twenty runs side by side on e6e0fc6. The CPU-minutes in CI are that figure times the runs in CI. pdown runs at ff_hot in CI, where hibquad's deck took about 2 minutes of wall time under CI's load; at tt it ran for over 12 minutes and was stopped.
+
+| Bench | hibquad, s a run | runs in CI | CPU-min in CI | hibquad3, s a run | runs in CI | CPU-min in CI |
+|---|---|---|---|---|---|---|
+| model | 253 | 8 (4 of them the planted fault) | 33.7 | 258 | 4 | 17.2 |
+| thd | 87 | 20 (16 locked samples) | 29.0 | 46 | 20 | 15.4 |
+| lowpass | 377 | 4 | 25.1 | 254 | 4 | 17.0 |
+| step | 199 | 4 | 13.3 | 111 | 4 | 7.4 |
+| wakeup | 87 | 8 (4 of them the planted fault) | 11.6 | 67 | 4 | 4.4 |
+| ac | 88 | 4 | 5.8 | 104 | 4 | 6.9 |
+| noise | 98 | 4 | 6.5 | 31 | 4 | 2.1 |
+| power | 64 | 1 | 1.1 | 37 | 1 | 0.6 |
+| pdown | | 1 | | 565 (at tt) | 1 | about 9 |
+| osc | | | | 924 | 1 | 15.4 |
+
+The oscillation bench served only the stretch row fosc_error, which gates nothing. It moved with its row to `benches/osc.toml`, and `make osc-table` runs it there at the four corners, as it did before.
+
+`.ci/run` on a fresh clone of 76862e5 took 2,249 s of wall time (37 minutes) and 16,307 s of CPU time (271 CPU-minutes). That tree carried three changes:
+- the oscillation bench moved out of CI;
+- the tests' ngspice runs took one thread;
+- `make test` ran the tests beside the sign-off runs.
+
+The tests beside the sign-off runs took 1,188 s. hibquad's configuration, the last to end, took 2,242 s against 1,964 and 2,015 s in the two runs before. So the wall time did not fall, and that third change was taken back.
+
+The CPU time rose by 8 to 13 CPU-minutes over the runs on e6e0fc6 although the oscillation bench's 15 left CI. On this machine the same run differs by that much from one run to the next: lowpass at tt took 448 s alone and 377 s among twenty runs. So one CI run cannot show what a lever of 15 CPU-minutes gives here.
+
+The budget is still missed on this machine by 60 to 70 CPU-minutes. The largest costs left are the model bench with its planted fault, the locked THD samples and lowpass, in both filters.
