@@ -149,7 +149,7 @@ Where the CPU time of CI goes is shown below. Each figure is one run at tt, user
 | ac | 88 | 4 | 5.8 | 104 | 4 | 6.9 |
 | noise | 98 | 4 | 6.5 | 31 | 4 | 2.1 |
 | power | 64 | 1 | 1.1 | 37 | 1 | 0.6 |
-| pdown | | 1 | | 565 (at tt) | 1 | about 9 |
+| pdown | | 1 | | 565 (at tt) | 1 | about 9, if ff_hot costs what tt does |
 | osc | | | | 924 | 1 | 15.4 |
 
 The oscillation bench served only the stretch row fosc_error, which gates nothing. It moved with its row to `benches/osc.toml`, and `make osc-table` runs it there at the four corners, as it did before.
