@@ -164,3 +164,5 @@ The tests beside the sign-off runs took 1,188 s. hibquad's configuration, the la
 The CPU time rose by 8 to 13 CPU-minutes over the runs on e6e0fc6 although the oscillation bench's 15 left CI. On this machine the same run differs by that much from one run to the next: lowpass at tt took 448 s alone and 377 s among twenty runs. So one CI run cannot show what a lever of 15 CPU-minutes gives here.
 
 The budget is still missed on this machine by 60 to 70 CPU-minutes. The largest costs left are the model bench with its planted fault, the locked THD samples and lowpass, in both filters.
+
+`.ci/run` on a fresh clone of be0c90e took 2,765 s of wall time (46 minutes) and 17,254 s of CPU time (287 CPU-minutes). That tree is 76862e5 with the tests run before the sign-off runs again. The tests took 412 s, against 285 s on e6e0fc6; the test with the floating code pin now runs on one thread. hibquad's configuration took 2,346 s. The four runs on this machine took 258, 263, 271 and 287 CPU-minutes in the order they ran, for work that differs by no more than the oscillation bench's 15.
